@@ -1,0 +1,22 @@
+* Peaking low-pass biquad: the band-pass loop with its output at node 2
+* DC gain Gm_in / Gm_21 = 1, peak about Q at w0; restores the passband droop of the band-pass sections
+.subckt galtone_lp inp inn outp outn c0 c1 c2 c3 c4 vcm vbn vdd vss c1nom=10p c2nom=10p
+
+* NODE 1
+XIN inp inn n1p n1n fb1 vbn vdd vss galtone_ota
+XQ n1p n1n n1n n1p fb1 vbn vdd vss galtone_ota
+X21 outp outn n1n n1p fb1 vbn vdd vss galtone_ota
+XCM1 n1p n1n vcm fb1 vbn vdd vss galtone_cmfb
+XC1 n1p n1n c0 c1 c2 c3 c4 vdd vss galtone_capbank cnom={c1nom}
+
+* NODE 2 (output)
+X12 n1p n1n outp outn fb2 vbn vdd vss galtone_ota
+XCM2 outp outn vcm fb2 vbn vdd vss galtone_cmfb
+XC2 outp outn c0 c1 c2 c3 c4 vdd vss galtone_capbank cnom={c2nom}
+
+* wire loads
+Cw1 n1p vss 1f
+Cw2 n1n vss 1f
+Cw3 fb1 vss 1f
+Cw4 fb2 vss 1f
+.ends
