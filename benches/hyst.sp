@@ -8,6 +8,7 @@ Galtone hysteresis comparator: window widths at the three settings
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u
 Xbias iref ibc75 ibc100 iblim ibc45 vdd 0 galtone_bias
+* the limiter's bias diode
 XMD iblim iblim 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * TRIANGLE
@@ -42,8 +43,8 @@ save v(vdd) v(p45) v(n45) v(out45) v(p75) v(n75) v(out75) v(p100) v(n100) v(out1
 tran 20n 200u 0 50n
 
 * SWITCHING INSTANTS
-* Take each instant where out leaves its rail (10% or 90% of vdd): by mid-swing the feedback has
-* begun to pull the driver, and the pins then read up to 20 mV wide.
+* Take each instant where out leaves its rail (10% or 90% of vdd): by mid-swing the feedback already
+* pulls the driver's outputs, which read the 100 mV setting 19 mV wider.
 let low = v(vdd)[0] * 0.1
 let high = v(vdd)[0] * 0.9
 let half = v(vdd)[0] / 2

@@ -11,10 +11,11 @@ Iref vdd iref 5u
 Xbias iref vdd vdd iblim vdd vdd 0 galtone_bias
 
 * SOURCE
-* Filter output: 1 V common mode behind 33 kOhm a side, about 1/gm of the last filter OTA pair.
+* filter output: 1 V common mode behind 33 kOhm a side
+* 1 V differential for .ac, 5 mV peak differential at 100 kHz for the limiting check
 Vcm cm 0 1
-Vsp sp cm dc 0 ac 0.5
-Vsn sn cm dc 0 ac 0.5 180
+Vsp sp cm dc 0 ac 0.5 sin(0 2.5m 100k)
+Vsn sn cm dc 0 ac 0.5 180 sin(0 -2.5m 100k)
 Rsp sp inp 33k
 Rsn sn inn 33k
 Cwinp inp 0 10f
@@ -33,6 +34,21 @@ let vout_cm = (v(outp) + v(outn)) / 2
 echo "idd_ua = $&idd_ua"
 echo "vout_cm = $&vout_cm"
 
+* LIMITING
+tran 20n 200u 0 50n
+let vout = v(outp) - v(outn)
+meas tran peak_high max vout from=180u to=200u > /dev/null
+meas tran peak_low min vout from=180u to=200u > /dev/null
+if length(peak_high) > 0 and length(peak_low) > 0
+  let swing_mv = 1000 * peak_high
+  if -peak_low < peak_high
+    let swing_mv = -1000 * peak_low
+  end
+  echo "swing_mv = $&swing_mv"
+end
+
+* SMALL SIGNAL
+* hp_khz is the cascade's lower -3 dB point: four 7.2 kHz couplings put it near 16.6 kHz.
 ac dec 100 100 100meg
 let gain = vdb(outp, outn)
 meas ac g100k find gain at=100k > /dev/null

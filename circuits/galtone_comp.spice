@@ -2,6 +2,7 @@
 * Each input reaches its pair through R1 and is pulled towards out (or its complement) through R2:
 * the trip points at the input pins sit at +-vdd R1/R2, whatever the driver or the thresholds.
 * R2/R1 = 40, 24, 18 gives half-widths 45, 75, 100 mV at 1.8 V (h1 h0 = 00, 01, 1x).
+* Supply 15 uA with out high, 10 uA with out low.
 .subckt galtone_comp inp inn out h0 h1 ib vdd vss
 
 * BIAS
@@ -23,7 +24,7 @@ XR2an xn m1n vss sky130_fd_pr__res_high_po_0p35 l=3616.3
 XR2bn m1n m2n vss sky130_fd_pr__res_high_po_0p35 l=1204.8
 XR2cn m2n fbn vss sky130_fd_pr__res_high_po_0p35 l=3214.4
 
-* window switches, L 0.5 to keep the off leakage far under the 0.1-0.4 uA in R2
+* window switches, L 0.5 to keep the off leakage far under the 30-430 nA in R2
 XS1pn m1p h1 fbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1pp m1p h1b fbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS0pn m2p h0 fbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,7 +42,7 @@ XMI1p h1b h1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 
 * STAGE 1
 * NMOS pair on res_high_po loads, so it works at the limiter's common mode (1.40 V at 1.62 V)
-* W/L 20 at 2.5 uA a side, gm/ID about 22; 160 kOhm loads drop 0.4 V, gain about 9
+* W/L 20 at 2.5 uA a side, gm/ID 24; 160 kOhm loads drop 0.4 V, gain gm RL about 9.5
 XR3p vdd ap vss sky130_fd_pr__res_high_po_0p35 l=160
 XR3n vdd an vss sky130_fd_pr__res_high_po_0p35 l=160
 XM1 an xp t1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -68,7 +69,7 @@ XMB3n out b2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XMB3p out b2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * feedback drivers
-* Take the feedback after out, so the window at the pins is set before the load on the driver moves them.
+* Two small inverters after out drive R2, so both polarities have the same drive whatever out's load.
 XMFnn fbn out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFnp fbn out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMFpn fbp fbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

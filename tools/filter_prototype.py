@@ -63,6 +63,7 @@ def main():
     parser.add_argument("--drift-spread", type=float, default=2.5, help="passband spread allowed under drift, dB")
     parser.add_argument("--qmax", type=float, default=2.5, help="largest section Q allowed")
     parser.add_argument("--seed", type=int, default=11)
+    parser.add_argument("--out", help="write the placement to this JSON file")
     args = parser.parse_args()
 
     q = (0.5, args.qmax)
@@ -76,7 +77,19 @@ def main():
         print(f"at f0 x {scale:.3f}: rejection {moved_rejection:.2f} dB, passband spread {moved_spread:.2f} dB")
     names = ["f_bp1", "q_bp1", "f_bp2", "q_bp2", "f_lp", "q_lp",
              "fz_n1", "fp_n1", "q_n1", "fz_n2", "fp_n2", "q_n2"]
-    print(json.dumps({name: float(value) for name, value in zip(names, result.x)}, indent=1))
+    placement = {name: float(value) for name, value in zip(names, result.x)}
+
+    # The lower band-pass goes first: it takes more off the interferer before the next OTAs.
+    if placement["f_bp1"] > placement["f_bp2"]:
+        for key in ("f", "q"):
+            placement[f"{key}_bp1"], placement[f"{key}_bp2"] = placement[f"{key}_bp2"], placement[f"{key}_bp1"]
+    placement["generated_by"] = ("tools/filter_prototype.py --qmax {} --drift {} --seed {}"
+                                 .format(args.qmax, args.drift, args.seed))
+    text = json.dumps(placement, indent=1) + "\n"
+    print(text, end="")
+    if args.out:
+        with open(args.out, "w") as file:
+            file.write(text)
     print(f"rejection_db = {rejection:.2f}")
     print(f"passband_spread_db = {spread:.2f}")
 

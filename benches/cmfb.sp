@@ -1,0 +1,125 @@
+Galtone filter common-mode feedback: loop phase margin at the lightest and heaviest node
+.include ../circuits/galtone_bias.spice
+.include ../circuits/galtone_fbias.spice
+.include ../circuits/galtone_ota.spice
+.include ../circuits/galtone_ota_in.spice
+.include ../circuits/galtone_cmfb.spice
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
+Vddh vddh 0 {vdd}
+Iref vdd iref 5u
+Xbias iref ib_pre ib_filt ib_lim ib_comp vdd 0 galtone_bias
+Vpre ib_pre 0 0.6
+Vlim ib_lim 0 0.6
+Vcomp ib_comp 0 0.6
+Xfbias ib_filt vbn vcm vdd 0 galtone_fbias
+
+* LIGHTEST NODE
+* One output, one input, 5 pF. The loop opens between the CMFB output (fbl) and the load gates
+* (gatel): Vbrl and Ibrl inject voltage and current for the two-run loop gain.
+Xl1 vcm vcm lp ln gatel vbn vdd 0 galtone_ota
+Xcml lp ln vcm fbl vbn vddl 0 galtone_cmfb
+Vbrl gatel fbl dc 0 ac 0
+Ibrl 0 fbl dc 0 ac 0
+Xcapl lp ln sky130_fd_pr__cap_mim_m3_1 w=49.2 l=49.2
+Xl2 lp ln dlp dln gatedl vbn vdd 0 galtone_ota
+Xcmdl dlp dln vcm gatedl vbn vdd 0 galtone_cmfb
+Xcapdl dlp dln sky130_fd_pr__cap_mim_m3_1 w=49.2 l=49.2
+
+* HEAVIEST NODE
+* galtone_ota_in and two galtone_ota outputs, three inputs, 15 pF
+Xh1 vcm vcm hp hn gateh vbn vdd 0 galtone_ota_in
+Xh2 vcm vcm hp hn gateh vbn vdd 0 galtone_ota
+Xh3 vcm vcm hp hn gateh vbn vdd 0 galtone_ota
+Xcmh hp hn vcm fbh vbn vddh 0 galtone_cmfb
+Vbrh gateh fbh dc 0 ac 0
+Ibrh 0 fbh dc 0 ac 0
+Xcaph hp hn sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
+Xh4 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
+Xh5 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
+Xh6 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
+Xcmdh dhp dhn vcm gatedh vbn vdd 0 galtone_cmfb
+Xcapdh dhp dhn sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* OPERATING POINT
+op
+let vcm_v = v(vcm)
+let vbn_v = v(vbn)
+let gate_light_v = v(gatel)
+let gate_heavy_v = v(gateh)
+let err_light = ((v(lp) + v(ln)) / 2 - v(vcm)) * 1000
+let err_heavy = ((v(hp) + v(hn)) / 2 - v(vcm)) * 1000
+let vcm_error_mv = err_light
+if abs(err_heavy) > abs(err_light)
+  let vcm_error_mv = err_heavy
+end
+let icmfb_ua = -i(vddl) * 1e6
+echo "vcm_v = $&vcm_v"
+echo "vbn_v = $&vbn_v"
+echo "gate_light_v = $&gate_light_v"
+echo "gate_heavy_v = $&gate_heavy_v"
+echo "vcm_error_mv = $&vcm_error_mv"
+echo "icmfb_ua = $&icmfb_ua"
+
+* LOOP GAIN
+* Voltage run then current run at each node; T = (Tv Ti - 1) / (Tv + Ti + 2).
+alter Vbrl acmag=1
+ac dec 40 1k 1g
+let vx = v(fbl)
+let vy = v(gatel)
+alter Vbrl acmag=0
+alter Ibrl acmag=1
+ac dec 40 1k 1g
+let iv = i(vbrl)
+let tv = -ac1.vx / ac1.vy
+let ti = -(1 + iv) / iv
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fc_light when tdb=0 cross=1
+meas ac ph_light find tph at=fc_light
+let pm_light_deg = 180 + ph_light - 360 * floor((tph[0] + 180) / 360)
+let dc_light_db = tdb[0]
+let fc_light_mhz = fc_light / 1e6
+echo "pm_light_deg = $&pm_light_deg"
+echo "fc_light_mhz = $&fc_light_mhz"
+echo "loop_dc_light_db = $&dc_light_db"
+wrdata loop_light.txt t
+alter Ibrl acmag=0
+
+alter Vbrh acmag=1
+ac dec 40 1k 1g
+let vx = v(fbh)
+let vy = v(gateh)
+alter Vbrh acmag=0
+alter Ibrh acmag=1
+ac dec 40 1k 1g
+let iv = i(vbrh)
+let tv = -ac3.vx / ac3.vy
+let ti = -(1 + iv) / iv
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fc_heavy when tdb=0 cross=1
+meas ac ph_heavy find tph at=fc_heavy
+let pm_heavy_deg = 180 + ph_heavy - 360 * floor((tph[0] + 180) / 360)
+let dc_heavy_db = tdb[0]
+let fc_heavy_mhz = fc_heavy / 1e6
+echo "pm_heavy_deg = $&pm_heavy_deg"
+echo "fc_heavy_mhz = $&fc_heavy_mhz"
+echo "loop_dc_heavy_db = $&dc_heavy_db"
+wrdata loop_heavy.txt t
+
+let pm_deg = ac2.pm_light_deg
+if pm_heavy_deg < pm_deg
+  let pm_deg = pm_heavy_deg
+end
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,196 @@
+"""Sensitivity and blocker benches: trim search at 27 C, then the whole IP from a supply ramp.
+
+The blocker's interferer phase is set from the bench's own .ac so that, at the limiter input, it
+meets the wanted tone at the worst phase: sin(x) + r sin(3x + pi) gains crossings first.
+"""
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from galtone.edges import count_edge_errors
+from galtone.linear import linear_range, ratio
+from galtone.ngspice import Corner, bit_level, code_sources, run
+from galtone.search import search
+from galtone.trim import format_code
+from galtone.wave import read_wrdata, read_wrdata_complex
+
+WANTED_PEAK = 119e-6
+WANTED_FREQUENCY = 100e3
+INTERFERER_PEAK = 3.77e-3
+INTERFERER_FREQUENCY = 300e3
+STOP = 400e-6
+SETTLE = 200e-6
+
+# Differential input pairs of the filter's OTAs, and the kind of OTA on each.
+OTA_NODES = {
+    "bp1_input": ("xfilt.in_p", "xfilt.in_n", "input"),
+    "bp1_node1": ("xfilt.s1p", "xfilt.s1n", "regular"),
+    "bp1_node2": ("xfilt.xbp1.n2p", "xfilt.xbp1.n2n", "regular"),
+    "bp2_node1": ("xfilt.s2p", "xfilt.s2n", "regular"),
+    "bp2_node2": ("xfilt.xbp2.n2p", "xfilt.xbp2.n2n", "regular"),
+    "lp_node1": ("xfilt.xlp.n1p", "xfilt.xlp.n1n", "regular"),
+    "lp_node2": ("xfilt.s3p", "xfilt.s3n", "regular"),
+    "n1_node1": ("xfilt.s4p", "xfilt.s4n", "regular"),
+    "n1_node2": ("xfilt.xn1.n2p", "xfilt.xn1.n2n", "regular"),
+    "n2_node1": ("fil_p", "fil_n", "regular"),
+    "n2_node2": ("xfilt.xn2.n2p", "xfilt.xn2.n2n", "regular"),
+}
+
+CIRCUIT = """Galtone {name} bench
+{preamble}
+.param code=16
+.param gain=3
+.param hyst=0
+Vdd vdd 0 {supply}
+Iref 0 iref {reference}
+
+* mixer, 1 kOhm a side at vdd/2
+Vcm cm 0 {common}
+Vsp sp cm dc 0 ac 0.5 {wanted_p}
+Vsn sn cm dc 0 ac -0.5 {wanted_n}
+{interferer}
+Rsp spi inp 1k
+Rsn sni inn 1k
+{codes}
+Xdut inp inn out iref gain0 gain1 hyst0 hyst1 cap0 cap1 cap2 cap3 cap4 vdd 0 galtone_top
+Cload out 0 50f
+"""
+
+OTA_SWEEP = """Galtone OTA sweep
+{preamble}
+Vdd vdd 0 {{vdd}}
+Iref 0 iref 5u
+Xbias iref ib_pre ib_filt ib_lim ib_comp vdd 0 galtone_bias
+Vpre ib_pre 0 0.6
+Vlim ib_lim 0 0.6
+Vcomp ib_comp 0 0.6
+Xfbias ib_filt vbn vcm vdd 0 galtone_fbias
+Xcmfb op on vcm vcmfb vbn vdd 0 galtone_cmfb
+Vid vid 0 0
+Einp inp vcm vid 0 0.5
+Einn inn vcm vid 0 -0.5
+X1 inp inn op on vcmfb vbn vdd 0 {cell}
+Vop op_hold op 0
+Von on_hold on 0
+Eop op_hold 0 vcm 0 1
+Eon on_hold 0 vcm 0 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vid -0.4 0.4 2m
+let iout = i(Vop) - i(Von)
+wrdata {cell}_sweep.txt iout
+.endc
+.end
+"""
+
+
+def circuit(corner, name, ramp, interferer_phase=None):
+    supply = "pwl(0 0 10u {vdd})" if ramp else "dc {vdd}"
+    wanted = lambda sign: f"sin(0 {sign}{WANTED_PEAK / 2} {WANTED_FREQUENCY})" if ramp else ""
+    if interferer_phase is None:
+        interferer = "Vip spi sp 0\nVin sni sn 0"
+    else:
+        tone = lambda sign: (f"sin(0 {sign}{INTERFERER_PEAK / 2} {INTERFERER_FREQUENCY} 0 0 "
+                             f"{math.degrees(interferer_phase):.3f})")
+        interferer = f"Vip spi sp {tone('')}\nVin sni sn {tone('-')}"
+    codes = "\n".join([code_sources("cap", "code", 5, ramp)]
+                      + [f"V{pin}{bit} {pin}{bit}_source 0 {bit_level(parameter, bit, ramp)}\n"
+                         f"R{pin}{bit} {pin}{bit}_source {pin}{bit} 1k"
+                         for pin, parameter in (("gain", "gain"), ("hyst", "hyst")) for bit in range(2)])
+    return CIRCUIT.format(name=name, preamble=corner.preamble("top"), supply=supply,
+                          reference="pwl(0 0 10u 5u)" if ramp else "dc 5u",
+                          common="pwl(0 0 10u {vdd/2})" if ramp else "dc {vdd/2}",
+                          wanted_p=wanted(""), wanted_n=wanted("-"), interferer=interferer, codes=codes)
+
+
+def interferer_phase(corner, deck):
+    """Source phase of the interferer that puts it at the worst phase at the limiter input."""
+    control = """
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 2 100k 300k
+let limiter_in = v(xdut.fil_p) - v(xdut.fil_n)
+wrdata phase_ac.txt limiter_in
+.endc
+.end
+"""
+    run(deck + control, corner.folder, "phase")
+    response = read_wrdata_complex(corner.folder / "phase_ac.txt", ["limiter_in"])["limiter_in"]
+    wanted, interferer = np.angle(response[0]), np.angle(response[1])
+    return (3 * wanted + math.pi - interferer) % (2 * math.pi)
+
+
+def linear_ranges(corner):
+    ranges = {}
+    for cell in ("galtone_ota", "galtone_ota_in"):
+        run(OTA_SWEEP.format(preamble=corner.preamble(), cell=cell), corner.folder, f"{cell}_sweep")
+        sweep = read_wrdata(corner.folder / f"{cell}_sweep.txt", ["iout"])
+        ranges[cell] = linear_range(next(iter(sweep.values())), sweep["iout"])
+    return ranges
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["sens", "blocker"])
+    args = parser.parse_args()
+    corner = Corner()
+
+    trim = search(circuit(corner, args.mode, ramp=False), ("v(xdut.pre_p)", "v(xdut.pre_n)"),
+                  ("v(xdut.fil_p)", "v(xdut.fil_n)"), corner.folder)
+    print(f"trim_code = {trim.code}")
+    print(f"trim_bits = {format_code(trim.code)}")
+    print(f"trim_end_code = {int(trim.end_code)}")
+    held = lambda deck: deck.replace(".param code=16", f".param code={trim.code}")
+
+    phase = None
+    if args.mode == "blocker":
+        phase = interferer_phase(corner, held(circuit(corner, args.mode, ramp=False)))
+        print(f"interferer_phase_deg = {math.degrees(phase):.1f}")
+
+    nodes = [f"v(xdut.{p}) v(xdut.{n})" for p, n, _ in OTA_NODES.values()]
+    control = f"""
+.save v(out) v(xdut.lim_p) v(xdut.lim_n) {' '.join(nodes)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20n {STOP} 0 50n uic
+let comparator_in = v(xdut.lim_p) - v(xdut.lim_n)
+wrdata {args.mode}_out.txt v(out) comparator_in
+{chr(10).join(f"let {name} = v(xdut.{p}) - v(xdut.{n})" for name, (p, n, _) in OTA_NODES.items())}
+wrdata {args.mode}_ota.txt {' '.join(OTA_NODES)}
+.endc
+.end
+"""
+    run(held(circuit(corner, args.mode, ramp=True, interferer_phase=phase)) + control, corner.folder, "tran")
+
+    wave = read_wrdata(corner.folder / f"{args.mode}_out.txt", ["v(out)", "comparator_in"])
+    time = next(iter(wave.values()))
+    report = count_edge_errors(time, wave["v(out)"], corner.vdd, WANTED_FREQUENCY, SETTLE, STOP)
+    window = time >= SETTLE
+    print(f"comparator_in_mv = {1e3 * np.abs(wave['comparator_in'][window]).max():.1f}")
+    print(f"edge_periods = {report.periods}")
+    print(f"edge_errors = {report.errors}")
+
+    if args.mode == "blocker":
+        ranges = linear_ranges(corner)
+        ota = read_wrdata(corner.folder / f"{args.mode}_ota.txt", list(OTA_NODES))
+        window = next(iter(ota.values())) >= SETTLE
+        peaks = {name: np.abs(ota[name][window]).max() for name in OTA_NODES}
+        limits = {name: ranges["galtone_ota_in" if kind == "input" else "galtone_ota"]
+                  for name, (_, _, kind) in OTA_NODES.items()}
+        worst, where = ratio(peaks, limits)
+        print(f"ota_linear_mv = {1e3 * ranges['galtone_ota']:.1f}")
+        print(f"ota_in_linear_mv = {1e3 * ranges['galtone_ota_in']:.1f}")
+        print(f"ota_worst_peak_mv = {1e3 * peaks[where]:.1f}")
+        print(f"ota_linear_ratio = {worst:.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
