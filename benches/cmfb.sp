@@ -18,12 +18,15 @@ Xfbias ib_filt vbn vcm vdd 0 galtone_fbias
 
 * LIGHTEST NODE
 * One output, one input, 5 pF. The loop opens between the CMFB output (fbl) and the load gates
-* (gatel): Vbrl and Ibrl inject voltage and current for the two-run loop gain.
+* (gatel), where Vbrl and Ibrl inject voltage and current for the two-run loop gain. The OTAs'
+* Miller capacitors stay on the load side, so no path bypasses the opening.
 Xl1 vcm vcm lp ln gatel vbn vdd 0 galtone_ota
 Xcml lp ln vcm fbl vbn vddl 0 galtone_cmfb
 Vbrl gatel fbl dc 0 ac 0
 Ibrl 0 fbl dc 0 ac 0
 Xcapl lp ln sky130_fd_pr__cap_mim_m3_1 w=49.2 l=49.2
+
+* load OTA, on a node of its own
 Xl2 lp ln dlp dln gatedl vbn vdd 0 galtone_ota
 Xcmdl dlp dln vcm gatedl vbn vdd 0 galtone_cmfb
 Xcapdl dlp dln sky130_fd_pr__cap_mim_m3_1 w=49.2 l=49.2
@@ -37,6 +40,8 @@ Xcmh hp hn vcm fbh vbn vddh 0 galtone_cmfb
 Vbrh gateh fbh dc 0 ac 0
 Ibrh 0 fbh dc 0 ac 0
 Xcaph hp hn sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
+
+* load OTAs, on a node of their own
 Xh4 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
 Xh5 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
 Xh6 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
@@ -68,22 +73,24 @@ echo "vcm_error_mv = $&vcm_error_mv"
 echo "icmfb_ua = $&icmfb_ua"
 
 * LOOP GAIN
-* Voltage run then current run at each node; T = (Tv Ti - 1) / (Tv + Ti + 2).
+* Middlebrook double injection, a voltage run and a current run a node:
+* T = (Tv Ti - 1) / (Tv + Ti + 2). cph can start a whole turn off zero, so the margin is
+* taken against the 1 Hz phase.
 alter Vbrl acmag=1
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let vx = v(fbl)
 let vy = v(gatel)
 alter Vbrl acmag=0
 alter Ibrl acmag=1
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let iv = i(vbrl)
 let tv = -ac1.vx / ac1.vy
 let ti = -(1 + iv) / iv
 let t = (tv * ti - 1) / (tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
-meas ac fc_light when tdb=0 cross=1
-meas ac ph_light find tph at=fc_light
+meas ac fc_light when tdb=0 cross=1 > /dev/null
+meas ac ph_light find tph at=fc_light > /dev/null
 let pm_light_deg = 180 + ph_light - 360 * floor((tph[0] + 180) / 360)
 let dc_light_db = tdb[0]
 let fc_light_mhz = fc_light / 1e6
@@ -94,20 +101,20 @@ wrdata loop_light.txt t
 alter Ibrl acmag=0
 
 alter Vbrh acmag=1
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let vx = v(fbh)
 let vy = v(gateh)
 alter Vbrh acmag=0
 alter Ibrh acmag=1
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let iv = i(vbrh)
 let tv = -ac3.vx / ac3.vy
 let ti = -(1 + iv) / iv
 let t = (tv * ti - 1) / (tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
-meas ac fc_heavy when tdb=0 cross=1
-meas ac ph_heavy find tph at=fc_heavy
+meas ac fc_heavy when tdb=0 cross=1 > /dev/null
+meas ac ph_heavy find tph at=fc_heavy > /dev/null
 let pm_heavy_deg = 180 + ph_heavy - 360 * floor((tph[0] + 180) / 360)
 let dc_heavy_db = tdb[0]
 let fc_heavy_mhz = fc_heavy / 1e6

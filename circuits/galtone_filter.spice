@@ -1,31 +1,21 @@
 * Composite notched gm-C filter: BP1 -> BP2 -> LP -> N1 -> N2
-* Placement from tools/filter_prototype.py (--qmax 1.5 --drift 0.08): the rejection from 300 kHz to
-* 3 MHz stays above 62 dB, and the 60-140 kHz spread under 2.5 dB, for a held code while f0 drifts by
-* 8%, so a code trimmed at 27 C holds at 0 and 70 C. Two-integrator loops with equal OTAs set
-* w0 = K / sqrt(C1 C2) and Q = sqrt(C1 / C2), K = Gm / 2 for a floating capacitor.
+* Placement: tools/placement.json, from tools/filter_prototype.py. It keeps more than 62 dB from
+* 300 kHz to 3 MHz, and under 2.5 dB of spread from 60 to 140 kHz, while a held code's f0 drifts
+* by 8%, so a code trimmed at 27 C holds at 0 and 70 C.
+* Capacitors: tools/filter_fit.py fits them to that placement with each notch's Cx loading the
+* section before it, at K = 6.84 uS (galtone_ota), 20.1 uS (galtone_ota_in), 0.07 uS and 0.4 pF a node.
 .subckt galtone_filter inp inn outp outn c0 c1 c2 c3 c4 ib vdd vss
-.param kgm = 6.5u
-.param w1 = {6.2831853*60.3k} q1 = 1.42
-.param w2 = {6.2831853*159.7k} q2 = 1.50
-.param w3 = {6.2831853*141.9k} q3 = 0.59
-.param wz4 = {6.2831853*300.5k} wp4 = {6.2831853*171.8k} q4 = 1.49
-.param wz5 = {6.2831853*350.0k} wp5 = {6.2831853*171.6k} q5 = 1.48
 
 * BIAS AND INPUT COUPLING
 Xbias ib vbn vcm vdd vss galtone_fbias
 Xcouple inp inn in_p in_n vcm vss galtone_couple
 
 * SECTIONS
-Xbp1 in_p in_n s1p s1n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_bp1
-+ c1nom={q1*kgm/w1} c2nom={kgm/(q1*w1)}
-Xbp2 s1p s1n s2p s2n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_bp
-+ c1nom={q2*kgm/w2} c2nom={kgm/(q2*w2)}
-Xlp s2p s2n s3p s3n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_lp
-+ c1nom={q3*kgm/w3} c2nom={kgm/(q3*w3)}
-Xn1 s3p s3n s4p s4n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_notch
-+ c1nom={q4*kgm/wp4*(1 - (wp4/wz4)**2)} c2nom={kgm/(q4*wp4)} cxnom={2*q4*kgm/wp4*(wp4/wz4)**2}
-Xn2 s4p s4n outp outn c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_notch
-+ c1nom={q5*kgm/wp5*(1 - (wp5/wz5)**2)} c2nom={kgm/(q5*wp5)} cxnom={2*q5*kgm/wp5*(wp5/wz5)**2}
+Xbp1 in_p in_n s1p s1n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_bp1 c1nom=26.79p c2nom=12.03p
+Xbp2 s1p s1n s2p s2n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_bp c1nom=8.61p c2nom=4.35p
+Xlp s2p s2n s3p s3n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_lp c1nom=4.89p c2nom=11.87p
+Xn1 s3p s3n s4p s4n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_notch c1nom=6.75p c2nom=4.58p cxnom=5.28p
+Xn2 s4p s4n outp outn c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_notch c1nom=4.41p c2nom=2.19p cxnom=7.48p
 
 * wire loads between sections
 Cw1 s1p vss 10f

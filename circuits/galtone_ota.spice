@@ -1,17 +1,26 @@
-* Filter OTA: NMOS pair with PMOS current-source loads, tail 3 uA
-* Gate of the loads is the node's common-mode feedback line; non-inverting, outp follows inp.
+* Filter OTA: NMOS pair with PMOS current-source loads, 2 uA tail
 .subckt galtone_ota inp inn outp outn vcmfb vbn vdd vss
 
-* input pair, W/L 0.67 for linear range, L 6 for output resistance
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair, 1 uA each
+* XM1 on inp drains into outn, so outp follows inp. W/L 0.5 for about 60 mV of linear range
+* and a Gm that keeps the filter's MIM within 150 pF; L 8 for output resistance and 1/f noise.
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loads, 1.5 uA each; L 4 gives the highest pfet Early voltage in the kit
-XM3 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM4 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* loads, 1 uA each
+* L 4 gives the kit's highest pfet Early voltage, about 100 V. W/L 2.7 at 1 uA holds vcmfb
+* near 0.45 V at the slow corner, which the sense pairs of galtone_cmfb need.
+XM3 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10.7 l=4 ad=3.1 as=3.1 pd=21.98 ps=21.98
+XM4 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10.7 l=4 ad=3.1 as=3.1 pd=21.98 ps=21.98
 
-* tail, 3/5 of the 5 uA bias diode
-XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tail, 8/20 of the bias diode
+XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* common-mode Miller capacitors, 167 fF
+* They make the load gate line the dominant pole of the common-mode loop. vcmfb carries no
+* differential signal, so each also loads its output with 167 fF.
+XC1 outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XC2 outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * wire loads
 Cw1 tail vss 1f

@@ -1,17 +1,24 @@
-* Input OTA of the first band-pass: the galtone_ota topology at four times the tail current
-* Same input devices at 6 uA each double the overdrive, and so the linear range and gm.
+* Input OTA of the first band-pass: galtone_ota at four times the tail current, 12 uA
+* The same input pair at 6 uA each about doubles the overdrive, so the linear range and gm.
 .subckt galtone_ota_in inp inn outp outn vcmfb vbn vdd vss
 
-* input pair, W/L 0.67
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair, 6 uA each
+* W/L 0.625 for 134 mV of linear range at the slow corner, where 125 mV is needed
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* loads, 6 uA each, four galtone_ota loads wide
-XM3 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM4 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* loads, 6 uA each, four galtone_ota loads
+XM3 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM4 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* tail, 12/5 of the 5 uA bias diode
+* tail, 48/20 of the bias diode
 XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* common-mode Miller capacitors, 334 fF
+* Only twice galtone_ota's: this OTA shares its node with two galtone_ota, where the loop
+* keeps over 80 degrees of phase margin.
+XC1 outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=12.73 l=12.73
+XC2 outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=12.73 l=12.73
 
 * wire loads
 Cw1 tail vss 1f

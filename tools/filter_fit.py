@@ -115,18 +115,27 @@ def main():
     target = response(params, frequency) * (args.k_in / args.k)
     start = sectionwise(params, args.k)
 
+    # A finite node conductance bounds the notches' depth, so the fit stops 60 dB below the peak.
+    floor = 1e-3 * np.abs(target).max()
+    shown = np.abs(target) > 10 * floor
+
     def error(logscale):
         caps = {name: start[name] * np.exp(x) for name, x in zip(CAPACITORS, logscale)}
         h = network(frequency, caps, args.k, args.k_in, args.g_out, args.c_node)
-        return np.concatenate([np.log(np.abs(h) / np.abs(target)), 0.3 * np.angle(h / target)])
+        # a light pull towards the section-by-section sizes picks one of the equal fits
+        return np.concatenate([np.log((np.abs(h) + floor) / (np.abs(target) + floor)),
+                               0.3 * np.angle(h[shown] / target[shown]), 0.02 * np.asarray(logscale)])
 
     fit = optimize.least_squares(error, np.zeros(len(CAPACITORS)), method="lm")
     caps = {name: start[name] * np.exp(x) for name, x in zip(CAPACITORS, fit.x)}
     h = network(frequency, caps, args.k, args.k_in, args.g_out, args.c_node)
-    worst = np.max(np.abs(20 * np.log10(np.abs(h) / np.abs(target))))
+    worst = np.max(np.abs(20 * np.log10((np.abs(h) + floor) / (np.abs(target) + floor))))
     for name in CAPACITORS:
         print(f"{name} = {caps[name] * 1e12:.3f}p")
-    print(f"total_pf = {sum(caps.values()) * 1e12:.1f}")
+    # each notch's cx is one bank a side
+    nominal = sum(caps.values()) + caps["n1_cx"] + caps["n2_cx"]
+    print(f"mim_nominal_pf = {nominal * 1e12:.1f}")
+    print(f"mim_drawn_pf = {1.30 * nominal * 1e12:.1f}")
     print(f"worst_error_db = {worst:.3f}")
 
 

@@ -1,0 +1,50 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and
+corner that gave them; all are schematic simulations.
+
+## Preamp pair without tail headroom
+
+The first preamp used a standard-threshold NMOS pair (W 200 / L 1). At the mixer's common mode of
+vdd/2 its source sat near 0.3 V at tt and below 0.2 V at ss, 0 C and 1.62 V, so the tails had no room.
+The pair is now nfet_01v8_lvt (W 400 / L 1), whose source sits near 0.25 V at the slow corner.
+
+## Resistive load drop at 26 dB
+
+A gain of 20 from a resistively loaded pair needs RL times the branch current equal to 20 / (gm/ID),
+over 1 V at gm/ID 17, which leaves the output below the source at 1.62 V. PMOS bleed sources now carry
+about 13 uA of each branch's 30 uA, so the 45 kOhm load drops 0.76 V at tt (preamp bench: output
+common mode 1.04 V at tt, 0.78 V at slow).
+
+## Notch feed-forward loads the section before it
+
+Capacitors sized section by section from the prototype gave a 60-140 kHz response 4 dB off the
+prototype's, with the low-pass and the first notch wrong. Each notch's Cx runs from the previous
+section's integrating node into its own node 1, so it loads that node with a frequency-dependent
+admittance. tools/filter_fit.py now fits all twelve capacitors at once on the filter's nodal equations,
+which match the prototype within 0.12 dB.
+
+## Filter MIM over budget at 3 uA
+
+With the 3 uA OTA (Gm 19.4 uS) the capacitors fitted to the placement came to about 195 pF drawn,
+against 150 pF. The regular OTA now runs at 2 uA with W/L 0.5 (Gm 13.7 uS at tt, linear range 57 mV),
+and the fit gives 112 pF nominal, 146 pF drawn with the bank, plus 6.3 pF of common-mode Miller
+capacitors.
+
+## Common-mode compensation inside the CMFB
+
+Compensation capacitors inside galtone_cmfb formed a second loop that a break at vcmfb does not cut,
+and the measured loop gain showed a right-half-plane pole. Capacitors from each OTA output to vcmfb
+put every path through the break, and make the load gate line the loop's dominant pole (cmfb bench:
+59-67 degrees at the three corners).
+
+## Limiter coupling bias
+
+With the couplings biased at vdd/2 the limiter tails fell to 0.11 V at the slow corner. The bias
+divider now sits at 0.6 vdd, which leaves the tails 0.30 V.
+
+## Hysteresis read at the comparator pins
+
+The comparator's feedback resistors load its driver, so the pins jump when out switches. Reading the
+switching instant at vdd/2 made the 100 mV window 19 mV wider; the hyst bench reads the instant where
+out leaves its rail (10% or 90% of vdd).
