@@ -32,11 +32,12 @@ Cload out 0 50f
 
 .control
 set num_threads=1
-noise v(xdut.lim_p, xdut.lim_n) Vsig lin 1 100k 100k
+noise v(xdut.lim_p, xdut.lim_n) Vsig lin 1 100k 100k 1
 setplot noise1
-let in_nv_rthz = 1e9*inoise_spectrum[0]
-let out_uv_rthz = 1e6*onoise_spectrum[0]
+let in_nv_rthz = 1e9*inoise_spectrum
+let out_uv_rthz = 1e6*onoise_spectrum
 echo "in_nv_rthz = $&in_nv_rthz"
 echo "out_uv_rthz = $&out_uv_rthz"
+print all > noise_contributions.txt
 .endc
 .end

@@ -1,7 +1,10 @@
 """Sensitivity and blocker benches: trim search at 27 C, then the whole IP from a supply ramp.
 
 The blocker's interferer phase is set from the bench's own .ac so that, at the limiter input, it
-meets the wanted tone at the worst phase: sin(x) + r sin(3x + pi) gains crossings first.
+meets the wanted tone at the worst phase. For an odd harmonic n of the wanted tone that is
+sin(x) + r sin(n x + pi): the interferer's slope opposes the wanted tone's at every zero crossing.
+The blocker_hf mode puts the interferer at the odd harmonic from 1 to 3 MHz where the filter passes
+the most, with the same level and phase rule.
 """
 import argparse
 import math
@@ -88,13 +91,13 @@ wrdata {cell}_sweep.txt iout
 """
 
 
-def circuit(corner, name, ramp, interferer_phase=None):
+def circuit(corner, name, ramp, interferer_phase=None, interferer_frequency=INTERFERER_FREQUENCY):
     supply = "pwl(0 0 10u {vdd})" if ramp else "dc {vdd}"
     wanted = lambda sign: f"sin(0 {sign}{WANTED_PEAK / 2} {WANTED_FREQUENCY})" if ramp else ""
     if interferer_phase is None:
         interferer = "Vip spi sp 0\nVin sni sn 0"
     else:
-        tone = lambda sign: (f"sin(0 {sign}{INTERFERER_PEAK / 2} {INTERFERER_FREQUENCY} 0 0 "
+        tone = lambda sign: (f"sin(0 {sign}{INTERFERER_PEAK / 2} {interferer_frequency} 0 0 "
                              f"{math.degrees(interferer_phase):.3f})")
         interferer = f"Vip spi sp {tone('')}\nVin sni sn {tone('-')}"
     codes = "\n".join([code_sources("cap", "code", 5, ramp)]
@@ -107,23 +110,40 @@ def circuit(corner, name, ramp, interferer_phase=None):
                           wanted_p=wanted(""), wanted_n=wanted("-"), interferer=interferer, codes=codes)
 
 
-def interferer_phase(corner, deck):
-    """Source phase of the interferer that puts it at the worst phase at the limiter input."""
-    control = """
+def harmonic_response(corner, deck):
+    """Response from the input to the limiter input at every harmonic of the wanted tone to 3 MHz."""
+    harmonics = int(3e6 // WANTED_FREQUENCY)
+    control = f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin 2 100k 300k
+ac lin {harmonics} {WANTED_FREQUENCY} {harmonics * WANTED_FREQUENCY}
 let limiter_in = v(xdut.fil_p) - v(xdut.fil_n)
 wrdata phase_ac.txt limiter_in
 .endc
 .end
 """
     run(deck + control, corner.folder, "phase")
-    response = read_wrdata_complex(corner.folder / "phase_ac.txt", ["limiter_in"])["limiter_in"]
-    wanted, interferer = np.angle(response[0]), np.angle(response[1])
-    return (3 * wanted + math.pi - interferer) % (2 * math.pi)
+    wave = read_wrdata_complex(corner.folder / "phase_ac.txt", ["limiter_in"])
+    harmonic = np.rint(next(iter(wave.values())).real / WANTED_FREQUENCY).astype(int)
+    if list(harmonic) != list(range(1, harmonics + 1)):
+        raise ValueError(f"the .ac did not land on the harmonics: {harmonic}")
+    return dict(zip(harmonic, wave["limiter_in"]))
+
+
+def worst_phase(response, harmonic):
+    """Source phase that puts harmonic n against the wanted tone's zero crossings."""
+    wanted, interferer = np.angle(response[1]), np.angle(response[harmonic])
+    return (harmonic * wanted + math.pi - interferer) % (2 * math.pi)
+
+
+def loudest_harmonic(response, low, high):
+    """Odd harmonic in [low, high] Hz that the filter passes the most."""
+    odd = [n for n in response if n % 2 == 1 and low <= n * WANTED_FREQUENCY <= high]
+    if not odd:
+        raise ValueError(f"no odd harmonic from {low} to {high} Hz")
+    return max(odd, key=lambda n: abs(response[n]))
 
 
 def linear_ranges(corner):
@@ -137,7 +157,7 @@ def linear_ranges(corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["sens", "blocker"])
+    parser.add_argument("mode", choices=["sens", "blocker", "blocker_hf"])
     args = parser.parse_args()
     corner = Corner()
 
@@ -148,10 +168,16 @@ def main():
     print(f"trim_end_code = {int(trim.end_code)}")
     held = lambda deck: deck.replace(".param code=16", f".param code={trim.code}")
 
-    phase = None
-    if args.mode == "blocker":
-        phase = interferer_phase(corner, held(circuit(corner, args.mode, ramp=False)))
+    phase, frequency = None, INTERFERER_FREQUENCY
+    if args.mode != "sens":
+        response = harmonic_response(corner, held(circuit(corner, args.mode, ramp=False)))
+        harmonic = 3 if args.mode == "blocker" else loudest_harmonic(response, 1e6, 3e6)
+        frequency = harmonic * WANTED_FREQUENCY
+        phase = worst_phase(response, harmonic)
+        print(f"interferer_khz = {frequency / 1e3:.0f}")
         print(f"interferer_phase_deg = {math.degrees(phase):.1f}")
+        level = abs(response[harmonic]) * INTERFERER_PEAK / (abs(response[1]) * WANTED_PEAK)
+        print(f"interferer_over_wanted_db = {20 * np.log10(level):.1f}")
 
     nodes = [f"v(xdut.{p}) v(xdut.{n})" for p, n, _ in OTA_NODES.values()]
     control = f"""
@@ -168,7 +194,8 @@ wrdata {args.mode}_ota.txt {' '.join(OTA_NODES)}
 .endc
 .end
 """
-    run(held(circuit(corner, args.mode, ramp=True, interferer_phase=phase)) + control, corner.folder, "tran")
+    run(held(circuit(corner, args.mode, ramp=True, interferer_phase=phase, interferer_frequency=frequency))
+        + control, corner.folder, "tran")
 
     wave = read_wrdata(corner.folder / f"{args.mode}_out.txt", ["v(out)", "comparator_in"])
     time = next(iter(wave.values()))
@@ -178,7 +205,7 @@ wrdata {args.mode}_ota.txt {' '.join(OTA_NODES)}
     print(f"edge_periods = {report.periods}")
     print(f"edge_errors = {report.errors}")
 
-    if args.mode == "blocker":
+    if args.mode != "sens":
         ranges = linear_ranges(corner)
         ota = read_wrdata(corner.folder / f"{args.mode}_ota.txt", list(OTA_NODES))
         window = next(iter(ota.values())) >= SETTLE

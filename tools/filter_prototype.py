@@ -62,11 +62,12 @@ def main():
                         help="relative f0 drift of a held trim code that the placement must survive")
     parser.add_argument("--drift-spread", type=float, default=2.5, help="passband spread allowed under drift, dB")
     parser.add_argument("--qmax", type=float, default=2.5, help="largest section Q allowed")
+    parser.add_argument("--qmin", type=float, default=0.5, help="smallest section Q allowed")
     parser.add_argument("--seed", type=int, default=11)
     parser.add_argument("--out", help="write the placement to this JSON file")
     args = parser.parse_args()
 
-    q = (0.5, args.qmax)
+    q = (args.qmin, args.qmax)
     bounds = [(60e3, 160e3), q, (60e3, 160e3), q, (80e3, 250e3), q,
               (300e3, 600e3), (100e3, 300e3), q, (350e3, 1500e3), (100e3, 300e3), q]
     result = optimize.differential_evolution(cost, bounds, args=(args.spread, args.drift, args.drift_spread), seed=args.seed,
@@ -83,8 +84,8 @@ def main():
     if placement["f_bp1"] > placement["f_bp2"]:
         for key in ("f", "q"):
             placement[f"{key}_bp1"], placement[f"{key}_bp2"] = placement[f"{key}_bp2"], placement[f"{key}_bp1"]
-    placement["generated_by"] = ("tools/filter_prototype.py --qmax {} --drift {} --seed {}"
-                                 .format(args.qmax, args.drift, args.seed))
+    placement["generated_by"] = ("tools/filter_prototype.py --qmin {} --qmax {} --drift {} --drift-spread {} --seed {}"
+                                 .format(args.qmin, args.qmax, args.drift, args.drift_spread, args.seed))
     text = json.dumps(placement, indent=1) + "\n"
     print(text, end="")
     if args.out:

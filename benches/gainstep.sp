@@ -1,0 +1,47 @@
+Galtone gain step: gain code 01 to 11 at 150 us, edges counted from 250 us
+.include ../circuits/galtone_bp1.spice
+.include ../circuits/galtone_bp.spice
+.include ../circuits/galtone_lp.spice
+.include ../circuits/galtone_notch.spice
+.include ../circuits/galtone_filter.spice
+.include ../circuits/galtone_limiter.spice
+.include ../circuits/galtone_top.spice
+
+* SUPPLY AND REFERENCE
+* 10 us ramp, no operating point
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Iref 0 iref pwl(0 0 10u 5u)
+
+* MIXER
+* 1 mV peak differential at 100 kHz, 1 kOhm a side at vdd/2
+Vcm cm 0 pwl(0 0 10u {vdd/2})
+Vsp sp cm sin(0 0.5m 100k)
+Vsn sn cm sin(0 -0.5m 100k)
+Rsp sp inp 1k
+Rsn sn inn 1k
+
+* CODES
+Vg1 g1src 0 pwl(0 0 150u 0 150.01u {vdd})
+Rg1 g1src gain1 1k
+Rg0 vdd gain0 1k
+Rh1 hyst1 0 1k
+Rh0 vdd hyst0 1k
+Rc4 vdd cap4 1k
+Rc3 cap3 0 1k
+Rc2 cap2 0 1k
+Rc1 cap1 0 1k
+Rc0 cap0 0 1k
+
+Xdut inp inn out iref gain0 gain1 hyst0 hyst1 cap0 cap1 cap2 cap3 cap4 vdd 0 galtone_top
+Cload out 0 50f
+
+.save v(inp) v(inn) v(out) v(xdut.fil_p) v(xdut.fil_n) v(xdut.lim_p) v(xdut.lim_n) i(vdd)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20n 450u 0 50n uic
+let filter_out = v(xdut.fil_p) - v(xdut.fil_n)
+wrdata gainstep_out.txt v(out) filter_out
+.endc
+.end
