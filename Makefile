@@ -1,4 +1,5 @@
 PYTHON := .venv/bin/python
+PYTHON_SYSTEM ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
@@ -7,7 +8,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 venv: .venv/.installed
 
 .venv/.installed: requirements.txt
-	python3 -m venv .venv
+	$(PYTHON_SYSTEM) -m venv .venv
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 

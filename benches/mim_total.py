@@ -39,7 +39,8 @@ def kind(name):
 
 
 def by_block(values):
-    """Sum of the MIM capacitors under each block of galtone_top."""
+    """Sum of the MIM capacitors under each block of galtone_top; AC couplings (the series MIM
+    XCp and XCn of galtone_couple) are summed apart, wherever they sit."""
     totals = defaultdict(float)
     for name, value in values.items():
         if kind(name) != "mim":
@@ -47,7 +48,7 @@ def by_block(values):
         path = name.split(".")
         if len(path) < 4 or path[1] != "xdut" or path[2] not in BLOCKS:
             raise ValueError(f"MIM {name} is outside the IP's blocks")
-        totals[BLOCKS[path[2]]] += value
+        totals["coupling" if path[-2] in ("xcp", "xcn") else BLOCKS[path[2]]] += value
     return dict(totals)
 
 

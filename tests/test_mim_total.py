@@ -13,7 +13,7 @@ LISTING = """
 
 def test_mim_by_block_leaves_out_wires_and_resistors():
     totals = by_block(read_listing(LISTING))
-    assert totals == {"filter": pytest.approx(10e-12), "limiter": pytest.approx(4.5e-12)}
+    assert totals == {"filter": pytest.approx(10e-12), "coupling": pytest.approx(4.5e-12)}
 
 
 def test_unknown_capacitor_fails():

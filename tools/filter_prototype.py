@@ -45,10 +45,10 @@ def figures(params, scale=1.0):
     return -gs.max(), gp.max() - gp.min()
 
 
-def cost(x, spread_max, drift, drift_spread_max):
+def cost(x, spread_max, drift, drift_spread_max, drift_up):
     rejection, spread = figures(x)
     penalty = 50 * max(0.0, spread - spread_max)
-    for scale in (1 - drift, 1 - drift / 2, 1 + drift / 2, 1 + drift):
+    for scale in (1 - drift, 1 - drift / 2, 1 + drift_up / 2, 1 + drift_up):
         moved_rejection, moved_spread = figures(x, scale)
         rejection = min(rejection, moved_rejection)
         penalty += 50 * max(0.0, moved_spread - drift_spread_max)
@@ -60,6 +60,7 @@ def main():
     parser.add_argument("--spread", type=float, default=1.5, help="passband spread allowed, dB")
     parser.add_argument("--drift", type=float, default=0.0,
                         help="relative f0 drift of a held trim code that the placement must survive")
+    parser.add_argument("--drift-up", type=float, help="upward drift, if not the same as --drift")
     parser.add_argument("--drift-spread", type=float, default=2.5, help="passband spread allowed under drift, dB")
     parser.add_argument("--qmax", type=float, default=2.5, help="largest section Q allowed")
     parser.add_argument("--qmin", type=float, default=0.5, help="smallest section Q allowed")
@@ -67,13 +68,14 @@ def main():
     parser.add_argument("--out", help="write the placement to this JSON file")
     args = parser.parse_args()
 
+    drift_up = args.drift if args.drift_up is None else args.drift_up
     q = (args.qmin, args.qmax)
     bounds = [(60e3, 160e3), q, (60e3, 160e3), q, (80e3, 250e3), q,
               (300e3, 600e3), (100e3, 300e3), q, (350e3, 1500e3), (100e3, 300e3), q]
-    result = optimize.differential_evolution(cost, bounds, args=(args.spread, args.drift, args.drift_spread), seed=args.seed,
+    result = optimize.differential_evolution(cost, bounds, args=(args.spread, args.drift, args.drift_spread, drift_up), seed=args.seed,
                                              maxiter=300, popsize=20, tol=1e-8, polish=True)
     rejection, spread = figures(result.x)
-    for scale in (1 - args.drift, 1 + args.drift):
+    for scale in (1 - args.drift, 1 + drift_up):
         moved_rejection, moved_spread = figures(result.x, scale)
         print(f"at f0 x {scale:.3f}: rejection {moved_rejection:.2f} dB, passband spread {moved_spread:.2f} dB")
     names = ["f_bp1", "q_bp1", "f_bp2", "q_bp2", "f_lp", "q_lp",
@@ -84,8 +86,9 @@ def main():
     if placement["f_bp1"] > placement["f_bp2"]:
         for key in ("f", "q"):
             placement[f"{key}_bp1"], placement[f"{key}_bp2"] = placement[f"{key}_bp2"], placement[f"{key}_bp1"]
-    placement["generated_by"] = ("tools/filter_prototype.py --qmin {} --qmax {} --drift {} --drift-spread {} --seed {}"
-                                 .format(args.qmin, args.qmax, args.drift, args.drift_spread, args.seed))
+    placement["generated_by"] = ("tools/filter_prototype.py --qmin {} --qmax {} --drift {} --drift-up {} "
+                                 "--drift-spread {} --seed {}".format(args.qmin, args.qmax, args.drift, drift_up,
+                                                                      args.drift_spread, args.seed))
     text = json.dumps(placement, indent=1) + "\n"
     print(text, end="")
     if args.out:

@@ -48,3 +48,28 @@ divider now sits at 0.6 vdd, which leaves the tails 0.30 V.
 The comparator's feedback resistors load its driver, so the pins jump when out switches. Reading the
 switching instant at vdd/2 made the 100 mV window 19 mV wider; the hyst bench reads the instant where
 out leaves its rail (10% or 90% of vdd).
+
+## Trim temperature lost at every reset
+
+The trim search sets `option temp=27` and then changes the code with `alterparam` and `reset`. A reset
+restores the deck's `.temp`, so a search run at 70 C quietly trimmed at 70 C. The search now sets the
+temperature again after every reset, and a unit test checks the order of the two lines.
+
+## Passband spread at 70 C with the code held
+
+The code is trimmed at 27 C and held, as a factory trim would be. With the fixed reference current
+the OTAs' Gm falls 7.7% from 27 to 70 C and rises 5.6% at 0 C (ota bench at tt), so f0 follows, and
+the 140 kHz edge slides into the skirt. The placement from `tools/filter_prototype.py --qmax 1.5
+--drift 0.08` predicts 2.44 dB of spread at f0 x 0.92 on ideal integrators; the transistor filter gives
+3.18-3.32 dB at 70 C at the three corners (filter bench), 1.9-2.0 dB at 0 C. Placements that hold
+2 dB over a 9-10% drift (`--qmin 0.7 --drift 0.09`) need 167-173 pF of drawn MIM once fitted, over the
+filter's 150 pF, and some fit the nodal equations only within 3 dB. The row stays open.
+
+## Noise above 20 nV/rtHz
+
+The noise bench gives 25.6 nV/rtHz at 27 C and 31.3 at 70 C. Each filter OTA has about 90 nV/rtHz
+at its input (thermal and 1/f at 2 uA, ota bench), and the eighteen OTAs after BP1 add up to about
+21.7 nV at the IP's input, because BP1 gives only about 4 dB at 100 kHz (its centre is 60 kHz). The
+preamp adds 11.0 nV, of which the bleed sources are a fifth. Raising the OTAs' Gm lowers their noise
+but raises every integrating capacitor in proportion, against the MIM budget; more gain in BP1 raises
+the interferer at the next OTAs' inputs. The row stays open.

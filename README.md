@@ -1,0 +1,120 @@
+# Galtone
+
+Galtone is the baseband I channel of a 402-405 MHz MICS receiver for an implant transceiver, on
+SKY130 at 1.8 V (1.62-1.98 V, 0-70 C). It takes the passive mixer's differential output from a
+2 kOhm source, amplifies it, selects the 60-140 kHz data band with a composite notched gm-C filter,
+and limits it to a rail-to-rail IF with one rising and one falling edge per cycle of the wanted tone.
+Its main figure is blocker immunity: a 119 uV wanted tone at 100 kHz decodes with a 3.77 mV
+interferer (30 dB stronger) at 300 kHz.
+
+```
+          gain[1:0]                cap[4:0]                                   hyst[1:0]
+ inp ─┐  ┌────────┐      ┌───────────────────────────────────────┐      ┌──────────┐   ┌───────────┐
+ 2k   ├──┤ preamp ├─C||R─┤ BP1 → BP2 → LP(peaking) → N1 → N2     ├─C||R─┤ limiter  ├───┤ hysteresis├── out
+ inn ─┘  └────────┘      │ composite notched gm-C filter         │      │ 4 stages │   │ comp+buf  │
+                         └───────────────────────────────────────┘      └──────────┘   └───────────┘
+ iref ── bias: one mirror tree from the bench's reference current to every block
+```
+
+![Whole channel at tt: chain bench, schematic](docs/chain_tt.png)
+
+## Results
+
+Every figure below is from `signoff run signoff/galtone.toml`, the run that CI makes, on the
+schematic (no block is drawn yet) at the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high
+res and cap) and fast (ff, 1.98 V, 70 C, low res and cap). The worst value over the corners is shown.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| function_typical: whole IP, 1 mV tone, edge errors | 0 | 0 of 19 periods | tt | met |
+| function: the same at every corner | 0 | 0 | all | met |
+| sensitivity: 119 uV, gain 11, hyst 00, after trim | 0 | 0 | all | met |
+| blocker: plus 3.77 mV at 300 kHz, worst phase | 0 | 0 | all | met |
+| ota_linear: OTA peak input over linear range | 1.0 | 0.67 | slow | met |
+| rejection, 300 kHz-3 MHz after trim (0, 27, 70 C) | 40 dB | 77.0 dB | fast, 0 C | met (stretch 46 dB met) |
+| passband spread, 60-140 kHz (0, 27, 70 C) | 3 dB | 3.32 dB | tt, 70 C | open |
+| noise, input-referred at 100 kHz | 20 nV/rtHz | 25.6 (27 C), 31.3 (70 C) | tt | open |
+| hysteresis width, 45 / 75 / 100 mV settings, 20 mismatch samples | 72-108 / 120-180 / 160-240 mV | 82.0-100.1 / 136.0-167.0 / 182.1-224.1 | all | met |
+| supply current with iref | 440 uA | 210.7 uA | tt | met |
+| cmfb_pm: every CMFB loop, lightest and heaviest node | 45 deg | 59.3 deg | fast | met |
+| model against transistors | 1 dB | | | not built |
+| logic bench, reset, flow | | | | not built |
+
+The project's own rows: a gain-code change from 01 to 11 during a run (0 edge errors after 100 us),
+the blocker with its interferer at the loudest odd harmonic from 1 to 3 MHz (1.1 MHz, 0 edge errors at
+every corner), the preamp's output common mode over the gain codes (spread under 0.1 mV) and the IP's MIM
+(193 pF: filter 150.1, couplings 43, against 200). Open items and their figures are listed in
+`signoff/pending`. The trim code chosen at 27 C is 19 at tt, 12 at slow and 27 at fast.
+
+![Filter response at tt](docs/filter_tt.png)
+
+The plots are schematic simulations: the filter bench at tt with the code held from 27 C (made by
+`tools/plot_filter.py` from the bench's run folders), and the chain bench at tt (made by `make demo`,
+`tools/demo.py`).
+
+## Use
+
+The project needs the tools of the `chip` machine: ngspice 45, the SKY130 kit at `$PDK_ROOT`, GNU
+make, Python 3.11 with venv, and `signoff`, the sign-off command installed on that machine (it is a
+tool the project needs, not part of it). Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off; while rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
+
+Two commands do everything on a fresh machine:
+
+```
+make demo    # whole-channel transient at tt: prints edge_errors, writes build/demo/chain_tt.png
+make test    # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
+```
+
+Both create the Python environment in `.venv` (numpy, scipy, control, matplotlib, pytest) on first use.
+`make gmid` writes the gm/ID tables that the block files cite into `build/gmid/`.
+While designing, one bench at one corner runs with
+`signoff sim signoff/galtone.toml BENCH --corner tt` (or `slow`, `fast`).
+
+## Ports of galtone_top
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62-1.98 V; vss is the substrate |
+| inp, inn | in | mixer output, 2 kOhm differential source, common mode vdd/2, DC-coupled |
+| iref | in | 5 uA into the pin (an NMOS diode, 0.6-0.7 V) |
+| gain1, gain0 | in | preamp gain: 11 = 26 dB, 10 = 20 dB, 01 = 14 dB, 00 = 8 dB |
+| hyst1, hyst0 | in | window half-width: 00 = 45 mV, 01 = 75 mV, 1x = 100 mV |
+| cap4 ... cap0 | in | filter capacitor code, binary, 10000 nominal; a higher code lowers f0 |
+| out | out | rail-to-rail limited IF, drives 50 fF |
+
+Control pins are static CMOS levels. Every switch makes its own complement, so the analog needs no
+logic to run.
+
+## Blocks
+
+| block | file | design | current (tt) |
+|---|---|---|---|
+| bias | circuits/galtone_bias.spice | NMOS diode on iref, PMOS mirrors of 5 uA to each block | 10 uA |
+| preamp | circuits/galtone_preamp.spice | LVT NMOS pair, 45 kOhm res_high_po loads with PMOS bleed, gain by switched source degeneration | 70 uA |
+| coupling | circuits/galtone_couple.spice | 4.4 pF MIM in series, 5 MOhm to the next stage's bias, 7.2 kHz | 0 |
+| filter | circuits/galtone_filter.spice and its sections | 20 OTAs, one CMFB loop on each of 10 integrating nodes, 5-bit MIM banks | 82 uA |
+| OTA | circuits/galtone_ota.spice, galtone_ota_in.spice | NMOS pair W/L 0.5 (input OTA 0.625 at 12 uA), PMOS loads on the CMFB line | 2 uA, 12 uA |
+| limiter | circuits/galtone_limiter.spice, galtone_limstage.spice | four AC-coupled resistively loaded NMOS pairs | 41 uA |
+| comparator | circuits/galtone_comp.spice | resistor-ratio window (R2/R1 = 40, 24, 18), two stages, inverter buffer | 10-15 uA |
+
+The filter's poles and zeros come from `tools/filter_prototype.py`, which places two band-pass
+biquads, a peaking low-pass and two notches for the largest rejection that survives an 8% drift of
+f0 with the code held, and `tools/filter_fit.py`, which fits all twelve integrating capacitors to
+that placement on the filter's nodal equations, with each notch's feed-forward capacitor loading the
+section before it. The composite of band-pass, notch and peaking low-pass sections, and the OTA with active load and
+common-mode feedback, follow *Medical Implant Receiver System* (M. Stevens, doctoral dissertation,
+Arizona State University, 2012), chapter "Circuit Design", sections "BPF" (Transfer Function Design,
+Implementation) and "LIMITER".
+
+## Files
+
+| folder | contents |
+|---|---|
+| circuits/ | one subcircuit a file; levels above the leaf cells (sections, filter, limiter, top) are included by the benches |
+| benches/ | ngspice decks and the command benches (trim search, whole-IP runs) with their measurement scripts |
+| galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
+| tools/ | gm/ID extraction, filter placement and capacitor fit, the demo |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| tests/ | unit tests; tests/cases holds the project's own inputs |
+| docs/ | design notes, design-review table, plots |
