@@ -1,9 +1,9 @@
 * Filter OTA: NMOS pair with PMOS current-source loads, 2 uA tail
 .subckt galtone_ota inp inn outp outn vcmfb vbn vdd vss
 
-* input pair, 1 uA each
+* input pair, 1 uA each, gm/ID 13.7 (Gm 13.7 uS at tt, ota bench)
 * XM1 on inp drains into outn, so outp follows inp. W/L 0.5 for about 60 mV of linear range
-* and a Gm that keeps the filter's MIM within 150 pF; L 8 for output resistance and 1/f noise.
+* and a Gm that holds the filter's MIM near 150 pF; L 8 for output resistance and 1/f noise.
 XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,13 +1,14 @@
-* Input OTA of the first band-pass: galtone_ota at four times the tail current, 12 uA
-* The same input pair at 6 uA each about doubles the overdrive, so the linear range and gm.
+* Input OTA of the first band-pass: the galtone_ota topology at 12 uA, six times its tail
+* At 6 uA a side its pair has about twice the overdrive of galtone_ota's, so about twice the linear
+* range, and 2.9 times the Gm.
 .subckt galtone_ota_in inp inn outp outn vcmfb vbn vdd vss
 
-* input pair, 6 uA each
+* input pair, 6 uA each, gm/ID 6.7 (Gm 40.2 uS at tt, ota bench)
 * W/L 0.625 for 134 mV of linear range at the slow corner, where 125 mV is needed
 XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* loads, 6 uA each, four galtone_ota loads
+* loads, 6 uA each, six galtone_ota loads wide
 XM3 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XM4 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 

@@ -73,3 +73,11 @@ at its input (thermal and 1/f at 2 uA, ota bench), and the eighteen OTAs after B
 preamp adds 11.0 nV, of which the bleed sources are a fifth. Raising the OTAs' Gm lowers their noise
 but raises every integrating capacitor in proportion, against the MIM budget; more gain in BP1 raises
 the interferer at the next OTAs' inputs. The row stays open.
+
+## OTA gain on a node under 46 dB
+
+Each OTA alone has 48-49 dB of gm over its output conductance (ota bench), but two or three outputs
+share an integrating node, and the node's gain falls to about 42.5 dB, or 41.7 dB on BP1's node 1 with
+galtone_ota_in (slow corner). The nfet's Early voltage levels off near 27 V at L 8 um and beyond, so
+longer devices do not help. The notches still give 77 dB of rejection (filter bench), so the plan's
+46 dB figure is not needed for the rows; it is kept here as a known shortfall.
