@@ -1,14 +1,17 @@
-Galtone filter common-mode feedback: loop phase margin at the lightest and heaviest node
+Galtone filter common-mode feedback: loop phase margin at the lightest and heaviest nodes of each OTA kind
 .include ../circuits/galtone_bias.spice
 .include ../circuits/galtone_fbias.spice
 .include ../circuits/galtone_ota.spice
 .include ../circuits/galtone_ota_in.spice
+.include ../circuits/galtone_ota_wide.spice
 .include ../circuits/galtone_cmfb.spice
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 Vddh vddh 0 {vdd}
+Vddw vddw 0 {vdd}
+Vddv vddv 0 {vdd}
 Iref vdd iref 5u
 Xbias iref ib_pre ib_filt ib_lim ib_comp vdd 0 galtone_bias
 Vpre ib_pre 0 0.6
@@ -47,6 +50,36 @@ Xh5 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
 Xh6 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
 Xcmdh dhp dhn vcm gatedh vbn vdd 0 galtone_cmfb
 Xcapdh dhp dhn sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
+
+* LIGHTEST NODE OF BP2
+* one galtone_ota_wide output, one galtone_ota_wide input, 5 pF
+Xv1 vcm vcm vp vn gatev vbn vdd 0 galtone_ota_wide
+Xcmv vp vn vcm fbv vbn vddv 0 galtone_cmfb
+Vbrv gatev fbv dc 0 ac 0
+Ibrv 0 fbv dc 0 ac 0
+Xcapv vp vn sky130_fd_pr__cap_mim_m3_1 w=49.2 l=49.2
+
+* load OTA, on a node of its own
+Xv2 vp vn dvp dvn gatedv vbn vdd 0 galtone_ota_wide
+Xcmdv dvp dvn vcm gatedv vbn vdd 0 galtone_cmfb
+Xcapdv dvp dvn sky130_fd_pr__cap_mim_m3_1 w=49.2 l=49.2
+
+* HEAVIEST NODE OF BP2
+* galtone_ota_in and two galtone_ota_wide outputs, three galtone_ota_wide inputs, 15 pF
+Xw1 vcm vcm wp wn gatew vbn vdd 0 galtone_ota_in
+Xw2 vcm vcm wp wn gatew vbn vdd 0 galtone_ota_wide
+Xw3 vcm vcm wp wn gatew vbn vdd 0 galtone_ota_wide
+Xcmw wp wn vcm fbw vbn vddw 0 galtone_cmfb
+Vbrw gatew fbw dc 0 ac 0
+Ibrw 0 fbw dc 0 ac 0
+Xcapw wp wn sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
+
+* load OTAs, on a node of their own
+Xw4 wp wn dwp dwn gatedw vbn vdd 0 galtone_ota_wide
+Xw5 wp wn dwp dwn gatedw vbn vdd 0 galtone_ota_wide
+Xw6 wp wn dwp dwn gatedw vbn vdd 0 galtone_ota_wide
+Xcmdw dwp dwn vcm gatedw vbn vdd 0 galtone_cmfb
+Xcapdw dwp dwn sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
 
 .control
 set num_threads=1
@@ -122,10 +155,62 @@ echo "pm_heavy_deg = $&pm_heavy_deg"
 echo "fc_heavy_mhz = $&fc_heavy_mhz"
 echo "loop_dc_heavy_db = $&dc_heavy_db"
 wrdata loop_heavy.txt t
+alter Ibrh acmag=0
+
+alter Vbrw acmag=1
+ac dec 40 1 1g
+let vx = v(fbw)
+let vy = v(gatew)
+alter Vbrw acmag=0
+alter Ibrw acmag=1
+ac dec 40 1 1g
+let iv = i(vbrw)
+let tv = -ac5.vx / ac5.vy
+let ti = -(1 + iv) / iv
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fc_wide when tdb=0 cross=1 > /dev/null
+meas ac ph_wide find tph at=fc_wide > /dev/null
+let pm_wide_deg = 180 + ph_wide - 360 * floor((tph[0] + 180) / 360)
+let dc_wide_db = tdb[0]
+let fc_wide_mhz = fc_wide / 1e6
+echo "pm_wide_deg = $&pm_wide_deg"
+echo "fc_wide_mhz = $&fc_wide_mhz"
+echo "loop_dc_wide_db = $&dc_wide_db"
+wrdata loop_wide.txt t
+alter Ibrw acmag=0
+
+alter Vbrv acmag=1
+ac dec 40 1 1g
+let vx = v(fbv)
+let vy = v(gatev)
+alter Vbrv acmag=0
+alter Ibrv acmag=1
+ac dec 40 1 1g
+let iv = i(vbrv)
+let tv = -ac7.vx / ac7.vy
+let ti = -(1 + iv) / iv
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fc_wlight when tdb=0 cross=1 > /dev/null
+meas ac ph_wlight find tph at=fc_wlight > /dev/null
+let pm_wide_light_deg = 180 + ph_wlight - 360 * floor((tph[0] + 180) / 360)
+let fc_wide_light_mhz = fc_wlight / 1e6
+echo "pm_wide_light_deg = $&pm_wide_light_deg"
+echo "fc_wide_light_mhz = $&fc_wide_light_mhz"
+wrdata loop_wide_light.txt t
 
 let pm_deg = ac2.pm_light_deg
-if pm_heavy_deg < pm_deg
-  let pm_deg = pm_heavy_deg
+if ac4.pm_heavy_deg < pm_deg
+  let pm_deg = ac4.pm_heavy_deg
+end
+if ac6.pm_wide_deg < pm_deg
+  let pm_deg = ac6.pm_wide_deg
+end
+if pm_wide_light_deg < pm_deg
+  let pm_deg = pm_wide_light_deg
 end
 echo "pm_deg = $&pm_deg"
 .endc

@@ -1,6 +1,6 @@
 Galtone gain step: gain code 01 to 11 at 150 us, edges counted from 250 us
 .include ../circuits/galtone_bp1.spice
-.include ../circuits/galtone_bp.spice
+.include ../circuits/galtone_bp2.spice
 .include ../circuits/galtone_lp.spice
 .include ../circuits/galtone_notch.spice
 .include ../circuits/galtone_filter.spice

@@ -1,9 +1,10 @@
 """Sensitivity and blocker benches: trim search at 27 C, then the whole IP from a supply ramp.
 
-The blocker's interferer phase is set from the bench's own .ac so that, at the limiter input, it
-meets the wanted tone at the worst phase. For an odd harmonic n of the wanted tone that is
-sin(x) + r sin(n x + pi): the interferer's slope opposes the wanted tone's at every zero crossing.
-The blocker_hf mode puts the interferer at the odd harmonic from 1 to 3 MHz where the filter passes
+The blocker's interferer phase is set from the bench's own .ac so that it meets the wanted tone at
+the worst phase at the input of the first limiter stage that compresses at sensitivity, where the
+crossings are decided, since each coupling ahead of it turns the interferer against the wanted tone.
+For an odd harmonic n of the wanted tone that is sin(x) + r sin(n x + pi): the interferer's slope
+opposes the wanted tone's at every zero crossing. The blocker_hf mode puts the interferer at the odd harmonic from 1 to 3 MHz where the filter passes
 the most, with the same level and phase rule.
 """
 import argparse
@@ -26,20 +27,24 @@ INTERFERER_FREQUENCY = 300e3
 STOP = 400e-6
 SETTLE = 200e-6
 
-# Differential input pairs of the filter's OTAs, and the kind of OTA on each.
+# Differential nodes of the filter, with the narrowest kind of OTA input on each.
 OTA_NODES = {
-    "bp1_input": ("xfilt.in_p", "xfilt.in_n", "input"),
-    "bp1_node1": ("xfilt.s1p", "xfilt.s1n", "regular"),
-    "bp1_node2": ("xfilt.xbp1.n2p", "xfilt.xbp1.n2n", "regular"),
-    "bp2_node1": ("xfilt.s2p", "xfilt.s2n", "regular"),
-    "bp2_node2": ("xfilt.xbp2.n2p", "xfilt.xbp2.n2n", "regular"),
-    "lp_node1": ("xfilt.xlp.n1p", "xfilt.xlp.n1n", "regular"),
-    "lp_node2": ("xfilt.s3p", "xfilt.s3n", "regular"),
-    "n1_node1": ("xfilt.s4p", "xfilt.s4n", "regular"),
-    "n1_node2": ("xfilt.xn1.n2p", "xfilt.xn1.n2n", "regular"),
-    "n2_node1": ("fil_p", "fil_n", "regular"),
-    "n2_node2": ("xfilt.xn2.n2p", "xfilt.xn2.n2n", "regular"),
+    "bp1_input": ("xfilt.in_p", "xfilt.in_n", "galtone_ota_in"),
+    "bp1_node1": ("xfilt.s1p", "xfilt.s1n", "galtone_ota_wide"),
+    "bp1_node2": ("xfilt.xbp1.n2p", "xfilt.xbp1.n2n", "galtone_ota"),
+    "bp2_node1": ("xfilt.s2p", "xfilt.s2n", "galtone_ota_wide"),
+    "bp2_node2": ("xfilt.xbp2.n2p", "xfilt.xbp2.n2n", "galtone_ota_wide"),
+    "lp_node1": ("xfilt.xlp.n1p", "xfilt.xlp.n1n", "galtone_ota_wide"),
+    "lp_node2": ("xfilt.s3p", "xfilt.s3n", "galtone_ota"),
+    "n1_node1": ("xfilt.s4p", "xfilt.s4n", "galtone_ota"),
+    "n1_node2": ("xfilt.xn1.n2p", "xfilt.xn1.n2n", "galtone_ota"),
+    "n2_node1": ("fil_p", "fil_n", "galtone_ota"),
+    "n2_node2": ("xfilt.xn2.n2p", "xfilt.xn2.n2n", "galtone_ota"),
 }
+
+# Inputs of the limiter's stages and of the comparator, in signal order.
+STAGE_INPUTS = [("xlim.g1p", "xlim.g1n"), ("xlim.g2p", "xlim.g2n"), ("xlim.g3p", "xlim.g3n"),
+                ("xlim.g4p", "xlim.g4n"), ("lim_p", "lim_n")]
 
 CIRCUIT = """Galtone {name} bench
 {preamble}
@@ -90,6 +95,33 @@ wrdata {cell}_sweep.txt iout
 .end
 """
 
+STAGE_SWEEP = """Galtone limiter stage sweep
+{preamble}
+Vdd vdd 0 {{vdd}}
+Iref 0 iref 5u
+Xbias iref ib_pre ib_filt ib_lim ib_comp vdd 0 galtone_bias
+Vpre ib_pre 0 0.6
+Vfilt ib_filt 0 0.6
+Vcomp ib_comp 0 0.6
+* the limiter's own bias diode and coupling bias, as in galtone_limiter
+XMB ib_lim ib_lim 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRtop vdd vref 0 sky130_fd_pr__res_high_po_0p35 l=720
+XRbot vref 0 0 sky130_fd_pr__res_high_po_0p35 l=1080
+Vid vid 0 0
+Einp inp vref vid 0 0.5
+Einn inn vref vid 0 -0.5
+Xstage inp inn outp outn ib_lim vdd 0 galtone_limstage
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vid -0.3 0.3 1m
+let vout = v(outp) - v(outn)
+wrdata stage_sweep.txt vout
+.endc
+.end
+"""
+
 
 def circuit(corner, name, ramp, interferer_phase=None, interferer_frequency=INTERFERER_FREQUENCY):
     supply = "pwl(0 0 10u {vdd})" if ramp else "dc {vdd}"
@@ -110,26 +142,40 @@ def circuit(corner, name, ramp, interferer_phase=None, interferer_frequency=INTE
                           wanted_p=wanted(""), wanted_n=wanted("-"), interferer=interferer, codes=codes)
 
 
-def harmonic_response(corner, deck):
-    """Response from the input to the limiter input at every harmonic of the wanted tone to 3 MHz."""
+def harmonic_responses(corner, deck):
+    """Response from the input to each stage input at every harmonic of the wanted tone to 3 MHz."""
     harmonics = int(3e6 // WANTED_FREQUENCY)
+    names = [f"stage{number}" for number in range(1, len(STAGE_INPUTS) + 1)]
     control = f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac lin {harmonics} {WANTED_FREQUENCY} {harmonics * WANTED_FREQUENCY}
-let limiter_in = v(xdut.fil_p) - v(xdut.fil_n)
-wrdata phase_ac.txt limiter_in
+{chr(10).join(f"let {name} = v(xdut.{p}) - v(xdut.{n})" for name, (p, n) in zip(names, STAGE_INPUTS))}
+wrdata phase_ac.txt {' '.join(names)}
 .endc
 .end
 """
     run(deck + control, corner.folder, "phase")
-    wave = read_wrdata_complex(corner.folder / "phase_ac.txt", ["limiter_in"])
+    wave = read_wrdata_complex(corner.folder / "phase_ac.txt", names)
     harmonic = np.rint(next(iter(wave.values())).real / WANTED_FREQUENCY).astype(int)
     if list(harmonic) != list(range(1, harmonics + 1)):
         raise ValueError(f"the .ac did not land on the harmonics: {harmonic}")
-    return dict(zip(harmonic, wave["limiter_in"]))
+    return [dict(zip(harmonic, wave[name])) for name in names]
+
+
+def compressing_stage(responses, linear_input):
+    """Index of the first stage whose wanted tone at sensitivity exceeds its linear input range.
+
+    The crossings are decided there; if no limiter stage compresses, the comparator decides them.
+    """
+    if linear_input <= 0:
+        raise ValueError(f"linear input range {linear_input} is not positive")
+    for index, response in enumerate(responses[:-1]):
+        if abs(response[1]) * WANTED_PEAK >= linear_input:
+            return index
+    return len(responses) - 1
 
 
 def worst_phase(response, harmonic):
@@ -146,9 +192,15 @@ def loudest_harmonic(response, low, high):
     return max(odd, key=lambda n: abs(response[n]))
 
 
+def stage_linear_range(corner):
+    run(STAGE_SWEEP.format(preamble=corner.preamble()), corner.folder, "stage_sweep")
+    sweep = read_wrdata(corner.folder / "stage_sweep.txt", ["vout"])
+    return linear_range(next(iter(sweep.values())), sweep["vout"])
+
+
 def linear_ranges(corner):
     ranges = {}
-    for cell in ("galtone_ota", "galtone_ota_in"):
+    for cell in ("galtone_ota", "galtone_ota_in", "galtone_ota_wide"):
         run(OTA_SWEEP.format(preamble=corner.preamble(), cell=cell), corner.folder, f"{cell}_sweep")
         sweep = read_wrdata(corner.folder / f"{cell}_sweep.txt", ["iout"])
         ranges[cell] = linear_range(next(iter(sweep.values())), sweep["iout"])
@@ -170,10 +222,15 @@ def main():
 
     phase, frequency = None, INTERFERER_FREQUENCY
     if args.mode != "sens":
-        response = harmonic_response(corner, held(circuit(corner, args.mode, ramp=False)))
+        responses = harmonic_responses(corner, held(circuit(corner, args.mode, ramp=False)))
+        stage_range = stage_linear_range(corner)
+        stage = compressing_stage(responses, stage_range)
+        response = responses[stage]
         harmonic = 3 if args.mode == "blocker" else loudest_harmonic(response, 1e6, 3e6)
         frequency = harmonic * WANTED_FREQUENCY
         phase = worst_phase(response, harmonic)
+        print(f"stage_linear_mv = {1e3 * stage_range:.1f}")
+        print(f"phase_stage = {stage + 1}")
         print(f"interferer_khz = {frequency / 1e3:.0f}")
         print(f"interferer_phase_deg = {math.degrees(phase):.1f}")
         level = abs(response[harmonic]) * INTERFERER_PEAK / (abs(response[1]) * WANTED_PEAK)
@@ -210,11 +267,13 @@ wrdata {args.mode}_ota.txt {' '.join(OTA_NODES)}
         ota = read_wrdata(corner.folder / f"{args.mode}_ota.txt", list(OTA_NODES))
         window = next(iter(ota.values())) >= SETTLE
         peaks = {name: np.abs(ota[name][window]).max() for name in OTA_NODES}
-        limits = {name: ranges["galtone_ota_in" if kind == "input" else "galtone_ota"]
-                  for name, (_, _, kind) in OTA_NODES.items()}
+        limits = {name: ranges[kind] for name, (_, _, kind) in OTA_NODES.items()}
         worst, where = ratio(peaks, limits)
+        for name in OTA_NODES:
+            print(f"peak_{name}_ratio = {peaks[name] / limits[name]:.3f}")
         print(f"ota_linear_mv = {1e3 * ranges['galtone_ota']:.1f}")
         print(f"ota_in_linear_mv = {1e3 * ranges['galtone_ota_in']:.1f}")
+        print(f"ota_wide_linear_mv = {1e3 * ranges['galtone_ota_wide']:.1f}")
         print(f"ota_worst_peak_mv = {1e3 * peaks[where]:.1f}")
         print(f"ota_linear_ratio = {worst:.3f}")
 

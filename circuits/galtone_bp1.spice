@@ -5,13 +5,14 @@
 
 * NODE 1 (output)
 XIN inp inn outp outn fb1 vbn vdd vss galtone_ota_in
-XQ outp outn outn outp fb1 vbn vdd vss galtone_ota
+* the OTAs that read node 1 are wide: it carries the interferer, 40 mV at the slow corner
+XQ outp outn outn outp fb1 vbn vdd vss galtone_ota_wide
 X21 n2p n2n outn outp fb1 vbn vdd vss galtone_ota
 XCM1 outp outn vcm fb1 vbn vdd vss galtone_cmfb
 XC1 outp outn c0 c1 c2 c3 c4 vdd vss galtone_capbank cnom={c1nom}
 
 * NODE 2
-X12 outp outn n2p n2n fb2 vbn vdd vss galtone_ota
+X12 outp outn n2p n2n fb2 vbn vdd vss galtone_ota_wide
 XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 XC2 n2p n2n c0 c1 c2 c3 c4 vdd vss galtone_capbank cnom={c2nom}
 

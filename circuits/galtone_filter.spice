@@ -1,4 +1,6 @@
 * Composite notched gm-C filter: BP1 -> BP2 -> LP -> N1 -> N2
+* Gain sits in BP2 (about +9 dB at 100 kHz), after BP1 has filtered the interferer; the LP and
+* notches have a DC gain of 1.
 * Placement: tools/placement.json, from tools/filter_prototype.py. It keeps more than 62 dB from
 * 300 kHz to 3 MHz, and under 2.5 dB of spread from 60 to 140 kHz, while a held code's f0 drifts
 * by 8%, so a code trimmed at 27 C holds at 0 and 70 C.
@@ -12,7 +14,7 @@ Xcouple inp inn in_p in_n vcm vss galtone_couple
 
 * SECTIONS
 Xbp1 in_p in_n s1p s1n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_bp1 c1nom=26.79p c2nom=12.03p
-Xbp2 s1p s1n s2p s2n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_bp c1nom=8.61p c2nom=4.35p
+Xbp2 s1p s1n s2p s2n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_bp2 c1nom=8.61p c2nom=4.35p
 Xlp s2p s2n s3p s3n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_lp c1nom=4.89p c2nom=11.87p
 Xn1 s3p s3n s4p s4n c0 c1 c2 c3 c4 vcm vbn n1g1 n1g1 n1g2 n1g2 vdd vss galtone_notch1
 Xn2 s4p s4n outp outn c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_notch c1nom=4.41p c2nom=2.19p cxnom=7.48p

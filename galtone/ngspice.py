@@ -10,7 +10,7 @@ CIRCUITS = ROOT / "circuits"
 
 # Levels above the leaf cells, in the order a deck includes them.
 LEVELS = {
-    "filter": ["galtone_bp1", "galtone_bp", "galtone_lp", "galtone_notch", "galtone_filter"],
+    "filter": ["galtone_bp1", "galtone_bp2", "galtone_lp", "galtone_notch", "galtone_filter"],
     "limiter": ["galtone_limiter"],
 }
 LEVELS["top"] = LEVELS["filter"] + LEVELS["limiter"] + ["galtone_top"]

@@ -1,0 +1,26 @@
+* Second band-pass biquad, the filter's gain stage: two-integrator loop, band-pass taken at node 1
+* w0 = K / sqrt(C1 C2), Q = sqrt(C1 / C2) with equal loop OTAs (K = Gm / 2 for floating C)
+* centre gain Gm_in / Gm_q = 2.8 at tt. The interferer has passed BP1 here, and a band-pass has
+* no DC gain to multiply the OTAs' offsets.
+.subckt galtone_bp2 inp inn outp outn c0 c1 c2 c3 c4 vcm vbn vdd vss c1nom=20p c2nom=10p
+
+* NODE 1 (output)
+* The gain puts up to 50 mV of interferer on this node at the slow corner, so every OTA that
+* reads it is galtone_ota_wide.
+XIN inp inn outp outn fb1 vbn vdd vss galtone_ota_in
+XQ outp outn outn outp fb1 vbn vdd vss galtone_ota_wide
+X21 n2p n2n outn outp fb1 vbn vdd vss galtone_ota_wide
+XCM1 outp outn vcm fb1 vbn vdd vss galtone_cmfb
+XC1 outp outn c0 c1 c2 c3 c4 vdd vss galtone_capbank cnom={c1nom}
+
+* NODE 2
+X12 outp outn n2p n2n fb2 vbn vdd vss galtone_ota_wide
+XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
+XC2 n2p n2n c0 c1 c2 c3 c4 vdd vss galtone_capbank cnom={c2nom}
+
+* wire loads
+Cw1 n2p vss 1f
+Cw2 n2n vss 1f
+Cw3 fb1 vss 1f
+Cw4 fb2 vss 1f
+.ends
