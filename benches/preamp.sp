@@ -40,6 +40,17 @@ foreach c 3 2 1 0
   let iddv = -i(vdd)*1e6
   echo "cm_v_c$c = $&cmv"
   echo "idd_ua_c$c = $&iddv"
+  if $c = 3
+    * headroom: vds over vdsat of the pair, a tail, a bleed and the bleed's mirror
+    let sat_pair = 1e3*(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let sat_tail = 1e3*(@m.xdut.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
+    let sat_bleed = 1e3*(@m.xdut.xmb1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmb1.msky130_fd_pr__pfet_01v8[vdsat])
+    let sat_mirror = 1e3*(@m.xdut.xmn3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmn3.msky130_fd_pr__nfet_01v8[vdsat])
+    echo "sat_pair_mv = $&sat_pair"
+    echo "sat_tail_mv = $&sat_tail"
+    echo "sat_bleed_mv = $&sat_bleed"
+    echo "sat_mirror_mv = $&sat_mirror"
+  end
   ac dec 10 1k 100meg
   let gdb = db(v(outp) - v(outn))
   meas ac g100 find gdb at=100k

@@ -81,3 +81,25 @@ share an integrating node, and the node's gain falls to about 42.5 dB, or 41.7 d
 galtone_ota_in (slow corner). The nfet's Early voltage levels off near 27 V at L 8 um and beyond, so
 longer devices do not help. The notches still give 77 dB of rejection (filter bench), so the plan's
 46 dB figure is not needed for the rows; it is kept here as a known shortfall.
+
+## Preamp pair at an eighth of its width
+
+The input pair was written as W 50 / L 1 with mult=8, meant as W 400. The kit's mult only scales
+the mismatch draw, so each side was one W 50 device at gm/ID 18 (70 C), and its channel noise gave
+10.9 of the preamp's 12.4 nV/rtHz (noise bench, tt, 70 C). Every copied kit device now carries m for
+its width and mult for its matching draw.
+
+## Preamp noise over its 10 nV/rtHz share
+
+At its full width the pair still left the preamp at 9.9 nV/rtHz (noise bench, tt, 70 C). The kit's
+thermal noise model puts about 1.4 times 4kT/gm at the pair's gate in weak inversion, so each side
+needs about 1 mS for the pair's share to fall to 7.4 nV. The degeneration switches added about
+270 Ohm in series with the input at code 11, and the bleeds ran at gm 110 uS each. The tails now
+give 44 uA a side (gm/ID 24, gm 1.06 mS at 27 C), the bleeds 15 uA at gm/ID 7 and L 4, and the
+switches are 100 and 50 um wide (42 Ohm at code 11). The preamp gives 7.85 nV/rtHz at 70 C and
+6.90 at 27 C (noise bench, tt) and draws 90 uA from vdd plus its 5 uA reference.
+
+A load without bleed was tried first. At 45 uA a side the load's drop left the pair 0.28 V from
+drain to source at tt, where its ro of 63 kOhm held code 11 to 25.7 dB, and larger loads
+lowered the gain. The bleed keeps the output at 1.04 V at tt and 0.82 V at the slow corner (preamp
+bench), with the pair 0.49 V above saturation there.
