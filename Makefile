@@ -3,7 +3,7 @@ PYTHON_SYSTEM ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: venv gmid demo unit signoff test clean
+.PHONY: venv gmid demo unit signoff test crossings clean
 
 venv: .venv/.installed
 
@@ -27,6 +27,14 @@ signoff: venv
 test: unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# each block's shortest bench at the pairings of process, supply, temperature and passives that the
+# three sign-off corners leave out; run once before the corners close, results in doc/crossings.md
+CROSSING_CORNERS := ff_low_supply,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := preamp ota cmfb limiter hyst filter chain
+
+crossings: venv
+	signoff sim crossings/galtone.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 1 --out build/crossings
 
 clean:
 	rm -rf build

@@ -10,18 +10,18 @@ from collections import defaultdict
 from pathlib import Path
 
 BLOCKS = {"xpre": "preamp", "xfilt": "filter", "xlim": "limiter", "xcomp": "comparator", "xbias": "bias"}
-DEVICE = re.compile(r"^\s*\d+\s*:\s*(c\.\S+)\s+\S+\s+\S+\s+(?:c=\s*)?(\S+)", re.IGNORECASE)
+DEVICE = re.compile(r"^\s*\d+\s*:\s*(c\.\S+)\s+\S+\s+\S+\s+(?:c=\s*)?(\S+)(?:\s+m=\s*(\S+))?", re.IGNORECASE)
 
 
 def read_listing(text):
-    """Names and values of the capacitors in the listing of 'listing e'."""
+    """Names and values of the capacitors in the listing of 'listing e', times their m."""
     values = {}
     for line in text.splitlines():
         found = DEVICE.match(line)
         if found:
-            name, value = found.group(1).lower(), found.group(2)
+            name, value, copies = found.group(1).lower(), found.group(2), found.group(3)
             scale = {"f": 1e-15, "p": 1e-12}.get(value[-1].lower(), 1.0)
-            values[name] = float(value[:-1] if scale != 1.0 else value) * scale
+            values[name] = float(value[:-1] if scale != 1.0 else value) * scale * float(copies or 1)
     if not values:
         raise ValueError("no capacitor in the listing")
     return values

@@ -8,12 +8,13 @@ LISTING = """
   3967 : c.xdut.xfilt.xbp1.xc1.xcf1.c1 xdut.xfilt.s1p xdut.xfilt.s1n c=    8.0e-12
   3967 : c.xdut.xfilt.xn1.xcxp.xcf1.c1 xdut.xfilt.s3p xdut.xfilt.s4p c=    2.0e-12
   3967 : c.xdut.xlim.xc1.xcp.c1 xdut.fil_p xdut.xlim.g1p c=    4.5e-12
+  3540 : c.xdut.xfilt.xn1.xc1f1.c1 xdut.xfilt.s4p xdut.xfilt.s4n c=    5.0e-14     m=    3.4e+01
 """
 
 
 def test_mim_by_block_leaves_out_wires_and_resistors():
     totals = by_block(read_listing(LISTING))
-    assert totals == {"filter": pytest.approx(10e-12), "coupling": pytest.approx(4.5e-12)}
+    assert totals == {"filter": pytest.approx(11.7e-12), "coupling": pytest.approx(4.5e-12)}
 
 
 def test_unknown_capacitor_fails():

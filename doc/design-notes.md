@@ -13,8 +13,8 @@ The pair is now nfet_01v8_lvt (W 400 / L 1), whose source sits near 0.25 V at th
 
 A gain of 20 from a resistively loaded pair needs RL times the branch current equal to 20 / (gm/ID),
 over 1 V at gm/ID 17, which leaves the output below the source at 1.62 V. PMOS bleed sources now carry
-about 13 uA of each branch's 30 uA, so the 45 kOhm load drops 0.76 V at tt (preamp bench: output
-common mode 1.04 V at tt, 0.78 V at slow).
+part of each branch's current, so the load drops about 0.76 V at tt (now 26 kOhm carrying 29 of
+44 uA; preamp bench: output common mode 1.04 V at tt, 0.82 V at slow).
 
 ## Notch feed-forward loads the section before it
 
@@ -67,12 +67,33 @@ filter's 150 pF, and some fit the nodal equations only within 3 dB. The row stay
 
 ## Noise above 20 nV/rtHz
 
-The noise bench gives 25.6 nV/rtHz at 27 C and 31.3 at 70 C. Each filter OTA has about 90 nV/rtHz
-at its input (thermal and 1/f at 2 uA, ota bench), and the eighteen OTAs after BP1 add up to about
-21.7 nV at the IP's input, because BP1 gives only about 4 dB at 100 kHz (its centre is 60 kHz). The
-preamp adds 11.0 nV, of which the bleed sources are a fifth. Raising the OTAs' Gm lowers their noise
-but raises every integrating capacitor in proportion, against the MIM budget; more gain in BP1 raises
-the interferer at the next OTAs' inputs. The row stays open.
+The first whole channel gave 25.6 nV/rtHz at 27 C and 31.3 at 70 C (noise bench, tt). Each filter
+OTA has about 90 nV/rtHz at its input (thermal and 1/f at 2 uA, ota bench), and the eighteen OTAs
+after BP1 added about 21.7 nV at the IP's input at 27 C (N1 14.0, LP 12.0, BP2 9.1, N2 6.8), because
+the filter ran at about 0 dB after BP1. Raising the OTAs' Gm lowers their noise but raises every
+integrating capacitor with it, against the MIM budget.
+
+The gain now sits in BP2, whose input OTA is galtone_ota_in (Gm 2.9 times the loop OTAs'), so every
+section after it is referred through about +9 dB more. BP2 is a band-pass, so it has no DC gain to
+multiply offsets, and the LP and notches keep a DC gain of 1. With the preamp's own fix below, the
+noise bench gives 13.4 nV/rtHz at 27 C and 15.8 at 70 C (tt, schematic), of which the sections
+after BP1 give 6.8 at 70 C.
+
+## Interferer on the nodes after the gain
+
+With BP2's gain in place and regular OTAs elsewhere, the slow-corner blocker run put 41 mV of
+interferer on the LP's first node (0.76 of a 54 mV range) and 37 mV on BP1's output. Both nodes
+now feed only galtone_ota_wide inputs: the galtone_ota topology at W/L 0.23 and 4 uA, with about
+galtone_ota's Gm (13.6 uS at tt) and 2.3 times its linear range (133 mV at slow). BP2's loop,
+the LP's input and Q OTAs and BP1's Q and forward OTAs are wide; the worst OTA in the slow blocker
+run is then BP1's input OTA at 0.59 of its range (blocker bench). The wide OTAs add 18 uA.
+
+## MIM total without the units' m
+
+The drawn notch's banks are unit MIMs with m= counting the units. The mim bench read each device's
+capacitance from ngspice's listing and dropped its m, so the total fell from 193 to 168 pF. It now
+multiplies by m, and the notch's units give the same capacitance as the capbank they replace
+(194.6 pF in all at tt).
 
 ## OTA gain on a node under 46 dB
 
