@@ -1,0 +1,747 @@
+"""galtone_notch1 drawn on SKY130: writes build/layout/galtone_notch1.gds (make layout)."""
+import sys
+from pathlib import Path
+
+import gdstk
+
+# kit layers, drawing / label / pin
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+GRID = 0.005
+SD = 0.29       # source/drain strip between gates: licon 0.17, 0.06 to each gate
+GB = 0.35       # diffusion edge to gate bar
+BAR = 0.37      # gate bar height: licon 0.17, 0.10 of poly above and below
+M1W = 0.26      # met1 strip on a licon column
+M2W = 0.30      # met2 rail or track
+M3W = 0.40      # met3 stub
+TRACK = 0.50    # channel track pitch
+
+cell = gdstk.Cell("galtone_notch1")
+stubs = []      # (x0, y0, x1, y1, net) of every met3 stub, checked for clashes
+gate_bars = []  # [x0, x1, y centre] of every gate bar
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+def box(layer, x0, y0, x1, y1, into=None):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    assert x1 > x0 and y1 > y0, (layer, x0, y0, x1, y1)
+    lay, dt = LAYER[layer]
+    (into or cell).add(gdstk.rectangle((x0, y0), (x1, y1), layer=lay, datatype=dt))
+
+
+def cuts(layer, x0, y0, x1, y1, size, pitch, into=None):
+    """An array of square cuts centred in a region."""
+    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    ox = (x0 + x1 - (nx - 1) * pitch - size) / 2
+    oy = (y0 + y1 - (ny - 1) * pitch - size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = snap(ox + i * pitch), snap(oy + j * pitch)
+            box(layer, x, y, x + size, y + size, into)
+
+
+def label(layer, text, x0, y0, x1, y1):
+    """A port: pin shape and text on the metal."""
+    lay, dt = PIN[layer]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=lay, datatype=dt))
+    lay, tt = LABEL[layer]
+    cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=lay, texttype=tt))
+
+
+# --- contacts -------------------------------------------------------------------------
+
+def mcon(x, y):
+    """li to met1 at a point (the li is the caller's)."""
+    box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box("met1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def via1(x, y):
+    box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    box("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+
+def via2(x, y):
+    box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box("met2", x - 0.19, y - 0.15, x + 0.19, y + 0.15)
+    box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via3(x, y):
+    box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def gate_pin(x, y):
+    """li gate bar up to a met2 pad."""
+    mcon(x, y)
+    via1(x, y)
+    box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def stub(x, ya, yb, net):
+    """Vertical met3 between two met2 points, via2 at both ends."""
+    y0, y1 = sorted((ya, yb))
+    assert y1 - y0 > 0.5, (x, ya, yb)
+    r = (snap(x - M3W / 2), snap(y0 - 0.2), snap(x + M3W / 2), snap(y1 + 0.2), net)
+    for o in stubs:
+        clash = r[0] < o[2] + 0.3 and o[0] < r[2] + 0.3 and r[1] < o[3] + 0.3 and o[1] < r[3] + 0.3
+        assert not clash or o[4] == net, ("met3 stubs clash", r, o)
+    stubs.append(r)
+    box("met3", *r[:4])
+    via2(x, ya)
+    via2(x, yb)
+
+
+# --- transistor -----------------------------------------------------------------------
+
+def mos(kind, x0, y0, w, l, strips, gates, pins=()):
+    """Multi-finger MOSFET, gates vertical. strips: net of each diffusion strip, left to right;
+    gates: (net, side) of each finger, side 't' or 'b' for its contact bar. Fingers of one net on
+    one side share a bar. Returns strip centres, right edge and bars {(net, side): (x0, x1, yc)}."""
+    n = len(gates)
+    assert len(strips) == n + 1
+    pitch = SD + l
+    x1 = x0 + n * l + (n + 1) * SD
+    box("diff", x0, y0, x1, y0 + w)
+    box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+    # strips: licon column, li, mcon column, met1
+    nc = int((w - 0.16 - 0.17) / 0.34 + 1e-6) + 1
+    span = (nc - 1) * 0.34 + 0.17
+    c0 = y0 + (w - span) / 2
+    sx = []
+    for i in range(n + 1):
+        cx = x0 + i * pitch + SD / 2
+        sx.append(snap(cx))
+        for j in range(nc):
+            cy = c0 + j * 0.34
+            box("licon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
+        ly0, ly1 = c0 - 0.1, c0 + span + 0.1
+        box("li", cx - 0.085, ly0, cx + 0.085, ly1)
+        nm = int((ly1 - ly0 - 0.17) / 0.36 + 1e-6) + 1
+        m0 = (ly0 + ly1 - (nm - 1) * 0.36 - 0.17) / 2
+        for j in range(nm):
+            box("mcon", cx - 0.085, m0 + j * 0.36, cx + 0.085, m0 + j * 0.36 + 0.17)
+        box("met1", cx - M1W / 2, min(ly0, m0 - 0.06), cx + M1W / 2, max(ly1, m0 + (nm - 1) * 0.36 + 0.23))
+    # gates and their bars
+    groups = {}
+    for i, (net, side) in enumerate(gates):
+        groups.setdefault((net, side), []).append(i)
+    bars = {}
+    for (net, side), fingers in groups.items():
+        gx0 = x0 + SD + fingers[0] * pitch
+        gx1 = x0 + SD + fingers[-1] * pitch + l
+        for (other, oside), of in groups.items():
+            if oside == side and other != net:
+                assert all(not (fingers[0] < f < fingers[-1]) for f in of), (net, other)
+        if side == "t":
+            by0 = y0 + w + GB
+        else:
+            by0 = y0 - GB - BAR
+        by1 = by0 + BAR
+        bx0, bx1 = gx0, gx1
+        if bx1 - bx0 < 0.37:
+            bx0, bx1 = (gx0 + gx1) / 2 - 0.185, (gx0 + gx1) / 2 + 0.185
+        bars[(net, side)] = [bx0, bx1, snap((by0 + by1) / 2)]
+        gate_bars.append(bars[(net, side)])
+    for i, (net, side) in enumerate(gates):
+        gx = x0 + SD + i * pitch
+        if side == "t":
+            box("poly", gx, y0 - 0.13, gx + l, y0 + w + GB + BAR)
+        else:
+            box("poly", gx, y0 - GB - BAR, gx + l, y0 + w + 0.13)
+    return {"sx": sx, "x1": snap(x1), "bars": bars, "y0": y0, "y1": y0 + w}
+
+
+def bar_extend(dev, net, side, x0, x1):
+    """Lengthen a gate bar sideways, for a contact beside the device."""
+    b = dev["bars"][(net, side)]
+    b[0], b[1] = min(b[0], x0), max(b[1], x1)
+
+
+def draw_bars():
+    """Gate bars once their length is final: poly, npc, a row of licons, li."""
+    merged = []
+    for x0, x1, yc in sorted(gate_bars, key=lambda b: (b[2], b[0])):
+        if merged and merged[-1][2] == yc and x0 <= merged[-1][1] + 0.3:
+            merged[-1][1] = max(merged[-1][1], x1)
+        else:
+            merged.append([x0, x1, yc])
+    for x0, x1, yc in merged:
+        y0, y1 = yc - BAR / 2, yc + BAR / 2
+        box("poly", x0, y0, x1, y1)
+        box("npc", x0 - 0.05, y0, x1 + 0.05, y1)
+        box("li", x0, y0 + 0.02, x1, y1 - 0.02)
+        cuts("licon", x0 + 0.05, y0, x1 - 0.05, y1, 0.17, 0.34)
+
+
+def strip_m1(dev, i, ya, yb):
+    """Lengthen strip i's met1 to span ya..yb (and its own diffusion)."""
+    x = dev["sx"][i]
+    ym = (dev["y0"] + dev["y1"]) / 2
+    box("met1", x - M1W / 2, min(ya, ym), x + M1W / 2, max(yb, ym))
+
+
+def rail(net_y, xa, xb):
+    """Horizontal met2 rail centred at net_y."""
+    box("met2", xa, net_y - M2W / 2, xb, net_y + M2W / 2)
+
+
+# --- unit MIM arrays ------------------------------------------------------------------
+
+MARGIN = 0.45   # met3 plate beyond capm on the right: via2 to the bottom plate, via3 of a dummy
+COLGAP = 1.85   # capm to capm across columns: 1.34 from capm to another plate, plus the margin
+ROWGAP = 1.55   # capm to capm across rows
+units = {}
+
+
+def mim_unit(w, dummy):
+    """One unit: capm on its met3 plate, via3 array to a met4 pad; a dummy also ties its top
+    plate to its bottom plate in the margin."""
+    key = (w, dummy)
+    if key not in units:
+        c = gdstk.Cell(f"mim_{'dummy' if dummy else 'unit'}_{int(round(w * 100))}")
+        box("capm", 0, 0, w, w, c)
+        box("met3", -0.14, -0.14, w + MARGIN, w + 0.14, c)
+        n = int((w - 0.28 - 0.2) / 0.4 + 1e-6) + 1
+        off = snap((w - (n - 1) * 0.4 - 0.2) / 2)
+        cuts("via3", off, off, w - off, w - off, 0.2, 0.4, c)
+        box("met4", off - 0.065, off - 0.065, w - off + 0.065, w - off + 0.065, c)
+        if dummy:
+            box("via3", w + 0.15, w / 2 - 0.1, w + 0.35, w / 2 + 0.1, c)
+            box("met4", w - off, w / 2 - 0.165, w + 0.415, w / 2 + 0.165, c)
+        units[key] = (c, off)
+    return units[key]
+
+
+def cc_groups():
+    """Common-centroid assignment of the P-top rows (real rows 0, 2, 4, 6, 8 of 10, columns 0-12).
+    Each group's centroid is row 4, column 6; the N-top rows hold the 180-degree image (F2, Bk),
+    so each bit and the fixed part centre on the array."""
+    quad = lambda r, c: [(r, c), (r, 12 - c), (8 - r, c), (8 - r, 12 - c)]
+    g = {(4, 6): "A0", (4, 5): "A1", (4, 7): "A1"}
+    for cell_ in quad(2, 5):
+        g[cell_] = "A2"
+    for cell_ in quad(2, 4) + quad(0, 5):
+        g[cell_] = "A3"
+    for cell_ in quad(2, 2) + quad(0, 3) + quad(2, 0) + quad(0, 1):
+        g[cell_] = "A4"
+    full = {}
+    for r in range(0, 10, 2):
+        for c in range(13):
+            full[(r, c)] = g.get((r, c), "F")
+    for (r, c), name in list(full.items()):
+        full[(9 - r, 12 - c)] = "F" if name == "F" else "B" + name[1]
+    counts = {}
+    for name in full.values():
+        counts[name] = counts.get(name, 0) + 1
+    assert counts == {"F": 68, "A0": 1, "A1": 2, "A2": 4, "A3": 8, "A4": 16,
+                      "B0": 1, "B1": 2, "B2": 4, "B3": 8, "B4": 16}, counts
+    return full
+
+
+def mim_array(x0, y0, w, top_p, top_n, bits_a, bits_b, channel_below):
+    """A bank's 130 units in 10 x 13 with a dummy ring (12 x 15). P rows: top plate top_p, bottoms
+    top_n (F1) or bits_a; N rows: top top_n, bottoms top_p (F2) or bits_b. Bottom plates reach
+    met2 tracks under their row, which leave at the left (P rows) or right (N rows) for met1
+    collectors; top plates join met4 row straps and spines. Returns the array's ends for the
+    channel: {net: [(kind, x, y_end)]} and its outline."""
+    px, py = w + COLGAP, w + ROWGAP
+    X = lambda c: x0 + 0.14 + c * px
+    Y = lambda r: y0 + 0.14 + r * py
+    groups = cc_groups()
+    unit, off = mim_unit(w, False)
+    dummy, _ = mim_unit(w, True)
+    ring = [(r, c) for r in range(12) for c in range(15) if r in (0, 11) or c in (0, 14)]
+    for r, c in ring:
+        cell.add(gdstk.Reference(dummy, (snap(X(c)), snap(Y(r)))))
+    # the ring's plates form one met3 frame
+    for r, c in ring:
+        if (r, c + 1) in ring and r in (0, 11):
+            box("met3", X(c) + w + MARGIN, Y(r) - 0.14, X(c + 1) - 0.14, Y(r) + w + 0.14)
+        if (r + 1, c) in ring and c in (0, 14):
+            box("met3", X(c) - 0.14, Y(r) + w + 0.14, X(c) + w + MARGIN, Y(r + 1) - 0.14)
+    ends = {}
+    collect_left, collect_right = [top_n] + bits_a, [top_p] + bits_b
+    xl = [snap(x0 - 0.7 - i * 0.7) for i in range(6)]
+    xr = [snap(X(14) + w + MARGIN + 0.7 + i * 0.7) for i in range(6)]
+    spine_l = (snap(X(0) + w + 0.85), snap(X(0) + w + 1.45))
+    spine_r = (snap(X(13) + w + 0.85), snap(X(13) + w + 1.45))
+    track_ys = {n: [] for n in collect_left + collect_right}
+    for rr in range(10):
+        r = rr + 1
+        prow = rr % 2 == 0
+        names = [groups[(rr, cc)] for cc in range(13)]
+        nets = []
+        for name in names:
+            if name == "F":
+                net = top_n if prow else top_p
+            else:
+                net = (bits_a if prow else bits_b)[int(name[1])]
+            nets.append(net)
+        order = [n for n in (collect_left if prow else collect_right) if n in nets]
+        ty = {n: snap(Y(r) + 0.5 + i * TRACK) for i, n in enumerate(order)}
+        for cc in range(13):
+            c = cc + 1
+            cell.add(gdstk.Reference(unit, (snap(X(c)), snap(Y(r)))))
+            via2(X(c) + w + 0.25, ty[nets[cc]])
+        for n in order:
+            if prow:
+                xs = [X(cc + 1) + w + 0.25 for cc in range(13) if nets[cc] == n]
+                xc = xl[collect_left.index(n)]
+                rail(ty[n], xc - 0.16, max(xs) + 0.19)
+            else:
+                xs = [X(cc + 1) + w + 0.25 for cc in range(13) if nets[cc] == n]
+                xc = xr[collect_right.index(n)]
+                rail(ty[n], min(xs) - 0.19, xc + 0.16)
+            via1(xc, ty[n])
+            track_ys[n].append(ty[n])
+        # top plates: a met4 strap over the row to its spine
+        sy0, sy1 = Y(r) + off - 0.065, Y(r) + w - off + 0.065
+        if prow:
+            box("met4", spine_l[0], sy0, X(13) + w - off + 0.065, sy1)
+        else:
+            box("met4", X(1) + off - 0.065, sy0, spine_r[1], sy1)
+    # collectors and spines run to the channel side
+    y_top, y_bot = Y(11) + w + 0.14, Y(0) - 0.14
+    edge = y_bot if channel_below else y_top
+    for i, n in enumerate(collect_left):
+        ys = track_ys[n]
+        far = max(ys) if channel_below else min(ys)
+        box("met1", xl[i] - 0.13, far, xl[i] + 0.13, edge)
+        ends.setdefault(n, []).append(("m1", xl[i], edge))
+    for i, n in enumerate(collect_right):
+        ys = track_ys[n]
+        far = max(ys) if channel_below else min(ys)
+        box("met1", xr[i] - 0.13, far, xr[i] + 0.13, edge)
+        ends.setdefault(n, []).append(("m1", xr[i], edge))
+    top_row = Y(10) + w - off + 0.065 if channel_below else Y(1) + off - 0.065
+    box("met4", spine_l[0], top_row, spine_l[1], edge)
+    box("met4", spine_r[0], top_row, spine_r[1], edge)
+    ends.setdefault(top_p, []).append(("m4", snap(sum(spine_l) / 2), edge))
+    ends.setdefault(top_n, []).append(("m4", snap(sum(spine_r) / 2), edge))
+    outline = (xl[-1] - 0.2, y_bot, xr[-1] + 0.2, y_top)
+    frame = (X(0) - 0.14, y_bot, X(14) + w + MARGIN, y_top)
+    return ends, outline, frame
+
+
+def keepout(x0, y0, x1, y1):
+    """Met3 that stubs must clear (a capm's 1.34 um counts as met3 here)."""
+    stubs.append((snap(x0), snap(y0), snap(x1), snap(y1), None))
+
+
+# --- device rows ----------------------------------------------------------------------
+
+H = 19.2        # row height: vss rail and ptap at the bottom, ntap and vdd rail at the top
+NW = 11.6       # nwell from here to the top
+YN = 12.6       # pfet diffusion bottom
+
+
+def row(x0, x1, y0):
+    """Taps, rails and nwell of one row of cells."""
+    box("tap", x0, y0 + 0.30, x1, y0 + 0.71)
+    box("psdm", x0 - 0.125, y0 + 0.175, x1 + 0.125, y0 + 0.835)
+    box("tap", x0, y0 + H - 0.71, x1, y0 + H - 0.30)
+    box("nsdm", x0 - 0.125, y0 + H - 0.835, x1 + 0.125, y0 + H - 0.175)
+    box("nwell", x0 - 0.3, y0 + NW, x1 + 0.3, y0 + H)
+    for ya in (y0 + 0.30, y0 + H - 0.71):
+        cuts("licon", x0 + 0.12, ya + 0.12, x1 - 0.12, ya + 0.29, 0.17, 0.34)
+        box("li", x0 + 0.04, ya + 0.04, x1 - 0.04, ya + 0.37)
+        cuts("mcon", x0 + 0.2, ya + 0.04, x1 - 0.2, ya + 0.37, 0.17, 0.36)
+        box("met1", x0, ya - 0.15, x1, ya + 0.56)
+    return {"vss": y0 + 0.505, "vdd": y0 + H - 0.505}
+
+
+def ota(x0, y0, n):
+    """galtone_ota. n maps its pins to the section's nets. Pair and loads ABBA, one row each;
+    the two common-mode Miller capacitors stacked on the right. Returns its pins (x, y, net)."""
+    pins = []
+    # input pair: M1 (inp, drain outn) outer fingers, M2 (inn, drain outp) inner fingers
+    pair = mos("n", x0, y0 + 7.4, 2, 8, ["outn", "tail", "outp", "tail", "outn"],
+               [("inp", "t"), ("inn", "b"), ("inn", "b"), ("inp", "t")])
+    # loads: M3 (drain outn) outer, M4 (drain outp) inner
+    load = mos("p", x0 + 8.0, y0 + YN, 5.35, 4, ["outn", "vdd", "outp", "vdd", "outn"],
+               [("vcmfb", "b")] * 4)
+    # tail
+    tail = mos("n", x0 + 12.29, y0 + 1.6, 4, 4, ["vss", "tail", "vss"], [("vbn", "t")] * 2)
+    y_tail, y_outp, y_outn = y0 + 6.15, y0 + 10.6, y0 + 11.2
+    for i in (0, 2):
+        strip_m1(tail, i, y0 + 0.5, y0 + 1.7)
+    strip_m1(tail, 1, y0 + 5.5, y_tail + 0.16)
+    via1(tail["sx"][1], y_tail)
+    for i in (1, 3):
+        strip_m1(pair, i, y_tail - 0.16, y0 + 7.5)
+        via1(pair["sx"][i], y_tail)
+    rail(y_tail, pair["sx"][1] - 0.16, pair["sx"][3] + 0.16)
+    for i, y in ((0, y_outn), (2, y_outp), (4, y_outn)):
+        strip_m1(pair, i, y0 + 9.3, y + 0.16)
+        via1(pair["sx"][i], y)
+        strip_m1(load, i, y - 0.16, y0 + YN + 0.3)
+        via1(load["sx"][i], y)
+    for i in (1, 3):
+        strip_m1(load, i, y0 + YN + 5.0, y0 + H - 0.5)
+    cx = x0 + 36.0                      # capacitors' left capm edge
+    rail(y_outn, pair["sx"][0] - 0.16, cx - 2.6 + 0.19)
+    rail(y_outp, load["sx"][2] - 0.16, cx - 1.8 + 0.19)
+    # gate pins
+    for net, side, x in (("inp", "t", x0 + 4.29), ("inn", "b", x0 + 12.58),
+                         ("vcmfb", "b", x0 + 10.29), ("vbn", "t", x0 + 14.58)):
+        dev = {"inp": pair, "inn": pair, "vcmfb": load, "vbn": tail}[net]
+        y = dev["bars"][(net, side)][2]
+        gate_pin(x, y)
+        pins.append((x, y, n[net]))
+    pins.append((x0 + 20.0, y_outp, n["outp"]))
+    pins.append((x0 + 31.0, y_outn, n["outn"]))
+    # common-mode Miller capacitors, 9 x 9: C2 (outn) below, C1 (outp) above; bottoms on vcmfb
+    yv = load["bars"][("vcmfb", "b")][2]
+    box("met2", x0 + 10.29, yv - 0.2, cx - 0.25 + 0.2, yv + 0.2)
+    box("met2", cx - 0.25 - 0.15, y0 + 4.35, cx - 0.25 + 0.15, y0 + 14.85)
+    for cy, top, land in ((y0 - 0.15, y_outn, cx - 2.6), (y0 + 10.35, y_outp, cx - 1.8)):
+        box("capm", cx, cy, cx + 9, cy + 9)
+        box("met3", cx - MARGIN, cy - 0.14, cx + 9.14, cy + 9.14)
+        cuts("via3", cx + 0.2, cy + 0.2, cx + 8.8, cy + 8.8, 0.2, 0.4)
+        box("met4", cx + 0.135, cy + 0.135, cx + 8.865, cy + 8.865)
+        via2(cx - 0.25, cy + 4.5)
+        keepout(cx - 1.1, cy - 1.1, cx + 10.1, cy + 10.1)
+        # top plate: met4 out to a via3 landing 1.5 um or more from the capm
+        if top == y_outp:
+            box("met4", land - 0.25, top - 0.1, cx + 1.0, top + 0.2)
+        else:
+            box("met4", land - 0.15, cy + 7.8, cx + 0.2, cy + 8.2)
+            box("met4", land - 0.15, cy + 7.8, land + 0.15, top + 0.25)
+        via3(land, top)
+        via2(land, top)
+        keepout(land - 0.25, top - 0.25, land + 0.25, top + 0.25)
+    return pins, x0 + 45.4
+
+
+def cmfb(x0, y0, n):
+    """galtone_cmfb: the four sense devices in one row (M1 outp, M2 vcm, M4 vcm, M3 outn),
+    tails under their sources, the PMOS mirror interdigitated above."""
+    pins = []
+    pair = mos("n", x0, y0 + 5.4, 0.42, 15, ["sense", "sa", "vcmfb", "sb", "sense"],
+               [("outp", "t"), ("vcm", "b"), ("vcm", "b"), ("outn", "t")])
+    t5 = mos("n", x0 + 11.0, y0 + 1.6, 2, 4, ["vss", "sa"], [("vbn", "t")])
+    t6 = mos("n", x0 + 45.87, y0 + 1.6, 2, 4, ["sb", "vss"], [("vbn", "t")])
+    mirror = mos("p", x0 + 24.0, y0 + YN, 2, 3, ["sense", "vdd", "vcmfb", "vdd", "sense"],
+                 [("sense", "b")] * 4)
+    b5 = t5["bars"][("vbn", "t")]
+    bar_extend(t5, "vbn", "t", b5[0], t6["bars"][("vbn", "t")][1])
+    strip_m1(t5, 0, y0 + 0.5, y0 + 1.7)
+    strip_m1(t6, 1, y0 + 0.5, y0 + 1.7)
+    strip_m1(t5, 1, y0 + 3.5, y0 + 5.5)
+    strip_m1(t6, 0, y0 + 3.5, y0 + 5.5)
+    y_sense, y_fb = y0 + 7.0, y0 + 7.6
+    for i in (0, 4):
+        strip_m1(pair, i, y0 + 5.7, y_sense + 0.16)
+        via1(pair["sx"][i], y_sense)
+        strip_m1(mirror, i, y_sense - 0.16, y0 + YN + 0.3)
+        via1(mirror["sx"][i], y_sense)
+    rail(y_sense, pair["sx"][0] - 0.16, pair["sx"][4] + 0.16)
+    strip_m1(pair, 2, y0 + 5.7, y0 + YN + 0.3)
+    via1(pair["sx"][2], y_fb)
+    rail(y_fb, pair["sx"][2] - 0.16, x0 + 35.0 + 0.19)
+    for i in (1, 3):
+        strip_m1(mirror, i, y0 + YN + 1.5, y0 + H - 0.5)
+    # mirror gates to the sense rail on met1
+    yg = mirror["bars"][("sense", "b")][2]
+    mcon(x0 + 25.79, yg)
+    box("met1", x0 + 25.79 - 0.13, y_sense, x0 + 25.79 + 0.13, yg)
+    via1(x0 + 25.79, y_sense)
+    for net, dev, side, x in (("outp", pair, "t", x0 + 7.79), ("outn", pair, "t", x0 + 53.66),
+                              ("vcm", pair, "b", x0 + 23.08), ("vbn", t5, "t", x0 + 13.29)):
+        y = dev["bars"][(net, side)][2]
+        gate_pin(x, y)
+        pins.append((x, y, n[net]))
+    pins.append((x0 + 35.0, y_fb, n["vcmfb"]))
+    return pins, x0 + 61.45
+
+
+def switch(x0, y0, n, up):
+    """galtone_n1switch: a (a, n, a) and b (b, p, b) strips run from the nfets to the pfets;
+    nfets W 2 x 2, pfets W 4 x 2. up: a, b, p, n leave at the top, on and off at the bottom."""
+    pins = []
+    na = mos("n", x0, y0 + 2.4, 2, 0.15, ["a", "n", "a"], [("on", "t")] * 2)
+    nb = mos("n", x0 + 1.77, y0 + 2.4, 2, 0.15, ["b", "p", "b"], [("on", "t")] * 2)
+    pa = mos("p", x0, y0 + YN, 4, 0.15, ["a", "n", "a"], [("off", "b")] * 2)
+    pb = mos("p", x0 + 1.77, y0 + YN, 4, 0.15, ["b", "p", "b"], [("off", "b")] * 2)
+    box("nsdm", x0 + 1.0, y0 + 2.275, x0 + 1.9, y0 + 4.525)       # one implant over both nfets
+    box("psdm", x0 + 1.0, y0 + YN - 0.125, x0 + 1.9, y0 + YN + 4.125)
+    bon = na["bars"][("on", "t")]
+    boff = pa["bars"][("off", "b")]
+    bar_extend(na, "on", "t", bon[0], x0 + 3.5)
+    bar_extend(pa, "off", "b", boff[0], pb["bars"][("off", "b")][1])
+    gate_pin(x0 + 3.3, bon[2])
+    gate_pin(x0 + 1.47, boff[2])
+    pins.append((x0 + 3.3, bon[2], n["on"]))
+    pins.append((x0 + 1.47, boff[2], n["off"]))
+    if up:
+        ya, yn = y0 + 17.2, y0 + 17.8
+        lo, hi = y0 + 2.4, yn + 0.16
+    else:
+        ya, yn = y0 + 1.25, y0 + 1.85
+        lo, hi = ya - 0.16, y0 + YN + 4
+    for i in range(3):
+        strip_m1(na, i, lo, hi)
+        strip_m1(nb, i, lo, hi)
+    for dev, net, xs, xp in ((na, "a", (0, 2), x0 - 0.35), (nb, "b", (0, 2), x0 + 3.45)):
+        for i in xs:
+            via1(dev["sx"][i], ya)
+        box("met2", min(xp, dev["sx"][0]) - 0.19, ya - 0.15, max(xp, dev["sx"][2]) + 0.19, ya + 0.15)
+        pins.append((xp, ya, n[net], True))
+    for dev, net in ((na, "n"), (nb, "p")):
+        via1(dev["sx"][1], yn)
+        pins.append((dev["sx"][1], yn, n[net], True))
+    return pins, x0 + 4.6
+
+
+def inverter(x0, y0, n):
+    """Code complement: nfet W 0.42, pfet W 0.84, both L 0.15."""
+    pins = []
+    nd = mos("n", x0, y0 + 2.4, 0.42, 0.15, ["vss", "out"], [("in", "t")])
+    pd = mos("p", x0, y0 + YN, 0.84, 0.15, ["vdd", "out"], [("in", "b")])
+    xi = x0 - 0.5
+    bn, bp = nd["bars"][("in", "t")], pd["bars"][("in", "b")]
+    bar_extend(nd, "in", "t", xi - 0.3, bn[1])
+    bar_extend(pd, "in", "b", xi - 0.3, bp[1])
+    mcon(xi, bn[2])
+    mcon(xi, bp[2])
+    box("met1", xi - 0.13, bn[2], xi + 0.13, bp[2])
+    via1(xi, bp[2])
+    box("met2", xi - 0.2, bp[2] - 0.2, xi + 0.2, bp[2] + 0.2)
+    pins.append((xi, bp[2], n["in"]))
+    strip_m1(nd, 0, y0 + 0.5, y0 + 2.5)
+    strip_m1(pd, 0, y0 + YN + 0.5, y0 + H - 0.5)
+    yo = y0 + YN + 1.6
+    box("met1", nd["sx"][1] - 0.13, y0 + 2.4, nd["sx"][1] + 0.13, yo + 0.16)
+    via1(nd["sx"][1], yo)
+    box("met2", nd["sx"][1] - 0.2, yo - 0.2, nd["sx"][1] + 0.2, yo + 0.2)
+    pins.append((nd["sx"][1], yo, n["out"]))
+    return pins, x0 + 2.4
+
+
+class Channel:
+    """Horizontal met2 tracks; slots hold one net, or several on disjoint spans."""
+
+    def __init__(self, y_top, slots):
+        self.y = {}
+        for i, slot in enumerate(slots):
+            for net in slot:
+                self.y[net] = snap(y_top - i * TRACK)
+        self.slots = slots
+        self.xs = {}
+        self.bottom = snap(y_top - (len(slots) - 1) * TRACK)
+
+    def take(self, net, x):
+        self.xs.setdefault(net, []).append(x)
+
+    def pin(self, x, y, net):
+        stub(x, y, self.y[net], net)
+        self.take(net, x)
+
+    def m1(self, x, y, net):
+        ty = self.y[net]
+        box("met1", x - 0.13, min(y, ty - 0.16), x + 0.13, max(y, ty + 0.16))
+        via1(x, ty)
+        self.take(net, x)
+
+    def m4(self, x, y, net):
+        ty = self.y[net]
+        box("met4", x - 0.3, min(y, ty - 0.25), x + 0.3, max(y, ty + 0.25))
+        via3(x, ty)
+        via2(x, ty)
+        keepout(x - 0.25, ty - 0.25, x + 0.25, ty + 0.25)
+        self.take(net, x)
+
+    def draw(self):
+        for slot in self.slots:
+            spans = sorted((min(self.xs[n]) - 0.19, max(self.xs[n]) + 0.19, n) for n in slot if n in self.xs)
+            for a, b in zip(spans, spans[1:]):
+                assert a[1] + 0.3 < b[0], ("tracks overlap", a, b)
+            for xa, xb, net in spans:
+                rail(self.y[net], xa, xb)
+
+
+def feed(x, net, upper, lower):
+    """A net that joins two channels through a row."""
+    stub(x, upper.y[net], lower.y[net], net)
+    upper.take(net, x)
+    lower.take(net, x)
+
+
+# --- the section ----------------------------------------------------------------------
+
+CODES = [f"c{k}" for k in range(5)]
+CODES_B = [f"c{k}b" for k in range(5)]
+W_CX, W_C1, W_C2 = 5.06, 5.72, 4.72     # unit sides: 52.8, 67.5 and 45.8 fF
+
+
+def frame_size(w):
+    return 14 * (w + COLGAP) + w + 0.14 + MARGIN, 11 * (w + ROWGAP) + w + 0.28
+
+
+def bits(prefix):
+    return [f"{prefix}{k}" for k in range(5)]
+
+
+SWITCH_PINS = (-0.35, 0.585, 1.47, 2.355, 3.3, 3.45)
+
+
+def clear(x, avoid):
+    """First switch place at or right of x whose pins keep 0.9 um from every spine landing."""
+    while any(abs(x + o - a) < 0.9 for o in SWITCH_PINS for a in avoid):
+        x += 0.2
+    return snap(x)
+
+
+def build():
+    x_vss, x_arr = 0.0, 6.4
+    wcx, hcx = frame_size(W_CX)
+    wc1, hc1 = frame_size(W_C1)
+    wc2, hc2 = frame_size(W_C2)
+    x_c2 = x_arr + wc1 + 9.4 + 0.8
+    x_cxn = x_arr + wcx + 9.4 + 0.8
+    right = max(x_c2 + wc2, x_cxn + wcx) + 4.4
+
+    # bottom arrays, tops aligned under channel B
+    top_b = hc1
+    ends_c1, _, f_c1 = mim_array(x_arr, 0, W_C1, "outp", "outn", bits("c1a"), bits("c1b"), False)
+    ends_c2, _, f_c2 = mim_array(x_c2, top_b - hc2, W_C2, "n2p", "n2n", bits("c2a"), bits("c2b"), False)
+    chb_slots = [("outp", "n2p"), ("outn", "n2n")] + [(f"c1a{k}", f"c2a{k}") for k in range(5)] \
+        + [(f"c1b{k}", f"c2b{k}") for k in range(5)]
+    ch_b = Channel(top_b + 1.8 + (len(chb_slots) - 1) * TRACK, chb_slots)
+    y_row2 = ch_b.y["outp"] + 1.9
+    chm_nets = ["inp", "inn", "outp", "outn", "n2p", "n2n", "g1", "fb1", "g2", "fb2", "vcm", "vbn"] \
+        + CODES + CODES_B
+    ch_m = Channel(y_row2 + 21.2 + (len(chm_nets) - 1) * TRACK, [(n,) for n in chm_nets])
+    y_row1 = ch_m.y["inp"] + 1.9
+    cha_slots = [("inp", "inn"), ("outp", "outn")] + [(f"xpa{k}", f"xna{k}") for k in range(5)] \
+        + [(f"xpb{k}", f"xnb{k}") for k in range(5)]
+    ch_a = Channel(y_row1 + 21.2 + (len(cha_slots) - 1) * TRACK, cha_slots)
+    y_top = ch_a.y["inp"] + 1.8
+    ends_xp, _, f_xp = mim_array(x_arr, y_top, W_CX, "inp", "outp", bits("xpa"), bits("xpb"), True)
+    ends_xn, _, f_xn = mim_array(x_cxn, y_top, W_CX, "inn", "outn", bits("xna"), bits("xnb"), True)
+    for f in (f_xp, f_xn, f_c1, f_c2):
+        keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
+    spines = []
+    for ends, ch in ((ends_xp, ch_a), (ends_xn, ch_a), (ends_c1, ch_b), (ends_c2, ch_b)):
+        for net, items in ends.items():
+            for kind, x, y in items:
+                (ch.m1 if kind == "m1" else ch.m4)(x, y, net)
+                if kind == "m4":
+                    spines.append(x)
+
+    # row 1: Cx switches, XA, X12, CM2;  row 2: C1 switches, XQ, X21, CM1, inverters, C2 switches
+    x_row = x_arr
+    pins1, pins2 = [], []
+
+    def switches(x, y0, p, n, a, b, up):
+        pins = []
+        for k in range(5):
+            x = clear(x, spines)
+            pk, x = switch(x, y0, {"p": p, "n": n, "a": f"{a}{k}", "b": f"{b}{k}",
+                                   "on": f"c{k}", "off": f"c{k}b"}, up)
+            pins += pk
+        return pins, x
+
+    p, x1 = switches(x_row + 1.0, y_row1, "inp", "outp", "xpa", "xpb", True)
+    pins1 += p
+    p, x2 = switches(x_row + 1.0, y_row2, "outp", "outn", "c1a", "c1b", False)
+    pins2 += p
+    feed(x1 + 0.4, "inp", ch_a, ch_m)
+    feed(x1 + 1.2, "outp", ch_a, ch_m)
+    feed(x2 + 2.0, "outp", ch_m, ch_b)
+    feed(x2 + 2.8, "outn", ch_m, ch_b)
+    x_cells = max(x1, x2) + 4.0
+    p, x = ota(x_cells, y_row1, {"inp": "inp", "inn": "inn", "outp": "n2n", "outn": "n2p", "vcmfb": "g2", "vbn": "vbn"})
+    pins1 += p
+    p, x = ota(x, y_row1, {"inp": "outp", "inn": "outn", "outp": "n2p", "outn": "n2n", "vcmfb": "g2", "vbn": "vbn"})
+    pins1 += p
+    x_cm = x + 0.6
+    p, x = cmfb(x_cm, y_row1, {"outp": "n2p", "outn": "n2n", "vcm": "vcm", "vcmfb": "fb2", "vbn": "vbn"})
+    pins1 += p
+    # row 2 sits 1 um right of row 1, so that the two rows' stubs never share a column
+    p, x = ota(x_cells + 1.0, y_row2, {"inp": "outp", "inn": "outn", "outp": "outn", "outn": "outp", "vcmfb": "g1", "vbn": "vbn"})
+    pins2 += p
+    p, x = ota(x, y_row2, {"inp": "n2p", "inn": "n2n", "outp": "outn", "outn": "outp", "vcmfb": "g1", "vbn": "vbn"})
+    pins2 += p
+    p, x = cmfb(x_cm + 1.0, y_row2, {"outp": "outp", "outn": "outn", "vcm": "vcm", "vcmfb": "fb1", "vbn": "vbn"})
+    pins2 += p
+    x += 1.6
+    for k in range(5):
+        p, x = inverter(x, y_row2, {"in": f"c{k}", "out": f"c{k}b"})
+        pins2 += p
+    x_sw_n = max(right - 5 * 4.6 - 1.0, x + 4.0)
+    feed(x_sw_n - 1.6, "inn", ch_a, ch_m)
+    feed(x_sw_n - 0.8, "outn", ch_a, ch_m)
+    feed(x_sw_n - 3.2, "n2p", ch_m, ch_b)
+    feed(x_sw_n - 2.4, "n2n", ch_m, ch_b)
+    p, x1 = switches(x_sw_n + 0.6, y_row1, "inn", "outn", "xna", "xnb", True)
+    pins1 += p
+    p, x2 = switches(x_sw_n + 0.6, y_row2, "n2p", "n2n", "c2a", "c2b", False)
+    pins2 += p
+    row_end = max(x1, x2) + 0.4
+    right = max(right, row_end)
+
+    # a switch's a, b, p and n go to its array's channel, every other pin to the middle one
+    for pins, ch in ((pins1, ch_a), (pins2, ch_b)):
+        for x, y, net, *far in pins:
+            (ch if far else ch_m).pin(x, y, net)
+    for ch in (ch_a, ch_m, ch_b):
+        ch.draw()
+    draw_bars()
+
+    # rows, supplies and ports
+    x_vdd = right + 1.0
+    rails = {}
+    for y0 in (y_row1, y_row2):
+        r = row(x_row, row_end, y0)
+        box("met1", x_vss, r["vss"] - 0.35, x_vdd + 1.0, r["vss"] + 0.35)
+        box("met1", x_vss, r["vdd"] - 0.35, x_vdd + 1.0, r["vdd"] + 0.35)
+        for net, xv in (("vss", x_vss + 0.5), ("vdd", x_vdd + 0.5)):
+            via1(xv, r[net])
+            via2(xv, r[net])
+        rails[y0] = r
+    box("met3", x_vss, 0, x_vss + 1.0, f_xp[3])
+    box("met3", x_vdd, y_row2, x_vdd + 1.0, y_row1 + H)
+    # array frames to vss
+    for f in (f_c1, f_xp):
+        yc = (f[1] + f[3]) / 2
+        box("met3", x_vss, yc - 0.5, f[0] + 0.2, yc + 0.5)
+    for fa, fb in ((f_c1, f_c2), (f_xp, f_xn)):
+        yb = max(fa[1], fb[1]) + 0.2
+        box("met3", fa[2] - 0.2, yb, fb[0] + 0.2, yb + 1.0)
+    r1 = rails[y_row1]
+    label("met1", "vss", x_vss + 1.2, r1["vss"] - 0.3, x_vss + 2.2, r1["vss"] + 0.3)
+    label("met1", "vdd", x_vss + 1.2, r1["vdd"] - 0.3, x_vss + 2.2, r1["vdd"] + 0.3)
+    for net in ["inp", "inn", "outp", "outn", "vcm", "vbn", "fb1", "g1", "fb2", "g2"] + CODES:
+        xa = min(ch_m.xs[net])
+        label("met2", net, xa - 0.15, ch_m.y[net] - 0.15, xa + 0.15, ch_m.y[net] + 0.15)
+    return (right + 2.0, f_xp[3])
+
+
+def main(path):
+    size = build()
+    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    lib.add(cell, *cell.dependencies(True))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(path)
+    print(f"{path}: {size[0]:.1f} x {size[1]:.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/galtone_notch1.gds")
