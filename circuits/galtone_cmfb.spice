@@ -17,9 +17,4 @@ XM6 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * mirror
 XM7 sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM8 vcmfb sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-Cw1 sense vss 1f
-Cw2 sa vss 1f
-Cw3 sb vss 1f
 .ends

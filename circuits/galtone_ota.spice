@@ -21,7 +21,4 @@ XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 * differential signal, so each also loads its output with 167 fF.
 XC1 outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XC2 outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-
-* wire loads
-Cw1 tail vss 1f
 .ends

@@ -397,9 +397,10 @@ def ota(x0, y0, n):
     cx = x0 + 36.0                      # capacitors' left capm edge
     rail(y_outn, pair["sx"][0] - 0.16, cx - 2.6 + 0.19)
     rail(y_outp, load["sx"][2] - 0.16, cx - 1.8 + 0.19)
-    # gate pins
+    # gate pins; vbn's left of the tail rail
+    bar_extend(tail, "vbn", "t", x0 + 7.2, x0 + 13.0)
     for net, side, x in (("inp", "t", x0 + 4.29), ("inn", "b", x0 + 12.58),
-                         ("vcmfb", "b", x0 + 10.29), ("vbn", "t", x0 + 14.58)):
+                         ("vcmfb", "b", x0 + 10.29), ("vbn", "t", x0 + 7.5)):
         dev = {"inp": pair, "inn": pair, "vcmfb": load, "vbn": tail}[net]
         y = dev["bars"][(net, side)][2]
         gate_pin(x, y)
