@@ -52,6 +52,22 @@ The plots are schematic simulations: the filter bench at tt with the code held f
 `tools/plot_filter.py` from the bench's run folders), and the chain bench at tt (made by `make demo`,
 `tools/demo.py`).
 
+## Drawn notch section
+
+`galtone_notch1` (the filter's first notch, N1, with its four unit-MIM banks) is drawn by
+`layout/notch1.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 242.4 x 235.3 um
+(57,053 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
+Magic's capacitance extraction; its row, notch_cmfb_pm (45 deg on the extracted cell, each CMFB loop
+opened at its pins by the notchloop bench), is open: node 1's loop gives 22.3-28.8 deg, since the Cx
+banks load its common mode (docs/design-notes.md, signoff/pending).
+
+![galtone_notch1: Cx banks above, C1 and C2 below, the OTA and CMFB rows between](docs/notch1_layout.png)
+
+Each bank is a 10 x 13 common-centroid array in a ring of dummy units: rows alternate between the two
+antiparallel halves, and every bit and the fixed part are placed by 180-degree symmetry about the
+array's centre. Each OTA's input pair and load pair are ABBA, and both CMFB cells are drawn alike, in
+the same orientation. The picture is made by `make layout-png` (KLayout's Python module).
+
 ## Use
 
 The project needs the tools of the `chip` machine: ngspice 45, the SKY130 kit at `$PDK_ROOT`, GNU
@@ -67,7 +83,8 @@ make test    # unit tests, then signoff run on every configuration in signoff/, 
 ```
 
 Both create the Python environment in `.venv` (numpy, scipy, control, matplotlib, pytest) on first use.
-`make gmid` writes the gm/ID tables that the block files cite into `build/gmid/`.
+`make gmid` writes the gm/ID tables that the block files cite into `build/gmid/`, and `make layout` the
+drawn notch section's GDS.
 While designing, one bench at one corner runs with
 `signoff sim signoff/galtone.toml BENCH --corner tt` (or `slow`, `fast`).
 
@@ -115,6 +132,7 @@ Implementation) and "LIMITER".
 | benches/ | ngspice decks and the command benches (trim search, whole-IP runs) with their measurement scripts |
 | galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
 | tools/ | gm/ID extraction, filter placement and capacitor fit, the demo |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| layout/ | the gdstk script of the drawn notch section and its picture script |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | unit tests; tests/cases holds the project's own inputs |
 | docs/ | design notes, design-review table, plots |

@@ -81,3 +81,26 @@ share an integrating node, and the node's gain falls to about 42.5 dB, or 41.7 d
 galtone_ota_in (slow corner). The nfet's Early voltage levels off near 27 V at L 8 um and beyond, so
 longer devices do not help. The notches still give 77 dB of rejection (filter bench), so the plan's
 46 dB figure is not needed for the rows; it is kept here as a known shortfall.
+
+## Drawn N1: node 1's common-mode loop under 45 degrees
+
+The notchloop bench (galtone_notch1 alone, driven by a real LP section and loaded by N2, each loop
+opened at its pins) gives node 1's loop (fb1/g1) 24.2 degrees at tt on the extracted cell, 22.3 at
+fast and 28.8 at slow (schematic 25.9, 23.6, 31.4); node 2 holds 70.6-76.2. The Cx banks tie node 1's
+common mode to the LP output with 5.3 pF a side, a load that the cmfb bench's differential capacitors
+never had, and the node's pole falls near 30 kHz, under the loop's 0.24 MHz crossover. With an ideal
+source and no N2 the margin is still 24.4 degrees; without the Cx banks it is 73.7, and without C1 it
+does not move. The cell's sizes are fixed for the drawing, so the fix is a circuit change (the loop's
+compensation on Cx-loaded nodes, and a cmfb bench node with common-mode load); the row stays open.
+
+## Tail bias pin on the tail rail
+
+The first drawing of galtone_ota put the vbn pin's met2 pad on the tail's met2 rail, which crossed the
+same height, and LVS found vbn on three tail nodes. The tail transistor's gate bar now runs left past
+the rail, and the pin sits beside it.
+
+## Wire loads refused by LVS
+
+The 1 fF wire-load capacitors (Cw) inside galtone_ota and galtone_cmfb are ideal elements, which the
+drawn cell's LVS refuses. They are removed from both cells; the cmfb bench at tt moves from 63.86 to
+63.90 degrees, the notchloop schematic run from 25.90 to 25.91.
