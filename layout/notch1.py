@@ -123,10 +123,10 @@ def mos(kind, x0, y0, w, l, strips, gates, pins=()):
     nc = int((w - 0.16 - 0.17) / 0.34 + 1e-6) + 1
     span = (nc - 1) * 0.34 + 0.17
     c0 = y0 + (w - span) / 2
-    sx = []
+    strip_x = []
     for i in range(n + 1):
         cx = x0 + i * pitch + SD / 2
-        sx.append(snap(cx))
+        strip_x.append(snap(cx))
         for j in range(nc):
             cy = c0 + j * 0.34
             box("licon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
@@ -164,7 +164,7 @@ def mos(kind, x0, y0, w, l, strips, gates, pins=()):
             box("poly", gx, y0 - 0.13, gx + l, y0 + w + GB + BAR)
         else:
             box("poly", gx, y0 - GB - BAR, gx + l, y0 + w + 0.13)
-    return {"sx": sx, "x1": snap(x1), "bars": bars, "y0": y0, "y1": y0 + w}
+    return {"strip_x": strip_x, "x1": snap(x1), "bars": bars, "y0": y0, "y1": y0 + w}
 
 
 def bar_extend(dev, net, side, x0, x1):
@@ -191,7 +191,7 @@ def draw_bars():
 
 def strip_m1(dev, i, ya, yb):
     """Lengthen strip i's met1 to span ya..yb (and its own diffusion)."""
-    x = dev["sx"][i]
+    x = dev["strip_x"][i]
     ym = (dev["y0"] + dev["y1"]) / 2
     box("met1", x - M1W / 2, min(ya, ym), x + M1W / 2, max(yb, ym))
 
@@ -234,12 +234,12 @@ def cc_groups():
     so each bit and the fixed part centre on the array."""
     quad = lambda r, c: [(r, c), (r, 12 - c), (8 - r, c), (8 - r, 12 - c)]
     g = {(4, 6): "A0", (4, 5): "A1", (4, 7): "A1"}
-    for cell_ in quad(2, 5):
-        g[cell_] = "A2"
-    for cell_ in quad(2, 4) + quad(0, 5):
-        g[cell_] = "A3"
-    for cell_ in quad(2, 2) + quad(0, 3) + quad(2, 0) + quad(0, 1):
-        g[cell_] = "A4"
+    for place in quad(2, 5):
+        g[place] = "A2"
+    for place in quad(2, 4) + quad(0, 5):
+        g[place] = "A3"
+    for place in quad(2, 2) + quad(0, 3) + quad(2, 0) + quad(0, 1):
+        g[place] = "A4"
     full = {}
     for r in range(0, 10, 2):
         for c in range(13):
@@ -259,7 +259,7 @@ def mim_array(x0, y0, w, top_p, top_n, bits_a, bits_b, channel_below):
     top_n (F1) or bits_a; N rows: top top_n, bottoms top_p (F2) or bits_b. Bottom plates reach
     met2 tracks under their row, which leave at the left (P rows) or right (N rows) for met1
     collectors; top plates join met4 row straps and spines. Returns the array's ends for the
-    channel: {net: [(kind, x, y_end)]} and its outline."""
+    channel, {net: [(kind, x, y_end)]}, its outline and its frame."""
     px, py = w + COLGAP, w + ROWGAP
     X = lambda c: x0 + 0.14 + c * px
     Y = lambda r: y0 + 0.14 + r * py
@@ -382,21 +382,21 @@ def ota(x0, y0, n):
     for i in (0, 2):
         strip_m1(tail, i, y0 + 0.5, y0 + 1.7)
     strip_m1(tail, 1, y0 + 5.5, y_tail + 0.16)
-    via1(tail["sx"][1], y_tail)
+    via1(tail["strip_x"][1], y_tail)
     for i in (1, 3):
         strip_m1(pair, i, y_tail - 0.16, y0 + 7.5)
-        via1(pair["sx"][i], y_tail)
-    rail(y_tail, pair["sx"][1] - 0.16, pair["sx"][3] + 0.16)
+        via1(pair["strip_x"][i], y_tail)
+    rail(y_tail, pair["strip_x"][1] - 0.16, pair["strip_x"][3] + 0.16)
     for i, y in ((0, y_outn), (2, y_outp), (4, y_outn)):
         strip_m1(pair, i, y0 + 9.3, y + 0.16)
-        via1(pair["sx"][i], y)
+        via1(pair["strip_x"][i], y)
         strip_m1(load, i, y - 0.16, y0 + YN + 0.3)
-        via1(load["sx"][i], y)
+        via1(load["strip_x"][i], y)
     for i in (1, 3):
         strip_m1(load, i, y0 + YN + 5.0, y0 + H - 0.5)
     cx = x0 + 36.0                      # capacitors' left capm edge
-    rail(y_outn, pair["sx"][0] - 0.16, cx - 2.6 + 0.19)
-    rail(y_outp, load["sx"][2] - 0.16, cx - 1.8 + 0.19)
+    rail(y_outn, pair["strip_x"][0] - 0.16, cx - 2.6 + 0.19)
+    rail(y_outp, load["strip_x"][2] - 0.16, cx - 1.8 + 0.19)
     # gate pins; vbn's left of the tail rail
     bar_extend(tail, "vbn", "t", x0 + 7.2, x0 + 13.0)
     for net, side, x in (("inp", "t", x0 + 4.29), ("inn", "b", x0 + 12.58),
@@ -436,26 +436,26 @@ def cmfb(x0, y0, n):
     pins = []
     pair = mos("n", x0, y0 + 5.4, 0.42, 15, ["sense", "sa", "vcmfb", "sb", "sense"],
                [("outp", "t"), ("vcm", "b"), ("vcm", "b"), ("outn", "t")])
-    t5 = mos("n", x0 + 11.0, y0 + 1.6, 2, 4, ["vss", "sa"], [("vbn", "t")])
-    t6 = mos("n", x0 + 45.87, y0 + 1.6, 2, 4, ["sb", "vss"], [("vbn", "t")])
+    tail5 = mos("n", x0 + 11.0, y0 + 1.6, 2, 4, ["vss", "sa"], [("vbn", "t")])
+    tail6 = mos("n", x0 + 45.87, y0 + 1.6, 2, 4, ["sb", "vss"], [("vbn", "t")])
     mirror = mos("p", x0 + 24.0, y0 + YN, 2, 3, ["sense", "vdd", "vcmfb", "vdd", "sense"],
                  [("sense", "b")] * 4)
-    b5 = t5["bars"][("vbn", "t")]
-    bar_extend(t5, "vbn", "t", b5[0], t6["bars"][("vbn", "t")][1])
-    strip_m1(t5, 0, y0 + 0.5, y0 + 1.7)
-    strip_m1(t6, 1, y0 + 0.5, y0 + 1.7)
-    strip_m1(t5, 1, y0 + 3.5, y0 + 5.5)
-    strip_m1(t6, 0, y0 + 3.5, y0 + 5.5)
+    bar5 = tail5["bars"][("vbn", "t")]
+    bar_extend(tail5, "vbn", "t", bar5[0], tail6["bars"][("vbn", "t")][1])
+    strip_m1(tail5, 0, y0 + 0.5, y0 + 1.7)
+    strip_m1(tail6, 1, y0 + 0.5, y0 + 1.7)
+    strip_m1(tail5, 1, y0 + 3.5, y0 + 5.5)
+    strip_m1(tail6, 0, y0 + 3.5, y0 + 5.5)
     y_sense, y_fb = y0 + 7.0, y0 + 7.6
     for i in (0, 4):
         strip_m1(pair, i, y0 + 5.7, y_sense + 0.16)
-        via1(pair["sx"][i], y_sense)
+        via1(pair["strip_x"][i], y_sense)
         strip_m1(mirror, i, y_sense - 0.16, y0 + YN + 0.3)
-        via1(mirror["sx"][i], y_sense)
-    rail(y_sense, pair["sx"][0] - 0.16, pair["sx"][4] + 0.16)
+        via1(mirror["strip_x"][i], y_sense)
+    rail(y_sense, pair["strip_x"][0] - 0.16, pair["strip_x"][4] + 0.16)
     strip_m1(pair, 2, y0 + 5.7, y0 + YN + 0.3)
-    via1(pair["sx"][2], y_fb)
-    rail(y_fb, pair["sx"][2] - 0.16, x0 + 35.0 + 0.19)
+    via1(pair["strip_x"][2], y_fb)
+    rail(y_fb, pair["strip_x"][2] - 0.16, x0 + 35.0 + 0.19)
     for i in (1, 3):
         strip_m1(mirror, i, y0 + YN + 1.5, y0 + H - 0.5)
     # mirror gates to the sense rail on met1
@@ -464,7 +464,7 @@ def cmfb(x0, y0, n):
     box("met1", x0 + 25.79 - 0.13, y_sense, x0 + 25.79 + 0.13, yg)
     via1(x0 + 25.79, y_sense)
     for net, dev, side, x in (("outp", pair, "t", x0 + 7.79), ("outn", pair, "t", x0 + 53.66),
-                              ("vcm", pair, "b", x0 + 23.08), ("vbn", t5, "t", x0 + 13.29)):
+                              ("vcm", pair, "b", x0 + 23.08), ("vbn", tail5, "t", x0 + 13.29)):
         y = dev["bars"][(net, side)][2]
         gate_pin(x, y)
         pins.append((x, y, n[net]))
@@ -476,20 +476,20 @@ def switch(x0, y0, n, up):
     """galtone_n1switch: a (a, n, a) and b (b, p, b) strips run from the nfets to the pfets;
     nfets W 2 x 2, pfets W 4 x 2. up: a, b, p, n leave at the top, on and off at the bottom."""
     pins = []
-    na = mos("n", x0, y0 + 2.4, 2, 0.15, ["a", "n", "a"], [("on", "t")] * 2)
-    nb = mos("n", x0 + 1.77, y0 + 2.4, 2, 0.15, ["b", "p", "b"], [("on", "t")] * 2)
-    pa = mos("p", x0, y0 + YN, 4, 0.15, ["a", "n", "a"], [("off", "b")] * 2)
-    pb = mos("p", x0 + 1.77, y0 + YN, 4, 0.15, ["b", "p", "b"], [("off", "b")] * 2)
+    nfet_a = mos("n", x0, y0 + 2.4, 2, 0.15, ["a", "n", "a"], [("on", "t")] * 2)
+    nfet_b = mos("n", x0 + 1.77, y0 + 2.4, 2, 0.15, ["b", "p", "b"], [("on", "t")] * 2)
+    pfet_a = mos("p", x0, y0 + YN, 4, 0.15, ["a", "n", "a"], [("off", "b")] * 2)
+    pfet_b = mos("p", x0 + 1.77, y0 + YN, 4, 0.15, ["b", "p", "b"], [("off", "b")] * 2)
     box("nsdm", x0 + 1.0, y0 + 2.275, x0 + 1.9, y0 + 4.525)       # one implant over both nfets
     box("psdm", x0 + 1.0, y0 + YN - 0.125, x0 + 1.9, y0 + YN + 4.125)
-    bon = na["bars"][("on", "t")]
-    boff = pa["bars"][("off", "b")]
-    bar_extend(na, "on", "t", bon[0], x0 + 3.5)
-    bar_extend(pa, "off", "b", boff[0], pb["bars"][("off", "b")][1])
-    gate_pin(x0 + 3.3, bon[2])
-    gate_pin(x0 + 1.47, boff[2])
-    pins.append((x0 + 3.3, bon[2], n["on"]))
-    pins.append((x0 + 1.47, boff[2], n["off"]))
+    bar_on = nfet_a["bars"][("on", "t")]
+    bar_off = pfet_a["bars"][("off", "b")]
+    bar_extend(nfet_a, "on", "t", bar_on[0], x0 + 3.5)
+    bar_extend(pfet_a, "off", "b", bar_off[0], pfet_b["bars"][("off", "b")][1])
+    gate_pin(x0 + 3.3, bar_on[2])
+    gate_pin(x0 + 1.47, bar_off[2])
+    pins.append((x0 + 3.3, bar_on[2], n["on"]))
+    pins.append((x0 + 1.47, bar_off[2], n["off"]))
     if up:
         ya, yn = y0 + 17.2, y0 + 17.8
         lo, hi = y0 + 2.4, yn + 0.16
@@ -497,41 +497,41 @@ def switch(x0, y0, n, up):
         ya, yn = y0 + 1.25, y0 + 1.85
         lo, hi = ya - 0.16, y0 + YN + 4
     for i in range(3):
-        strip_m1(na, i, lo, hi)
-        strip_m1(nb, i, lo, hi)
-    for dev, net, xs, xp in ((na, "a", (0, 2), x0 - 0.35), (nb, "b", (0, 2), x0 + 3.45)):
+        strip_m1(nfet_a, i, lo, hi)
+        strip_m1(nfet_b, i, lo, hi)
+    for dev, net, xs, xp in ((nfet_a, "a", (0, 2), x0 - 0.35), (nfet_b, "b", (0, 2), x0 + 3.45)):
         for i in xs:
-            via1(dev["sx"][i], ya)
-        box("met2", min(xp, dev["sx"][0]) - 0.19, ya - 0.15, max(xp, dev["sx"][2]) + 0.19, ya + 0.15)
+            via1(dev["strip_x"][i], ya)
+        box("met2", min(xp, dev["strip_x"][0]) - 0.19, ya - 0.15, max(xp, dev["strip_x"][2]) + 0.19, ya + 0.15)
         pins.append((xp, ya, n[net], True))
-    for dev, net in ((na, "n"), (nb, "p")):
-        via1(dev["sx"][1], yn)
-        pins.append((dev["sx"][1], yn, n[net], True))
+    for dev, net in ((nfet_a, "n"), (nfet_b, "p")):
+        via1(dev["strip_x"][1], yn)
+        pins.append((dev["strip_x"][1], yn, n[net], True))
     return pins, x0 + 4.6
 
 
 def inverter(x0, y0, n):
     """Code complement: nfet W 0.42, pfet W 0.84, both L 0.15."""
     pins = []
-    nd = mos("n", x0, y0 + 2.4, 0.42, 0.15, ["vss", "out"], [("in", "t")])
-    pd = mos("p", x0, y0 + YN, 0.84, 0.15, ["vdd", "out"], [("in", "b")])
-    xi = x0 - 0.5
-    bn, bp = nd["bars"][("in", "t")], pd["bars"][("in", "b")]
-    bar_extend(nd, "in", "t", xi - 0.3, bn[1])
-    bar_extend(pd, "in", "b", xi - 0.3, bp[1])
-    mcon(xi, bn[2])
-    mcon(xi, bp[2])
-    box("met1", xi - 0.13, bn[2], xi + 0.13, bp[2])
-    via1(xi, bp[2])
-    box("met2", xi - 0.2, bp[2] - 0.2, xi + 0.2, bp[2] + 0.2)
-    pins.append((xi, bp[2], n["in"]))
-    strip_m1(nd, 0, y0 + 0.5, y0 + 2.5)
-    strip_m1(pd, 0, y0 + YN + 0.5, y0 + H - 0.5)
-    yo = y0 + YN + 1.6
-    box("met1", nd["sx"][1] - 0.13, y0 + 2.4, nd["sx"][1] + 0.13, yo + 0.16)
-    via1(nd["sx"][1], yo)
-    box("met2", nd["sx"][1] - 0.2, yo - 0.2, nd["sx"][1] + 0.2, yo + 0.2)
-    pins.append((nd["sx"][1], yo, n["out"]))
+    nfet = mos("n", x0, y0 + 2.4, 0.42, 0.15, ["vss", "out"], [("in", "t")])
+    pfet = mos("p", x0, y0 + YN, 0.84, 0.15, ["vdd", "out"], [("in", "b")])
+    x_in = x0 - 0.5
+    bar_n, bar_p = nfet["bars"][("in", "t")], pfet["bars"][("in", "b")]
+    bar_extend(nfet, "in", "t", x_in - 0.3, bar_n[1])
+    bar_extend(pfet, "in", "b", x_in - 0.3, bar_p[1])
+    mcon(x_in, bar_n[2])
+    mcon(x_in, bar_p[2])
+    box("met1", x_in - 0.13, bar_n[2], x_in + 0.13, bar_p[2])
+    via1(x_in, bar_p[2])
+    box("met2", x_in - 0.2, bar_p[2] - 0.2, x_in + 0.2, bar_p[2] + 0.2)
+    pins.append((x_in, bar_p[2], n["in"]))
+    strip_m1(nfet, 0, y0 + 0.5, y0 + 2.5)
+    strip_m1(pfet, 0, y0 + YN + 0.5, y0 + H - 0.5)
+    y_out = y0 + YN + 1.6
+    box("met1", nfet["strip_x"][1] - 0.13, y0 + 2.4, nfet["strip_x"][1] + 0.13, y_out + 0.16)
+    via1(nfet["strip_x"][1], y_out)
+    box("met2", nfet["strip_x"][1] - 0.2, y_out - 0.2, nfet["strip_x"][1] + 0.2, y_out + 0.2)
+    pins.append((nfet["strip_x"][1], y_out, n["out"]))
     return pins, x0 + 2.4
 
 
@@ -620,26 +620,26 @@ def build():
 
     # bottom arrays, tops aligned under channel B
     top_b = hc1
-    ends_c1, _, f_c1 = mim_array(x_arr, 0, W_C1, "outp", "outn", bits("c1a"), bits("c1b"), False)
-    ends_c2, _, f_c2 = mim_array(x_c2, top_b - hc2, W_C2, "n2p", "n2n", bits("c2a"), bits("c2b"), False)
-    chb_slots = [("outp", "n2p"), ("outn", "n2n")] + [(f"c1a{k}", f"c2a{k}") for k in range(5)] \
+    ends_c1, _, frame_c1 = mim_array(x_arr, 0, W_C1, "outp", "outn", bits("c1a"), bits("c1b"), False)
+    ends_c2, _, frame_c2 = mim_array(x_c2, top_b - hc2, W_C2, "n2p", "n2n", bits("c2a"), bits("c2b"), False)
+    slots_b = [("outp", "n2p"), ("outn", "n2n")] + [(f"c1a{k}", f"c2a{k}") for k in range(5)] \
         + [(f"c1b{k}", f"c2b{k}") for k in range(5)]
-    ch_b = Channel(top_b + 1.8 + (len(chb_slots) - 1) * TRACK, chb_slots)
-    y_row2 = ch_b.y["outp"] + 1.9
-    chm_nets = ["inp", "inn", "outp", "outn", "n2p", "n2n", "g1", "fb1", "g2", "fb2", "vcm", "vbn"] \
+    channel_b = Channel(top_b + 1.8 + (len(slots_b) - 1) * TRACK, slots_b)
+    y_row2 = channel_b.y["outp"] + 1.9
+    nets_m = ["inp", "inn", "outp", "outn", "n2p", "n2n", "g1", "fb1", "g2", "fb2", "vcm", "vbn"] \
         + CODES + CODES_B
-    ch_m = Channel(y_row2 + 21.2 + (len(chm_nets) - 1) * TRACK, [(n,) for n in chm_nets])
-    y_row1 = ch_m.y["inp"] + 1.9
-    cha_slots = [("inp", "inn"), ("outp", "outn")] + [(f"xpa{k}", f"xna{k}") for k in range(5)] \
+    channel_m = Channel(y_row2 + 21.2 + (len(nets_m) - 1) * TRACK, [(n,) for n in nets_m])
+    y_row1 = channel_m.y["inp"] + 1.9
+    slots_a = [("inp", "inn"), ("outp", "outn")] + [(f"xpa{k}", f"xna{k}") for k in range(5)] \
         + [(f"xpb{k}", f"xnb{k}") for k in range(5)]
-    ch_a = Channel(y_row1 + 21.2 + (len(cha_slots) - 1) * TRACK, cha_slots)
-    y_top = ch_a.y["inp"] + 1.8
-    ends_xp, _, f_xp = mim_array(x_arr, y_top, W_CX, "inp", "outp", bits("xpa"), bits("xpb"), True)
-    ends_xn, _, f_xn = mim_array(x_cxn, y_top, W_CX, "inn", "outn", bits("xna"), bits("xnb"), True)
-    for f in (f_xp, f_xn, f_c1, f_c2):
+    channel_a = Channel(y_row1 + 21.2 + (len(slots_a) - 1) * TRACK, slots_a)
+    y_top = channel_a.y["inp"] + 1.8
+    ends_xp, _, frame_xp = mim_array(x_arr, y_top, W_CX, "inp", "outp", bits("xpa"), bits("xpb"), True)
+    ends_xn, _, frame_xn = mim_array(x_cxn, y_top, W_CX, "inn", "outn", bits("xna"), bits("xnb"), True)
+    for f in (frame_xp, frame_xn, frame_c1, frame_c2):
         keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
     spines = []
-    for ends, ch in ((ends_xp, ch_a), (ends_xn, ch_a), (ends_c1, ch_b), (ends_c2, ch_b)):
+    for ends, ch in ((ends_xp, channel_a), (ends_xn, channel_a), (ends_c1, channel_b), (ends_c2, channel_b)):
         for net, items in ends.items():
             for kind, x, y in items:
                 (ch.m1 if kind == "m1" else ch.m4)(x, y, net)
@@ -663,10 +663,10 @@ def build():
     pins1 += p
     p, x2 = switches(x_row + 1.0, y_row2, "outp", "outn", "c1a", "c1b", False)
     pins2 += p
-    feed(x1 + 0.4, "inp", ch_a, ch_m)
-    feed(x1 + 1.2, "outp", ch_a, ch_m)
-    feed(x2 + 2.0, "outp", ch_m, ch_b)
-    feed(x2 + 2.8, "outn", ch_m, ch_b)
+    feed(x1 + 0.4, "inp", channel_a, channel_m)
+    feed(x1 + 1.2, "outp", channel_a, channel_m)
+    feed(x2 + 2.0, "outp", channel_m, channel_b)
+    feed(x2 + 2.8, "outn", channel_m, channel_b)
     x_cells = max(x1, x2) + 4.0
     p, x = ota(x_cells, y_row1, {"inp": "inp", "inn": "inn", "outp": "n2n", "outn": "n2p", "vcmfb": "g2", "vbn": "vbn"})
     pins1 += p
@@ -687,10 +687,10 @@ def build():
         p, x = inverter(x, y_row2, {"in": f"c{k}", "out": f"c{k}b"})
         pins2 += p
     x_sw_n = max(right - 5 * 4.6 - 1.0, x + 4.0)
-    feed(x_sw_n - 1.6, "inn", ch_a, ch_m)
-    feed(x_sw_n - 0.8, "outn", ch_a, ch_m)
-    feed(x_sw_n - 3.2, "n2p", ch_m, ch_b)
-    feed(x_sw_n - 2.4, "n2n", ch_m, ch_b)
+    feed(x_sw_n - 1.6, "inn", channel_a, channel_m)
+    feed(x_sw_n - 0.8, "outn", channel_a, channel_m)
+    feed(x_sw_n - 3.2, "n2p", channel_m, channel_b)
+    feed(x_sw_n - 2.4, "n2n", channel_m, channel_b)
     p, x1 = switches(x_sw_n + 0.6, y_row1, "inn", "outn", "xna", "xnb", True)
     pins1 += p
     p, x2 = switches(x_sw_n + 0.6, y_row2, "n2p", "n2n", "c2a", "c2b", False)
@@ -699,10 +699,10 @@ def build():
     right = max(right, row_end)
 
     # a switch's a, b, p and n go to its array's channel, every other pin to the middle one
-    for pins, ch in ((pins1, ch_a), (pins2, ch_b)):
+    for pins, ch in ((pins1, channel_a), (pins2, channel_b)):
         for x, y, net, *far in pins:
-            (ch if far else ch_m).pin(x, y, net)
-    for ch in (ch_a, ch_m, ch_b):
+            (ch if far else channel_m).pin(x, y, net)
+    for ch in (channel_a, channel_m, channel_b):
         ch.draw()
     draw_bars()
 
@@ -717,22 +717,22 @@ def build():
             via1(xv, r[net])
             via2(xv, r[net])
         rails[y0] = r
-    box("met3", x_vss, 0, x_vss + 1.0, f_xp[3])
+    box("met3", x_vss, 0, x_vss + 1.0, frame_xp[3])
     box("met3", x_vdd, y_row2, x_vdd + 1.0, y_row1 + H)
     # array frames to vss
-    for f in (f_c1, f_xp):
+    for f in (frame_c1, frame_xp):
         yc = (f[1] + f[3]) / 2
         box("met3", x_vss, yc - 0.5, f[0] + 0.2, yc + 0.5)
-    for fa, fb in ((f_c1, f_c2), (f_xp, f_xn)):
+    for fa, fb in ((frame_c1, frame_c2), (frame_xp, frame_xn)):
         yb = max(fa[1], fb[1]) + 0.2
         box("met3", fa[2] - 0.2, yb, fb[0] + 0.2, yb + 1.0)
     r1 = rails[y_row1]
     label("met1", "vss", x_vss + 1.2, r1["vss"] - 0.3, x_vss + 2.2, r1["vss"] + 0.3)
     label("met1", "vdd", x_vss + 1.2, r1["vdd"] - 0.3, x_vss + 2.2, r1["vdd"] + 0.3)
     for net in ["inp", "inn", "outp", "outn", "vcm", "vbn", "fb1", "g1", "fb2", "g2"] + CODES:
-        xa = min(ch_m.xs[net])
-        label("met2", net, xa - 0.15, ch_m.y[net] - 0.15, xa + 0.15, ch_m.y[net] + 0.15)
-    return (right + 2.0, f_xp[3])
+        xa = min(channel_m.xs[net])
+        label("met2", net, xa - 0.15, channel_m.y[net] - 0.15, xa + 0.15, channel_m.y[net] + 0.15)
+    return (right + 2.0, frame_xp[3])
 
 
 def main(path):
