@@ -124,3 +124,26 @@ A load without bleed was tried first. At 45 uA a side the load's drop left the p
 drain to source at tt, where its ro of 63 kOhm held code 11 to 25.7 dB, and larger loads
 lowered the gain. The bleed keeps the output at 1.04 V at tt and 0.82 V at the slow corner (preamp
 bench), with the pair 0.49 V above saturation there.
+
+## Drawn N1: node 1's common-mode loop under 45 degrees
+
+The notchloop bench (galtone_notch1 alone, driven by a real LP section and loaded by N2, each loop
+opened at its pins) gives node 1's loop (fb1/g1) 24.2 degrees at tt on the extracted cell, 22.3 at
+fast and 28.8 at slow (schematic 25.9, 23.6, 31.4); node 2 holds 70.6-76.2. The Cx banks tie node 1's
+common mode to the LP output with 5.3 pF a side, a load that the cmfb bench's differential capacitors
+never had, and the node's pole falls near 30 kHz, under the loop's 0.24 MHz crossover. With an ideal
+source and no N2 the margin is still 24.4 degrees; without the Cx banks it is 73.7, and without C1 it
+does not move. The cell's sizes are fixed for the drawing, so the fix is a circuit change (the loop's
+compensation on Cx-loaded nodes, and a cmfb bench node with common-mode load); the row stays open.
+
+## Tail bias pin on the tail rail
+
+The first drawing of galtone_ota put the vbn pin's met2 pad on the tail's met2 rail, which crossed the
+same height, and LVS found vbn on three tail nodes. The tail transistor's gate bar now runs left past
+the rail, and the pin sits beside it.
+
+## Wire loads refused by LVS
+
+The 1 fF wire-load capacitors (Cw) inside galtone_ota and galtone_cmfb are ideal elements, which the
+drawn cell's LVS refuses. They are removed from both cells; the cmfb bench at tt moves from 63.86 to
+63.90 degrees, the notchloop schematic run from 25.90 to 25.91.
