@@ -1,10 +1,11 @@
-Galtone filter common-mode feedback: loop phase margin at the lightest and heaviest nodes of each OTA kind
+Galtone filter common-mode feedback: loop phase margin at the lightest and heaviest nodes of each OTA kind and at a notch's node 1
 .include ../circuits/galtone_bias.spice
 .include ../circuits/galtone_fbias.spice
 .include ../circuits/galtone_ota.spice
 .include ../circuits/galtone_ota_in.spice
 .include ../circuits/galtone_ota_wide.spice
 .include ../circuits/galtone_cmfb.spice
+.include ../circuits/galtone_notch.spice
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -12,6 +13,13 @@ Vddl vddl 0 {vdd}
 Vddh vddh 0 {vdd}
 Vddw vddw 0 {vdd}
 Vddv vddv 0 {vdd}
+
+* code 10000
+Vc4 c4 0 {vdd}
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
 Iref vdd iref 5u
 Xbias iref ib_pre ib_filt ib_lim ib_comp vdd 0 galtone_bias
 Vpre ib_pre 0 0.6
@@ -50,6 +58,15 @@ Xh5 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
 Xh6 hp hn dhp dhn gatedh vbn vdd 0 galtone_ota
 Xcmdh dhp dhn vcm gatedh vbn vdd 0 galtone_cmfb
 Xcapdh dhp dhn sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
+
+* NOTCH NODE 1
+* N2 as in the filter, its input held at vcm and its output on the limiter's input coupling. Its
+* Cx banks load node 1's common mode, which no other node here has; node 2's loop stays closed.
+Xn2 vcm vcm np nn c0 c1 c2 c3 c4 vcm vbn fbn gaten fbn2 fbn2 vdd 0 galtone_notch c1nom=2.76p
++ c2nom=2.19p cxnom=7.48p ccside=40
+Vbrn gaten fbn dc 0 ac 0
+Ibrn 0 fbn dc 0 ac 0
+Xcpl np nn lnp lnn vcm 0 galtone_couple side=31.2
 
 * LIGHTEST NODE OF BP2
 * one galtone_ota_wide output, one galtone_ota_wide input, 5 pF
@@ -202,6 +219,29 @@ echo "pm_wide_light_deg = $&pm_wide_light_deg"
 echo "fc_wide_light_mhz = $&fc_wide_light_mhz"
 wrdata loop_wide_light.txt t
 
+alter Ibrv acmag=0
+
+alter Vbrn acmag=1
+ac dec 40 1 1g
+let vx = v(fbn)
+let vy = v(gaten)
+alter Vbrn acmag=0
+alter Ibrn acmag=1
+ac dec 40 1 1g
+let iv = i(vbrn)
+let tv = -ac9.vx / ac9.vy
+let ti = -(1 + iv) / iv
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fc_notch when tdb=0 cross=1 > /dev/null
+meas ac ph_notch find tph at=fc_notch > /dev/null
+let pm_notch_deg = 180 + ph_notch - 360 * floor((tph[0] + 180) / 360)
+let fc_notch_mhz = fc_notch / 1e6
+echo "pm_notch_deg = $&pm_notch_deg"
+echo "fc_notch_mhz = $&fc_notch_mhz"
+wrdata loop_notch.txt t
+
 let pm_deg = ac2.pm_light_deg
 if ac4.pm_heavy_deg < pm_deg
   let pm_deg = ac4.pm_heavy_deg
@@ -209,8 +249,11 @@ end
 if ac6.pm_wide_deg < pm_deg
   let pm_deg = ac6.pm_wide_deg
 end
-if pm_wide_light_deg < pm_deg
-  let pm_deg = pm_wide_light_deg
+if ac8.pm_wide_light_deg < pm_deg
+  let pm_deg = ac8.pm_wide_light_deg
+end
+if pm_notch_deg < pm_deg
+  let pm_deg = pm_notch_deg
 end
 echo "pm_deg = $&pm_deg"
 .endc

@@ -48,7 +48,7 @@ if length(peak_high) > 0 and length(peak_low) > 0
 end
 
 * SMALL SIGNAL
-* hp_khz is the cascade's lower -3 dB point: four 7.2 kHz couplings put it near 16.6 kHz.
+* hp_khz is the cascade's lower -3 dB point: four 16 kHz couplings put it near 37 kHz.
 ac dec 100 100 100meg
 let gain = vdb(outp, outn)
 meas ac g100k find gain at=100k > /dev/null

@@ -2,6 +2,7 @@ Galtone drawn notch section: phase margin of its two CMFB loops, each opened at 
 .include ../circuits/galtone_bias.spice
 .include ../circuits/galtone_fbias.spice
 .include ../circuits/galtone_ota.spice
+.include ../circuits/galtone_ota_wide.spice
 .include ../circuits/galtone_cmfb.spice
 .include ../circuits/galtone_capbank.spice
 .include ../circuits/galtone_lp.spice
@@ -38,7 +39,7 @@ Vbr2 g2 fb2 dc 0 ac 0
 Ibr2 0 fb2 dc 0 ac 0
 
 * LOAD: N2, whose Cx banks and input OTA XA hang on N1's outputs
-Xn2 s4p s4n outp outn c0 c1 c2 c3 c4 vcm vbn vdd 0 galtone_notch c1nom=4.41p c2nom=2.19p cxnom=7.48p
+Xn2 s4p s4n outp outn c0 c1 c2 c3 c4 vcm vbn n2g1 n2g1 n2g2 n2g2 vdd 0 galtone_notch c1nom=2.76p c2nom=2.19p cxnom=7.48p ccside=40
 
 * wire loads between sections, as in galtone_filter
 Cw5 s3p 0 10f

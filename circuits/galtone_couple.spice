@@ -1,10 +1,10 @@
-* AC coupling between stages: 4.4 pF series, 5 MOhm to the next stage's bias
-* high-pass corner 1/(2 pi R C) = 7.2 kHz typical, inside 5-8 kHz at the res and cap corners
-.subckt galtone_couple inp inn outp outn vref vss
+* AC coupling between stages: series MIM, 5 MOhm to the next stage's bias
+* high-pass corner 1/(2 pi R C): 7.2 kHz with the default 4.4 pF (46.2 um square at 2.06 fF/um2)
+.subckt galtone_couple inp inn outp outn vref vss side=46.2
 
-* series MIM, 46.2 um square at 2.06 fF/um2
-XCp inp outp sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
-XCn inn outn sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
+* series MIM
+XCp inp outp sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XCn inn outn sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
 * bias, res_high_po 0.35 um wide at about 1 kOhm/um
 XRp outp vref vss sky130_fd_pr__res_high_po_0p35 l=4975

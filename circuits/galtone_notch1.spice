@@ -7,6 +7,11 @@
 XQ outp outn outn outp g1 vbn vdd vss galtone_ota
 X21 n2p n2n outn outp g1 vbn vdd vss galtone_ota
 XCM1 outp outn vcm fb1 vbn vdd vss galtone_cmfb
+* The Cx banks load node 1's common mode with 5.3 pF a side, which brings the loop's output pole
+* near its crossover. 0.67 pF from each output to the load gates splits it off, as the OTAs'
+* Miller capacitors do (notchloop bench at fast: 39 degrees without, 62 with).
+XCC1 outp g1 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XCC2 outn g1 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * NODE 2
 X12 outp outn n2p n2n g2 vbn vdd vss galtone_ota
