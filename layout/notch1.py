@@ -93,16 +93,21 @@ def gate_pin(x, y):
     box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def stub(x, ya, yb, net):
-    """Vertical met3 between two met2 points, via2 at both ends."""
-    y0, y1 = sorted((ya, yb))
-    assert y1 - y0 > 0.5, (x, ya, yb)
-    r = (snap(x - M3W / 2), snap(y0 - 0.2), snap(x + M3W / 2), snap(y1 + 0.2), net)
+def claim(x0, y0, x1, y1, net):
+    """Met3 of one net, checked against every stub and keepout drawn before it."""
+    r = (snap(x0), snap(y0), snap(x1), snap(y1), net)
     for o in stubs:
         clash = r[0] < o[2] + 0.3 and o[0] < r[2] + 0.3 and r[1] < o[3] + 0.3 and o[1] < r[3] + 0.3
         assert not clash or o[4] == net, ("met3 stubs clash", r, o)
     stubs.append(r)
     box("met3", *r[:4])
+
+
+def stub(x, ya, yb, net):
+    """Vertical met3 between two met2 points, via2 at both ends."""
+    y0, y1 = sorted((ya, yb))
+    assert y1 - y0 > 0.5, (x, ya, yb)
+    claim(x - M3W / 2, y0 - 0.2, x + M3W / 2, y1 + 0.2, net)
     via2(x, ya)
     via2(x, yb)
 
@@ -436,8 +441,8 @@ def cmfb(x0, y0, n):
     pins = []
     pair = mos("n", x0, y0 + 5.4, 0.42, 15, ["sense", "sa", "vcmfb", "sb", "sense"],
                [("outp", "t"), ("vcm", "b"), ("vcm", "b"), ("outn", "t")])
-    tail5 = mos("n", x0 + 11.0, y0 + 1.6, 2, 4, ["vss", "sa"], [("vbn", "t")])
-    tail6 = mos("n", x0 + 45.87, y0 + 1.6, 2, 4, ["sb", "vss"], [("vbn", "t")])
+    tail5 = mos("n", x0 + 11.0, y0 + 1.6, 0.5, 4, ["vss", "sa"], [("vbn", "t")])
+    tail6 = mos("n", x0 + 45.87, y0 + 1.6, 0.5, 4, ["sb", "vss"], [("vbn", "t")])
     mirror = mos("p", x0 + 24.0, y0 + YN, 2, 3, ["sense", "vdd", "vcmfb", "vdd", "sense"],
                  [("sense", "b")] * 4)
     bar5 = tail5["bars"][("vbn", "t")]
@@ -535,6 +540,32 @@ def inverter(x0, y0, n):
     return pins, x0 + 2.4
 
 
+CC = 18.0       # side of node 1's compensation capacitors
+
+
+def compensation(cx, y0, x_g1, near, middle):
+    """XCC1 (outp) and XCC2 (outn) stacked on one g1 bottom plate, XCC1 below. Their top plates
+    reach the channel under them (near) on met4, outp on the left and outn on the right; g1 rises
+    on met3 from its track in the middle channel into the plate."""
+    cy0, cy1 = y0 + 0.14, y0 + 0.14 + CC + 1.2
+    x_p, x_n = cx + 1.0, cx + CC + 0.74
+    plate = (cx - 0.14, y0, cx + CC + 0.14, cy1 + CC + 0.14)
+    assert plate[0] + 0.2 <= x_g1 <= plate[2] - 0.2 and x_n - x_g1 > 0.75, x_g1
+    claim(x_g1 - M3W / 2, middle.y["g1"] - 0.2, x_g1 + M3W / 2, y0 + 0.3, "g1")
+    via2(x_g1, middle.y["g1"])
+    middle.take("g1", x_g1)
+    box("met3", *plate)
+    keepout(plate[0] - 0.96, plate[1] - 0.96, plate[2] + 0.96, plate[3] + 0.96)
+    for cy in (cy0, cy1):
+        box("capm", cx, cy, cx + CC, cy + CC)
+        cuts("via3", cx + 0.2, cy + 0.2, cx + CC - 0.2, cy + CC - 0.2, 0.2, 0.4)
+        box("met4", cx + 0.135, cy + 0.135, cx + CC - 0.135, cy + CC - 0.135)
+    near.m4(x_p, cy0 + 1.0, "outp")
+    # outn leaves the upper plate to the right and runs down beside the lower one
+    box("met4", cx + CC - 1.5, cy1 + 0.6, x_n + 0.3, cy1 + 1.4)
+    near.m4(x_n, cy1 + 1.4, "outn")
+
+
 class Channel:
     """Horizontal met2 tracks; slots hold one net, or several on disjoint spans."""
 
@@ -615,7 +646,8 @@ def build():
     wc1, hc1 = frame_size(W_C1)
     wc2, hc2 = frame_size(W_C2)
     x_c2 = x_arr + wc1 + 9.4 + 0.8
-    x_cxn = x_arr + wcx + 9.4 + 0.8
+    x_cc = x_arr + wcx + 5.0                # node 1's compensation between the Cx banks
+    x_cxn = x_cc + CC + 5.9
     right = max(x_c2 + wc2, x_cxn + wcx) + 4.4
 
     # bottom arrays, tops aligned under channel B
@@ -675,6 +707,8 @@ def build():
     x_cm = x + 0.6
     p, x = cmfb(x_cm, y_row1, {"outp": "n2p", "outn": "n2n", "vcm": "vcm", "vcmfb": "fb2", "vbn": "vbn"})
     pins1 += p
+    # g1 rises past row 1 between X12's capacitors and CM2's first pin
+    compensation(x_cc, y_top + 0.36, x_cm + 3.0, channel_a, channel_m)
     # row 2 sits 1 um right of row 1, so that the two rows' stubs never share a column
     p, x = ota(x_cells + 1.0, y_row2, {"inp": "outp", "inn": "outn", "outp": "outn", "outn": "outp", "vcmfb": "g1", "vbn": "vbn"})
     pins2 += p
@@ -686,7 +720,7 @@ def build():
     for k in range(5):
         p, x = inverter(x, y_row2, {"in": f"c{k}", "out": f"c{k}b"})
         pins2 += p
-    x_sw_n = max(right - 5 * 4.6 - 1.0, x + 4.0)
+    x_sw_n = x + 4.0                        # the right-hand switches follow the rows' cells
     feed(x_sw_n - 1.6, "inn", channel_a, channel_m)
     feed(x_sw_n - 0.8, "outn", channel_a, channel_m)
     feed(x_sw_n - 3.2, "n2p", channel_m, channel_b)
@@ -723,9 +757,10 @@ def build():
     for f in (frame_c1, frame_xp):
         yc = (f[1] + f[3]) / 2
         box("met3", x_vss, yc - 0.5, f[0] + 0.2, yc + 0.5)
-    for fa, fb in ((frame_c1, frame_c2), (frame_xp, frame_xn)):
-        yb = max(fa[1], fb[1]) + 0.2
-        box("met3", fa[2] - 0.2, yb, fb[0] + 0.2, yb + 1.0)
+    yb = max(frame_c1[1], frame_c2[1]) + 0.2
+    box("met3", frame_c1[2] - 0.2, yb, frame_c2[0] + 0.2, yb + 1.0)
+    yb = min(frame_xp[3], frame_xn[3]) - 1.2      # over the compensation capacitors
+    box("met3", frame_xp[2] - 0.2, yb, frame_xn[0] + 0.2, yb + 1.0)
     r1 = rails[y_row1]
     label("met1", "vss", x_vss + 1.2, r1["vss"] - 0.3, x_vss + 2.2, r1["vss"] + 0.3)
     label("met1", "vdd", x_vss + 1.2, r1["vdd"] - 0.3, x_vss + 2.2, r1["vdd"] + 0.3)

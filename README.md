@@ -55,18 +55,21 @@ The plots are schematic simulations: the filter bench at tt with the code held f
 ## Drawn notch section
 
 `galtone_notch1` (the filter's first notch, N1, with its four unit-MIM banks) is drawn by
-`layout/notch1.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 242.4 x 235.3 um
-(57,053 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
-Magic's capacitance extraction; its row, notch_cmfb_pm (45 deg on the extracted cell, each CMFB loop
-opened at its pins by the notchloop bench), is open: node 1's loop gives 22.3-28.8 deg, since the Cx
-banks load its common mode (doc/design-notes.md, signoff/pending).
+`layout/notch1.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 246.5 x 235.3 um
+(58,002 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
+Magic's capacitance extraction, and its row, notch_cmfb_pm (45 deg on the extracted cell, each CMFB
+loop opened at its pins by the notchloop bench), is met: node 1's loop gives 63.6 deg at tt, 67.4 at
+slow and 60.3 at fast, node 2's 76.0-80.0.
 
-![galtone_notch1: Cx banks above, C1 and C2 below, the OTA and CMFB rows between](doc/notch1_layout.png)
+![galtone_notch1: Cx banks above with node 1's compensation capacitors between them, C1 and C2 below, the OTA and CMFB rows between](doc/notch1_layout.png)
 
 Each bank is a 10 x 13 common-centroid array in a ring of dummy units: rows alternate between the two
 antiparallel halves, and every bit and the fixed part are placed by 180-degree symmetry about the
 array's centre. Each OTA's input pair and load pair are ABBA, and both CMFB cells are drawn alike, in
-the same orientation. The picture is made by `make layout-png` (KLayout's Python module).
+the same orientation. Node 1's compensation capacitors XCC1 (outp) and XCC2 (outn), 18 x 18 um each,
+are stacked on one g1 bottom plate between the Cx banks, where outp and outn reach the channel below
+from either side and g1 rises from the middle channel. The picture is made by `make layout-png`
+(KLayout's Python module).
 
 ## Use
 

@@ -133,8 +133,9 @@ fast and 28.8 at slow (schematic 25.9, 23.6, 31.4); node 2 holds 70.6-76.2. The 
 common mode to the LP output with 5.3 pF a side, a load that the cmfb bench's differential capacitors
 never had, and the node's pole falls near 30 kHz, under the loop's 0.24 MHz crossover. With an ideal
 source and no N2 the margin is still 24.4 degrees; without the Cx banks it is 73.7, and without C1 it
-does not move. The cell's sizes are fixed for the drawing, so the fix is a circuit change (the loop's
-compensation on Cx-loaded nodes, and a cmfb bench node with common-mode load); the row stays open.
+does not move. The fix is a circuit change: XCC1 and XCC2, 0.67 pF from each output to g1, split
+the node's pole off, and the CMFB tails run at a quarter of their current. The drawn cell with both
+gives node 1 63.6 degrees at tt, 67.4 at slow and 60.3 at fast (notchloop bench, extracted).
 
 ## Tail bias pin on the tail rail
 
