@@ -2,11 +2,11 @@
 * About galtone_ota's Gm, so the sections' capacitors hold, at twice its overdrive and linear range.
 .subckt galtone_ota_wide inp inn outp outn vcmfb vbn vdd vss
 
-* input pair, 2 uA each, gm/ID 6.8
-* W/L 0.23 at twice the current: over four times the inversion level, about twice the linear range;
-* W 1.85 rather than 2 matches galtone_ota's Gm (13.6 uS at tt, ota bench)
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=1.85 l=8 ad=0.54 as=0.54 pd=4.28 ps=4.28
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=1.85 l=8 ad=0.54 as=0.54 pd=4.28 ps=4.28
+* input pair, 2 uA each, gm/ID 6.4
+* W/L 0.21 at twice the current: over four times the inversion level, about twice the linear range;
+* W 1.65 matches galtone_ota's Gm (12.7 uS at tt, ota bench)
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88
 
 * loads, 2 uA each, two galtone_ota loads wide
 XM3 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=21.4 l=4 ad=6.2 as=6.2 pd=43.38 ps=43.38
