@@ -371,9 +371,26 @@ def row(x0, x1, y0):
     return {"vss": y0 + 0.505, "vdd": y0 + H - 0.505}
 
 
-def ota(x0, y0, n):
-    """galtone_ota. n maps its pins to the section's nets. Pair and loads ABBA, one row each;
-    the two common-mode Miller capacitors stacked on the right. Returns its pins (x, y, net)."""
+def miller(x, y):
+    """A 9 x 9 capm with its via3 array and met4 top plate; the caller draws the met3 plate."""
+    box("capm", x, y, x + 9, y + 9)
+    cuts("via3", x + 0.2, y + 0.2, x + 8.8, y + 8.8, 0.2, 0.4)
+    box("met4", x + 0.135, y + 0.135, x + 8.865, y + 8.865)
+
+
+def landing(x, y):
+    """Top plate down to a met2 rail, 1.5 um or more from any capm."""
+    via3(x, y)
+    via2(x, y)
+    keepout(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def ota(x0, y0, n, channel):
+    """galtone_ota. n maps its pins to the section's nets. Pair and loads ABBA, one row each.
+    The common-mode Miller capacitors keep clear of wells, diffusion, taps, poly, li and met1
+    (capm.10): C1 (outp) beside the pair, C2 (outn) in the middle channel, under C1 when that
+    channel is below the row, left of it above the loads when it is above. Returns its pins
+    (x, y, net)."""
     pins = []
     # input pair: M1 (inp, drain outn) outer fingers, M2 (inn, drain outp) inner fingers
     pair = mos("n", x0, y0 + 7.4, 2, 8, ["outn", "tail", "outp", "tail", "outn"],
@@ -400,8 +417,10 @@ def ota(x0, y0, n):
     for i in (1, 3):
         strip_m1(load, i, y0 + YN + 5.0, y0 + H - 0.5)
     cx = x0 + 36.0                      # capacitors' left capm edge
+    land_p = cx - 1.8                   # top plate landings on the output rails
+    land_n = cx - 2.6 if channel == "below" else x0 + 24.0
     rail(y_outn, pair["strip_x"][0] - 0.16, cx - 2.6 + 0.19)
-    rail(y_outp, load["strip_x"][2] - 0.16, cx - 1.8 + 0.19)
+    rail(y_outp, load["strip_x"][2] - 0.16, land_p + 0.19)
     # gate pins; vbn's left of the tail rail
     bar_extend(tail, "vbn", "t", x0 + 7.2, x0 + 13.0)
     for net, side, x in (("inp", "t", x0 + 4.29), ("inn", "b", x0 + 12.58),
@@ -410,28 +429,40 @@ def ota(x0, y0, n):
         y = dev["bars"][(net, side)][2]
         gate_pin(x, y)
         pins.append((x, y, n[net]))
+    # output pins left of the channel capacitors
     pins.append((x0 + 20.0, y_outp, n["outp"]))
-    pins.append((x0 + 31.0, y_outn, n["outn"]))
-    # common-mode Miller capacitors, 9 x 9: C2 (outn) below, C1 (outp) above; bottoms on vcmfb
+    pins.append((x0 + 18.0, y_outn, n["outn"]))
+    # common-mode Miller capacitors, 9 x 9, bottom plates on vcmfb
     yv = load["bars"][("vcmfb", "b")][2]
     box("met2", x0 + 10.29, yv - 0.2, cx - 0.25 + 0.2, yv + 0.2)
-    box("met2", cx - 0.25 - 0.15, y0 + 4.35, cx - 0.25 + 0.15, y0 + 14.85)
-    for cy, top, land in ((y0 - 0.15, y_outn, cx - 2.6), (y0 + 10.35, y_outp, cx - 1.8)):
-        box("capm", cx, cy, cx + 9, cy + 9)
-        box("met3", cx - MARGIN, cy - 0.14, cx + 9.14, cy + 9.14)
-        cuts("via3", cx + 0.2, cy + 0.2, cx + 8.8, cy + 8.8, 0.2, 0.4)
-        box("met4", cx + 0.135, cy + 0.135, cx + 8.865, cy + 8.865)
-        via2(cx - 0.25, cy + 4.5)
-        keepout(cx - 1.1, cy - 1.1, cx + 10.1, cy + 10.1)
-        # top plate: met4 out to a via3 landing 1.5 um or more from the capm
-        if top == y_outp:
-            box("met4", land - 0.25, top - 0.1, cx + 1.0, top + 0.2)
-        else:
-            box("met4", land - 0.15, cy + 7.8, cx + 0.2, cy + 8.2)
-            box("met4", land - 0.15, cy + 7.8, land + 0.15, top + 0.25)
-        via3(land, top)
-        via2(land, top)
-        keepout(land - 0.25, top - 0.25, land + 0.25, top + 0.25)
+    y1 = y0 + 1.0                       # C1 between the vss rail and the nwell
+    box("met2", cx - 0.25 - 0.15, y1 + 4.35, cx - 0.25 + 0.15, yv + 0.2)
+    via2(cx - 0.25, y1 + 4.5)
+    miller(cx, y1)
+    box("met4", land_p - 0.15, y1 + 7.8, cx + 0.2, y1 + 8.2)
+    box("met4", land_p - 0.15, y1 + 7.8, land_p + 0.15, y_outp + 0.25)
+    landing(land_p, y_outp)
+    if channel == "below":
+        # C2 under C1 on one plate, past the vss rail
+        y2 = y0 - 8.95
+        box("met3", cx - MARGIN, y2 - 0.14, cx + 9.14, y1 + 9.14)
+        keepout(cx - 1.1, y2 - 1.1, cx + 10.1, y1 + 10.1)
+        miller(cx, y2)
+        box("met4", land_n - 0.15, y2 + 7.8, cx + 0.2, y2 + 8.2)
+        box("met4", land_n - 0.15, y2 + 7.8, land_n + 0.15, y_outn + 0.25)
+    else:
+        # C2 above the vdd rail, its plate down to vcmfb at x2 + 7.0
+        box("met3", cx - MARGIN, y1 - 0.14, cx + 9.14, y1 + 9.14)
+        keepout(cx - 1.1, y1 - 1.1, cx + 10.1, y1 + 10.1)
+        x2, y2 = x0 + 22.0, y0 + 19.6
+        box("met3", x2 - 0.14, y2 - 0.14, x2 + 9.14, y2 + 9.14)
+        box("met3", x2 + 6.8, yv - 0.2, x2 + 7.2, y2)
+        via2(x2 + 7.0, yv)
+        keepout(x2 - 1.1, y2 - 1.1, x2 + 10.1, y2 + 10.1)
+        keepout(x2 + 6.8, yv - 0.2, x2 + 7.2, y2)
+        miller(x2, y2)
+        box("met4", land_n - 0.15, y_outn - 0.25, land_n + 0.15, y2 + 1.0)
+    landing(land_n, y_outn)
     return pins, x0 + 45.4
 
 
@@ -700,9 +731,9 @@ def build():
     feed(x2 + 2.0, "outp", channel_m, channel_b)
     feed(x2 + 2.8, "outn", channel_m, channel_b)
     x_cells = max(x1, x2) + 4.0
-    p, x = ota(x_cells, y_row1, {"inp": "inp", "inn": "inn", "outp": "n2n", "outn": "n2p", "vcmfb": "g2", "vbn": "vbn"})
+    p, x = ota(x_cells, y_row1, {"inp": "inp", "inn": "inn", "outp": "n2n", "outn": "n2p", "vcmfb": "g2", "vbn": "vbn"}, "below")
     pins1 += p
-    p, x = ota(x, y_row1, {"inp": "outp", "inn": "outn", "outp": "n2p", "outn": "n2n", "vcmfb": "g2", "vbn": "vbn"})
+    p, x = ota(x, y_row1, {"inp": "outp", "inn": "outn", "outp": "n2p", "outn": "n2n", "vcmfb": "g2", "vbn": "vbn"}, "below")
     pins1 += p
     x_cm = x + 0.6
     p, x = cmfb(x_cm, y_row1, {"outp": "n2p", "outn": "n2n", "vcm": "vcm", "vcmfb": "fb2", "vbn": "vbn"})
@@ -710,9 +741,9 @@ def build():
     # g1 rises past row 1 between X12's capacitors and CM2's first pin
     compensation(x_cc, y_top + 0.36, x_cm + 3.0, channel_a, channel_m)
     # row 2 sits 1 um right of row 1, so that the two rows' stubs never share a column
-    p, x = ota(x_cells + 1.0, y_row2, {"inp": "outp", "inn": "outn", "outp": "outn", "outn": "outp", "vcmfb": "g1", "vbn": "vbn"})
+    p, x = ota(x_cells + 1.0, y_row2, {"inp": "outp", "inn": "outn", "outp": "outn", "outn": "outp", "vcmfb": "g1", "vbn": "vbn"}, "above")
     pins2 += p
-    p, x = ota(x, y_row2, {"inp": "n2p", "inn": "n2n", "outp": "outn", "outn": "outp", "vcmfb": "g1", "vbn": "vbn"})
+    p, x = ota(x, y_row2, {"inp": "n2p", "inn": "n2n", "outp": "outn", "outn": "outp", "vcmfb": "g1", "vbn": "vbn"}, "above")
     pins2 += p
     p, x = cmfb(x_cm + 1.0, y_row2, {"outp": "outp", "outn": "outn", "vcm": "vcm", "vcmfb": "fb1", "vbn": "vbn"})
     pins2 += p

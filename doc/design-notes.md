@@ -148,3 +148,18 @@ the rail, and the pin sits beside it.
 The 1 fF wire-load capacitors (Cw) inside galtone_ota and galtone_cmfb are ideal elements, which the
 drawn cell's LVS refuses. They are removed from both cells; the cmfb bench at tt moves from 63.86 to
 63.90 degrees, the notchloop schematic run from 25.90 to 25.91.
+
+## OTA Miller capacitors over the device rows
+
+Each galtone_ota drew its two 9 x 9 um common-mode Miller capacitors (XC1, XC2) stacked at the right
+of its cell, across the row's met1 rails, their taps and li and the n-well's edge. The kit's rule
+capm.10 forbids a capm that straddles nwell, diff, tap, poly, li or met1, but only the kit's
+sky130A.lydrc holds it, in a front-end section that is off by default; sky130A_mr.drc, which the
+sign-off runs, and Magic's rules do not, so the cell passed with 56 capm.10 edges in all eight
+capacitors. The capacitors
+now clear every one of those layers: XC1 sits beside the input pair between the vss rail and the
+n-well, and XC2 in the middle channel, under XC1 on one plate in the upper row and, in the lower row,
+left of it over the loads, with its plate dropping to vcmfb on met3; the OTAs' outn pins moved left
+to make room. The cell keeps its 246.5 x 235.3 um. The kit deck's six capm.10 lines, run alone in
+KLayout on the cell, give 0 items (56 before); `signoff run signoff/notch.toml` passes, with node
+1's loop at 63.6 degrees at tt, 67.4 at slow and 60.2 at fast (notchloop bench, extracted).
