@@ -19,13 +19,16 @@ XA inp inn n2n n2p g2 vbn vdd vss galtone_ota
 XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 
 * CAPACITOR BANKS
-* C = cnom (0.68 + 0.02 code), unit 0.01 cnom: a fixed 34 units and 1, 2, 4, 8, 16 switched units
-* from each side, each half antiparallel. m= on the kit's MIM draws the group's mismatch for its
-* whole area, as separate units would.
+* C = cnom (0.68 + 0.02 code), unit 0.01 cnom: a fixed part and 1, 2, 4, 8, 16 switched units from
+* each side, each half antiparallel. m= on the kit's MIM draws the group's mismatch for its whole
+* area, as separate units would.
+* The drawn wiring and bottom plates add 10-13% to each bank at code 16 (extracted netlist), so the
+* fixed parts are 29, 28 and 27 units a half for Cx, C1 and C2 rather than 34: the extracted
+* section then has the notch and pole of a 34-unit schematic within 0.7%.
 
 * Cx on the p side, inp to outp, unit 52.8 fF
-XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=34
-XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=34
+XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=29
+XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=29
 XXPA0 inp xpa0 sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=1
 XXPB0 outp xpb0 sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=1
 XXPA1 inp xpa1 sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=2
@@ -43,8 +46,8 @@ XSXP3 inp outp xpa3 xpb3 c3 c3b vdd vss galtone_n1switch
 XSXP4 inp outp xpa4 xpb4 c4 c4b vdd vss galtone_n1switch
 
 * Cx on the n side, inn to outn
-XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=34
-XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=34
+XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=29
+XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=29
 XXNA0 inn xna0 sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=1
 XXNB0 outn xnb0 sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=1
 XXNA1 inn xna1 sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 m=2
@@ -62,8 +65,8 @@ XSXN3 inn outn xna3 xnb3 c3 c3b vdd vss galtone_n1switch
 XSXN4 inn outn xna4 xnb4 c4 c4b vdd vss galtone_n1switch
 
 * C1 across node 1, unit 67.5 fF
-XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=5.72 l=5.72 m=34
-XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.72 l=5.72 m=34
+XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=5.72 l=5.72 m=28
+XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.72 l=5.72 m=28
 XC1A0 outp c1a0 sky130_fd_pr__cap_mim_m3_1 w=5.72 l=5.72 m=1
 XC1B0 outn c1b0 sky130_fd_pr__cap_mim_m3_1 w=5.72 l=5.72 m=1
 XC1A1 outp c1a1 sky130_fd_pr__cap_mim_m3_1 w=5.72 l=5.72 m=2
@@ -81,8 +84,8 @@ XS13 outp outn c1a3 c1b3 c3 c3b vdd vss galtone_n1switch
 XS14 outp outn c1a4 c1b4 c4 c4b vdd vss galtone_n1switch
 
 * C2 across node 2, unit 45.8 fF
-XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 m=34
-XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 m=34
+XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 m=27
+XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 m=27
 XC2A0 n2p c2a0 sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 m=1
 XC2B0 n2n c2b0 sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 m=1
 XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 m=2
