@@ -233,10 +233,18 @@ def mim_unit(w, dummy):
     return units[key]
 
 
-def cc_groups():
+# dummy places in the P rows, centroid row 4, column 6 (fixed part 29, 28, 27 of 34 a half)
+SPARE = {
+    "cx": [(8, 6), (2, 3), (2, 9), (4, 1), (4, 11)],
+    "c1": [(2, 3), (2, 9), (4, 1), (4, 11), (6, 3), (6, 9)],
+    "c2": [(8, 6), (2, 3), (2, 9), (4, 1), (4, 11), (4, 3), (4, 9)],
+}
+
+
+def cc_groups(spare):
     """Common-centroid assignment of the P-top rows (real rows 0, 2, 4, 6, 8 of 10, columns 0-12).
     Each group's centroid is row 4, column 6; the N-top rows hold the 180-degree image (F2, Bk),
-    so each bit and the fixed part centre on the array."""
+    so each bit and the fixed part centre on the array. Spare places are dummies (D)."""
     quad = lambda r, c: [(r, c), (r, 12 - c), (8 - r, c), (8 - r, 12 - c)]
     g = {(4, 6): "A0", (4, 5): "A1", (4, 7): "A1"}
     for place in quad(2, 5):
@@ -245,30 +253,36 @@ def cc_groups():
         g[place] = "A3"
     for place in quad(2, 2) + quad(0, 3) + quad(2, 0) + quad(0, 1):
         g[place] = "A4"
+    assert sum(r for r, _ in spare) == 4 * len(spare) and sum(c for _, c in spare) == 6 * len(spare)
+    for place in spare:
+        assert place not in g, place
+        g[place] = "D"
     full = {}
     for r in range(0, 10, 2):
         for c in range(13):
             full[(r, c)] = g.get((r, c), "F")
     for (r, c), name in list(full.items()):
-        full[(9 - r, 12 - c)] = "F" if name == "F" else "B" + name[1]
+        full[(9 - r, 12 - c)] = name if name in ("F", "D") else "B" + name[1]
     counts = {}
     for name in full.values():
         counts[name] = counts.get(name, 0) + 1
-    assert counts == {"F": 68, "A0": 1, "A1": 2, "A2": 4, "A3": 8, "A4": 16,
-                      "B0": 1, "B1": 2, "B2": 4, "B3": 8, "B4": 16}, counts
+    fixed = 65 - 31 - len(spare)
+    assert counts == {"F": 2 * fixed, "D": 2 * len(spare), "A0": 1, "A1": 2, "A2": 4, "A3": 8,
+                      "A4": 16, "B0": 1, "B1": 2, "B2": 4, "B3": 8, "B4": 16}, counts
     return full
 
 
-def mim_array(x0, y0, w, top_p, top_n, bits_a, bits_b, channel_below):
-    """A bank's 130 units in 10 x 13 with a dummy ring (12 x 15). P rows: top plate top_p, bottoms
-    top_n (F1) or bits_a; N rows: top top_n, bottoms top_p (F2) or bits_b. Bottom plates reach
+def mim_array(x0, y0, w, top_p, top_n, bits_a, bits_b, spare, channel_below):
+    """A bank's units in 10 x 13 with a dummy ring (12 x 15). P rows: top plate top_p, bottoms
+    top_n (F1) or bits_a; N rows: top top_n, bottoms top_p (F2) or bits_b. A spare place holds a
+    dummy whose plates both sit on its row's top net, so the row strap runs on. Bottom plates reach
     met2 tracks under their row, which leave at the left (P rows) or right (N rows) for met1
     collectors; top plates join met4 row straps and spines. Returns the array's ends for the
     channel, {net: [(kind, x, y_end)]}, its outline and its frame."""
     px, py = w + COLGAP, w + ROWGAP
     X = lambda c: x0 + 0.14 + c * px
     Y = lambda r: y0 + 0.14 + r * py
-    groups = cc_groups()
+    groups = cc_groups(spare)
     unit, off = mim_unit(w, False)
     dummy, _ = mim_unit(w, True)
     ring = [(r, c) for r in range(12) for c in range(15) if r in (0, 11) or c in (0, 14)]
@@ -295,6 +309,8 @@ def mim_array(x0, y0, w, top_p, top_n, bits_a, bits_b, channel_below):
         for name in names:
             if name == "F":
                 net = top_n if prow else top_p
+            elif name == "D":
+                net = None
             else:
                 net = (bits_a if prow else bits_b)[int(name[1])]
             nets.append(net)
@@ -302,6 +318,9 @@ def mim_array(x0, y0, w, top_p, top_n, bits_a, bits_b, channel_below):
         ty = {n: snap(Y(r) + 0.5 + i * TRACK) for i, n in enumerate(order)}
         for cc in range(13):
             c = cc + 1
+            if nets[cc] is None:
+                cell.add(gdstk.Reference(dummy, (snap(X(c)), snap(Y(r)))))
+                continue
             cell.add(gdstk.Reference(unit, (snap(X(c)), snap(Y(r)))))
             via2(X(c) + w + 0.25, ty[nets[cc]])
         for n in order:
@@ -683,8 +702,10 @@ def build():
 
     # bottom arrays, tops aligned under channel B
     top_b = hc1
-    ends_c1, _, frame_c1 = mim_array(x_arr, 0, W_C1, "outp", "outn", bits("c1a"), bits("c1b"), False)
-    ends_c2, _, frame_c2 = mim_array(x_c2, top_b - hc2, W_C2, "n2p", "n2n", bits("c2a"), bits("c2b"), False)
+    ends_c1, _, frame_c1 = mim_array(x_arr, 0, W_C1, "outp", "outn", bits("c1a"), bits("c1b"),
+                                     SPARE["c1"], False)
+    ends_c2, _, frame_c2 = mim_array(x_c2, top_b - hc2, W_C2, "n2p", "n2n", bits("c2a"), bits("c2b"),
+                                     SPARE["c2"], False)
     slots_b = [("outp", "n2p"), ("outn", "n2n")] + [(f"c1a{k}", f"c2a{k}") for k in range(5)] \
         + [(f"c1b{k}", f"c2b{k}") for k in range(5)]
     channel_b = Channel(top_b + 1.8 + (len(slots_b) - 1) * TRACK, slots_b)
@@ -697,8 +718,10 @@ def build():
         + [(f"xpb{k}", f"xnb{k}") for k in range(5)]
     channel_a = Channel(y_row1 + 21.2 + (len(slots_a) - 1) * TRACK, slots_a)
     y_top = channel_a.y["inp"] + 1.8
-    ends_xp, _, frame_xp = mim_array(x_arr, y_top, W_CX, "inp", "outp", bits("xpa"), bits("xpb"), True)
-    ends_xn, _, frame_xn = mim_array(x_cxn, y_top, W_CX, "inn", "outn", bits("xna"), bits("xnb"), True)
+    ends_xp, _, frame_xp = mim_array(x_arr, y_top, W_CX, "inp", "outp", bits("xpa"), bits("xpb"),
+                                     SPARE["cx"], True)
+    ends_xn, _, frame_xn = mim_array(x_cxn, y_top, W_CX, "inn", "outn", bits("xna"), bits("xnb"),
+                                     SPARE["cx"], True)
     for f in (frame_xp, frame_xn, frame_c1, frame_c2):
         keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
     spines = []

@@ -58,21 +58,23 @@ The plots are schematic simulations: the filter bench at tt with the code held f
 `layout/notch1.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 246.5 x 235.3 um
 (58,002 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
 Magic's capacitance extraction, and its row, notch_cmfb_pm (45 deg on the extracted cell, each CMFB
-loop opened at its pins by the notchloop bench), is met: node 1's loop gives 63.6 deg at tt, 67.4 at
-slow and 60.2 at fast, node 2's 76.0-80.0.
+loop opened at its pins by the notchloop bench), is met: node 1's loop gives 64.4 deg at tt, 68.1 at
+slow and 61.1 at fast, node 2's 76.0-80.0.
 
 ![galtone_notch1: Cx banks above with node 1's compensation capacitors between them, C1 and C2 below, the OTA and CMFB rows between](doc/notch1_layout.png)
 
 Each bank is a 10 x 13 common-centroid array in a ring of dummy units: rows alternate between the two
 antiparallel halves, and every bit and the fixed part are placed by 180-degree symmetry about the
-array's centre. Each OTA's input pair and load pair are ABBA, and both CMFB cells are drawn alike, in
-the same orientation. Each OTA's common-mode Miller capacitors (XC1 and XC2, 9 x 9 um) clear the
-wells, taps, rails and devices under them, as the kit's rule capm.10 asks: XC1 sits beside the input
-pair, between the vss rail and the n-well, and XC2 in the middle channel, under XC1 for the upper
-row's OTAs and left of it, over the channel's met2 tracks, for the lower row's. Node 1's compensation
-capacitors XCC1 (outp) and XCC2 (outn), 18 x 18 um each, are stacked on one g1 bottom plate between
-the Cx banks, where outp and outn reach the channel below from either side and g1 rises from the
-middle channel. The picture is made by `make layout-png` (KLayout's Python module).
+array's centre. The fixed part holds 29 units a half in the Cx banks, 28 in C1 and 27 in C2, so the
+arrays use 120, 118 and 116 of their 130 places; the 10, 12 and 14 places left hold dummy units, tied
+to their row's top plate and placed so that each half's fixed part keeps its centroid. Each OTA's
+input pair and load pair are ABBA, and both CMFB cells are drawn alike, in the same orientation. Each
+OTA's common-mode Miller capacitors (XC1 and XC2, 9 x 9 um) clear the wells, taps, rails and devices
+under them, as the kit's rule capm.10 asks: XC1 sits beside the input pair, between the vss rail and
+the n-well, and XC2 in the middle channel, under XC1 for the upper row's OTAs and left of it, over
+the channel's met2 tracks, for the lower row's. Node 1's compensation capacitors XCC1 (outp) and XCC2
+(outn), 18 x 18 um each, are stacked on one g1 bottom plate between the Cx banks, where outp and outn
+reach the channel below from either side and g1 rises from the middle channel. The picture is made by `make layout-png` (KLayout's Python module).
 
 ## Use
 
