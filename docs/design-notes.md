@@ -81,3 +81,50 @@ share an integrating node, and the node's gain falls to about 42.5 dB, or 41.7 d
 galtone_ota_in (slow corner). The nfet's Early voltage levels off near 27 V at L 8 um and beyond, so
 longer devices do not help. The notches still give 77 dB of rejection (filter bench), so the plan's
 46 dB figure is not needed for the rows; it is kept here as a known shortfall.
+
+## Filter Gm set against a resistor
+
+The passband row missed at 70 C because the OTAs' Gm followed the fixed reference current (see
+Passband spread at 70 C with the code held). galtone_fbias is now a constant-gm cell. Its reference
+device is the OTA input pair's (nfet, L 8, same current density), and a 36 kOhm res_high_po sets
+gm R = 0.94 at every corner. Every tail is mirrored from the cell, so the pair's Gm follows 1/R, and
+only the resistor's +0.5e-3/K is left. The ota bench gives +0.8% at 0 C and -1.6% at 70 C at tt,
++0.6/-1.3% at slow and +1.0/-1.9% at fast. Gm at tt, 27 C is 12.9 uS, 5.5% under the old 13.7 uS,
+so the trim codes at slow and fast are 4 and 29 and neither stops on an end code. The filter bench
+then gives a passband spread of 2.2 dB or less at 0, 27 and 70 C at all three corners.
+
+The tails now carry less current at high res and more at low res, so the OTAs' linear range moves
+with the corner. At slow and 0 C it is 48 mV (galtone_ota) and 113 mV (galtone_ota_in), down from
+54 and 134 mV, and the blocker bench at slow gives an ota_linear_ratio of 0.78 (0.67 before). That
+is inside the row's 1.0 but over the plan's 0.77 for each OTA. The cell draws 10.6 uA from vdd at tt
+besides the 5 uA into ib, and the chain bench gives 214 uA for the whole IP.
+
+## Common-mode reference low at the slow corner
+
+With the constant-gm bias the vcm replica's current fell with the tails, by 24% at slow and 0 C.
+vcm dropped from 1.04 to 0.96 V there, and galtone_ota_in's tail from 0.17 to 0.14 V (ota bench).
+The replica's source resistor is now 125 kOhm instead of 100 kOhm. That tail then sits at 0.16 V at
+slow and 0 C (saturation voltage 0.08 V) and 0.24 V at fast and 70 C, with vcm from 0.99 to 1.10 V.
+
+## Constant-gm cell at zero current
+
+A constant-gm cell has a second operating point at zero current. With the kick switch XM8 held
+off, the startup bench left the cell at zero after both the 10 us and the 1 ms ramp at tt (100%
+error), while the operating point on a steady supply found the running state. A DC operating
+point therefore shows nothing about start-up. The kick from the ib pin stays on until the cell's
+sense mirror carries more than 0.43 uA, and the cell then runs within 10 us of the end of a 10 us
+ramp at every corner.
+
+## Trapezoidal ringing in the startup bench
+
+The first startup deck read 0.6% of settling error at the slow corner. The tail current alternated
+by plus and minus 0.6% from one time step to the next, which is integration ringing and not the
+circuit. The deck now uses gear integration and reads 0.02%.
+
+## OTA linear range read from a stray sweep point
+
+At fast and 0 C the ota bench prints linear_mv = 30 and linear_in_mv = 30. In that run one point
+of the DC sweep near -31 mV lands off the curve for both OTAs at once, and the derivative there
+falls below 0.9 of its value at zero. The same circuit, rerun with other vectors saved, gives a
+smooth sweep with 55 and 134 mV. The first cut's run had the same fault (linear_in_mv = 95 at fast
+and 0 C). The bench still takes the 0.9 crossing from the raw derivative.
