@@ -1,6 +1,6 @@
 Galtone filter bias start-up: supply and reference ramps of 10 us and 1 ms
 .include ../circuits/galtone_bp1.spice
-.include ../circuits/galtone_bp.spice
+.include ../circuits/galtone_bp2.spice
 .include ../circuits/galtone_lp.spice
 .include ../circuits/galtone_notch.spice
 .include ../circuits/galtone_filter.spice
@@ -33,7 +33,7 @@ Cw2 outn 0 10f
 
 * OUTPUT CURRENT
 * a tail of galtone_ota's size on the filter's own vbn, drain held at 0.3 V
-XT tail xfilt.vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XT tail xfilt.vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vtail tail 0 0.3
 
 .save i(vtail) v(xfilt.vcm)
