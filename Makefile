@@ -41,7 +41,7 @@ CROSSING_CORNERS := ff_low_supply,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := preamp ota cmfb limiter hyst filter chain
 
 crossings: venv
-	signoff sim crossings/galtone.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 1 --out build/crossings
+	signoff sim crossings/galtone.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings
 
 clean:
 	rm -rf build

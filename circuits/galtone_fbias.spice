@@ -6,12 +6,12 @@ XM1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.
 
 * constant-gm core, gm(XM2) R3 = 0.94
 * XM2 is the OTA input pair's device, nfet W 2 / L 8 fingers at its current density (0.22 uA per
-* um at tt),
-* so the pair's Gm follows 1 / R3 over temperature. K = 4. R3 is 36 kOhm for 12.9 uS at tt,
-* 5.5% under the fixed-current Gm, so that the bank reaches both res and cap ends (codes 4-29).
+* um at tt), so the pair's Gm follows 1 / R3 over temperature. K = 4. R3 is 37 kOhm for 12.6 uS at
+* tt, 8% under the fixed-current Gm, so that the bank reaches every pairing of res and cap with
+* three codes or more to spare (codes 4-28 at 27 C).
 XM2 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3 pg ng rs vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR3 rs vss vss sky130_fd_pr__res_high_po_0p35 l=35.5
+XR3 rs vss vss sky130_fd_pr__res_high_po_0p35 l=36.6
 
 * core mirror, 1:1, 1.5-2.3 uA
 XM4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
