@@ -16,13 +16,15 @@ interferer (30 dB stronger) at 300 kHz.
  iref ── bias: one mirror tree from the bench's reference current to every block
 ```
 
-![Whole channel at tt: chain bench, schematic](doc/chain_tt.png)
+![Whole channel at tt: chain bench, N1 extracted](doc/chain_tt.png)
 
 ## Results
 
-Every figure below is from `signoff run signoff/galtone.toml`, the run that CI makes, on the
-schematic (no block is drawn yet) at the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high
-res and cap) and fast (ff, 1.98 V, 70 C, low res and cap). The worst value over the corners is shown.
+Every figure below is from `signoff run signoff/galtone.toml` (the run that CI makes) at the corners
+tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V, 70 C, low res
+and cap). The filter's first notch section, N1, is simulated from its extracted layout in every bench
+that holds the filter; every other block is its schematic, with junction areas and estimated wire
+loads. The worst value over the corners is shown.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -30,27 +32,40 @@ res and cap) and fast (ff, 1.98 V, 70 C, low res and cap). The worst value over 
 | function: the same at every corner | 0 | 0 | all | met |
 | sensitivity: 119 uV, gain 11, hyst 00, after trim | 0 | 0 | all | met |
 | blocker: plus 3.77 mV at 300 kHz, worst phase | 0 | 0 | all | met |
-| ota_linear: OTA peak input over linear range | 1.0 | 0.67 | slow | met |
-| rejection, 300 kHz-3 MHz after trim (0, 27, 70 C) | 40 dB | 77.0 dB | fast, 0 C | met (stretch 46 dB met) |
-| passband spread, 60-140 kHz (0, 27, 70 C) | 3 dB | 3.32 dB | tt, 70 C | open |
-| noise, input-referred at 100 kHz | 20 nV/rtHz | 25.6 (27 C), 31.3 (70 C) | tt | open |
+| ota_linear: OTA peak input over linear range | 1.0 | 0.64 | slow | met |
+| rejection, 300 kHz-3 MHz after trim (0, 27, 70 C) | 40 dB | 75.8 dB | slow, 0 C | met (stretch 46 dB met) |
+| passband spread, 60-140 kHz, code trimmed at 27 C and held (0, 27, 70 C) | 3 dB | 2.49 dB | tt, 70 C | met |
+| noise, input-referred at 100 kHz | 20 nV/rtHz | 13.2 (27 C), 15.2 (70 C) | tt | met |
 | hysteresis width, 45 / 75 / 100 mV settings, 20 mismatch samples | 72-108 / 120-180 / 160-240 mV | 82.0-100.1 / 136.0-167.0 / 182.1-224.1 | all | met |
-| supply current with iref | 440 uA | 210.7 uA | tt | met |
-| cmfb_pm: every CMFB loop, lightest and heaviest node | 45 deg | 59.3 deg | fast | met |
+| supply current with iref | 440 uA | 256.8 uA | tt | met |
+| cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind and a notch's node 1 | 45 deg | 54.8 deg | fast | met |
 | model against transistors | 1 dB | | | not built |
 | logic bench, reset, flow | | | | not built |
 
-The project's own rows: a gain-code change from 01 to 11 during a run (0 edge errors after 100 us),
-the blocker with its interferer at the loudest odd harmonic from 1 to 3 MHz (1.1 MHz, 0 edge errors at
-every corner), the preamp's output common mode over the gain codes (spread under 0.1 mV) and the IP's MIM
-(193 pF: filter 150.1, couplings 43, against 200). Open items and their figures are listed in
-`signoff/pending`. The trim code chosen at 27 C is 19 at tt, 12 at slow and 27 at fast.
+The project's own rows, all met:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| gain_step: gain code 01 to 11 mid-run, edge errors after 100 us | 0 | 0 | tt |
+| blocker_hf: interferer at the loudest odd harmonic from 1 to 3 MHz (1.1 MHz) | 0 | 0 | all |
+| preamp_cm: preamp output common mode over the gain codes | 50 mV | under 0.01 mV | all |
+| mim_total: the IP's MIM, N1's dummy units included | 200 pF | 192.8 pF | tt |
+| fbias_startup: filter bias current after 10 us and 1 ms supply ramps | 5% | 0.023% | slow |
+| ota_headroom, ota_headroom_hf: OTA peak input over its linear range | 0.77 | 0.64 | slow |
+| rejection_mismatch, passband_mismatch: 5 mismatch samples, 27 and 70 C | 40 dB, 3 dB | 76.4 dB, 2.71 dB | tt |
+| blocker_mismatch, ota_linear_mismatch: 3 mismatch samples | 0, 0.77 | 0, 0.52 | tt |
+
+`signoff run signoff/notch.toml` signs off the drawn N1 alone: zero DRC errors in Magic and KLayout,
+an LVS match, and notch_cmfb_pm (45 deg) at 64.4 deg at tt, 68.1 at slow and 61.1 at fast on the
+extracted cell; it ends SIGNOFF PASS. The trim code chosen at 27 C is 14 at tt, 5 at slow and 26 at
+fast, and 4 to 28 over the crossings (`doc/crossings.md`), so no pairing of res and cap ends on a
+code at the bank's ends. Open items are listed in `signoff/pending`.
 
 ![Filter response at tt](doc/filter_tt.png)
 
-The plots are schematic simulations: the filter bench at tt with the code held from 27 C (made by
-`tools/plot_filter.py` from the bench's run folders), and the chain bench at tt (made by `make demo`,
-`tools/demo.py`).
+The plots come from the filter bench at tt with the code held from 27 C (made by
+`tools/plot_filter.py` from the bench's run folders at 0, 27 and 70 C) and the chain bench at tt
+(made by `make demo`, `tools/demo.py`), with N1 extracted and the other blocks as schematics.
 
 ## Drawn notch section
 
@@ -90,9 +105,10 @@ make demo    # whole-channel transient at tt: prints edge_errors, writes build/d
 make test    # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-Both create the Python environment in `.venv` (numpy, scipy, control, matplotlib, pytest) on first use.
-`make gmid` writes the gm/ID tables that the block files cite into `build/gmid/`, and `make layout` the
-drawn notch section's GDS.
+Both create the Python environment in `.venv` (numpy, scipy, control, matplotlib, pytest, gdstk) on
+first use. `make gmid` writes the gm/ID tables that the block files cite into `build/gmid/`, `make
+layout` the drawn notch section's GDS (`make test` builds it before the sign-off runs), and `make
+crossings` runs each block's shortest bench at the crossing corners outside CI (`doc/crossings.md`).
 While designing, one bench at one corner runs with
 `signoff sim signoff/galtone.toml BENCH --corner tt` (or `slow`, `fast`).
 
@@ -115,11 +131,12 @@ logic to run.
 
 | block | file | design | current (tt) |
 |---|---|---|---|
-| bias | circuits/galtone_bias.spice | NMOS diode on iref, PMOS mirrors of 5 uA to each block | 10 uA |
-| preamp | circuits/galtone_preamp.spice | LVT NMOS pair, 45 kOhm res_high_po loads with PMOS bleed, gain by switched source degeneration | 70 uA |
-| coupling | circuits/galtone_couple.spice | 4.4 pF MIM in series, 5 MOhm to the next stage's bias, 7.2 kHz | 0 |
-| filter | circuits/galtone_filter.spice and its sections | 20 OTAs, one CMFB loop on each of 10 integrating nodes, 5-bit MIM banks | 82 uA |
-| OTA | circuits/galtone_ota.spice, galtone_ota_in.spice | NMOS pair W/L 0.5 (input OTA 0.625 at 12 uA), PMOS loads on the CMFB line | 2 uA, 12 uA |
+| bias | circuits/galtone_bias.spice | NMOS diode on iref, PMOS mirrors of 5 uA to each block | 25 uA with its four outputs |
+| preamp | circuits/galtone_preamp.spice | LVT NMOS pair (W 400 / L 1, 44 uA a side), 26 kOhm res_high_po loads with PMOS bleed, gain by switched source degeneration | 90 uA |
+| coupling | circuits/galtone_couple.spice | series MIM and 5 MOhm to the next stage's bias: 4.4 pF (7.2 kHz) into the filter, 2.0 pF (16 kHz) in the limiter | 0 |
+| filter bias | circuits/galtone_fbias.spice | constant-gm cell started from iref: Gm of the OTA pair set against 37 kOhm of res_high_po, so f0 holds against temperature | 16 uA |
+| filter | circuits/galtone_filter.spice and its sections | 20 OTAs, one CMFB loop on each of 10 integrating nodes, 5-bit MIM banks; N1 drawn (galtone_notch1) | 71 uA |
+| OTA | circuits/galtone_ota.spice, galtone_ota_wide.spice, galtone_ota_in.spice | NMOS pair with PMOS loads on the CMFB line: W/L 0.5 at 1.8 uA; W/L 0.21 at 3.6 uA with 2.3 times the linear range; W/L 0.625 at 11 uA at BP1's and BP2's inputs | 1.8, 3.6, 11 uA |
 | limiter | circuits/galtone_limiter.spice, galtone_limstage.spice | four AC-coupled resistively loaded NMOS pairs | 41 uA |
 | comparator | circuits/galtone_comp.spice | resistor-ratio window (R2/R1 = 40, 24, 18), two stages, inverter buffer | 10-15 uA |
 
@@ -142,5 +159,6 @@ Implementation) and "LIMITER".
 | tools/ | gm/ID extraction, filter placement and capacitor fit, the demo |
 | layout/ | the gdstk script of the drawn notch section and its picture script |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| tests/ | unit tests; tests/cases holds the project's own inputs |
-| doc/ | design notes, design-review table, plots |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
+| tests/ | unit tests; tests/cases holds the project's own inputs, tests/faults the planted faults |
+| doc/ | design notes, the design review (design_review.rst), the crossings record, plots |

@@ -63,7 +63,8 @@ the 140 kHz edge slides into the skirt. The placement from `tools/filter_prototy
 --drift 0.08` predicts 2.44 dB of spread at f0 x 0.92 on ideal integrators; the transistor filter gives
 3.18-3.32 dB at 70 C at the three corners (filter bench), 1.9-2.0 dB at 0 C. Placements that hold
 2 dB over a 9-10% drift (`--qmin 0.7 --drift 0.09`) need 167-173 pF of drawn MIM once fitted, over the
-filter's 150 pF, and some fit the nodal equations only within 3 dB. The row stays open.
+filter's 150 pF, and some fit the nodal equations only within 3 dB. The row stayed open until the
+filter's Gm was set against a resistor (below).
 
 ## Noise above 20 nV/rtHz
 
@@ -133,9 +134,15 @@ fast and 28.8 at slow (schematic 25.9, 23.6, 31.4); node 2 holds 70.6-76.2. The 
 common mode to the LP output with 5.3 pF a side, a load that the cmfb bench's differential capacitors
 never had, and the node's pole falls near 30 kHz, under the loop's 0.24 MHz crossover. With an ideal
 source and no N2 the margin is still 24.4 degrees; without the Cx banks it is 73.7, and without C1 it
-does not move. The fix is a circuit change: XCC1 and XCC2, 0.67 pF from each output to g1, split
-the node's pole off, and the CMFB tails run at a quarter of their current. The drawn cell with both
-gives node 1 63.6 degrees at tt, 67.4 at slow and 60.3 at fast (notchloop bench, extracted).
+does not move. A capacitor from the gate line to vdd made it worse (15.7 degrees at tt), since it
+adds a pole without splitting the node's. The fix is a circuit change: XCC1 and XCC2, 0.67 pF from
+each output to g1, split the node's pole off as the OTAs' Miller capacitors do, and the CMFB tails
+run at a quarter of their current, which lowers every loop's crossover. N2 (galtone_notch, schematic)
+has the same loop with 7.5 pF of Cx and the limiter's coupling on its node 1; it gets 3.3 pF a side
+(40 um squares), counted as 1.65 pF of its C1, and the cmfb bench now opens that loop too (54.8
+degrees at fast). The drawn cell gives node 1 64.4 degrees at tt, 68.1 at slow and 61.1 at fast
+(notchloop bench, extracted). The limiter's couplings went from 4.4 to 2.0 pF (16 kHz) to make room
+for the compensation in the MIM budget.
 
 ## Tail bias pin on the tail rail
 
@@ -210,3 +217,36 @@ of the DC sweep near -31 mV lands off the curve for both OTAs at once, and the d
 falls below 0.9 of its value at zero. The same circuit, rerun with other vectors saved, gives a
 smooth sweep with 55 and 134 mV. The first cut's run had the same fault (linear_in_mv = 95 at fast
 and 0 C). The bench still takes the 0.9 crossing from the raw derivative.
+
+## Drawn fingers binned apart from the schematic's devices
+
+The first extracted N1 put its notch at 246 kHz where the schematic had 293 kHz (an ac run of N1
+alone, driven from vcm). Without the extracted wiring capacitors it still sat at 273 kHz. The layout
+draws each OTA device as two fingers (pair W 2, loads W 5.35, tail W 4), and the kit's models bin
+a W 2 finger apart from a W 4 device: the fingered tail gives 8% less current and the OTA 7% less
+Gm. The schematics of galtone_ota, galtone_cmfb and the bank switches are now written as their
+drawn fingers (m=2 on the kit's device), the constant-gm reference and the tail diode use the same
+fingers, and galtone_ota_wide was resized to the fingered Gm (12.7 uS at tt, ota bench).
+
+## Drawn banks 10-13% over their value
+
+With the fingers matched, the extracted N1 still sat 10% low: the wiring, the bottom plates and the
+switch nodes add 10-13% to each bank at code 16 (fit of the ac run of N1 alone: C2 +12.6%, C1' +10.7%,
+Cx +9.7%). Removing units from the extracted netlist showed that fixed parts of 29, 28 and 27 units a
+half for Cx, C1 and C2, in place of 34, bring the notch and pole back within 0.7%. The arrays keep
+their 10 x 13 grid with the freed places as dummies; the filter bench with N1 extracted then gives
+77 dB of rejection and 1.8 dB of spread at tt, 27 C, as the schematic did.
+
+## Bank end code at a crossing
+
+The first crossing run with the resistor-set Gm trimmed ss with res and cap low to code 30 of 31,
+and one mismatch sample of the filter bench there to 31, the bank's end. The filter's Gm went 3%
+lower (R3 from 35.5 to 36.6 um), and the codes at 27 C now run from 4 to 28 over the three corners
+and the crossings.
+
+## Wide OTA against the constant-gm bias
+
+galtone_ota_wide runs at four times galtone_ota's current density, so the constant-gm cell, whose
+reference matches galtone_ota, does not hold its Gm: +4% at 0 C and -5.6% at 70 C at tt against
++0.7/-1.4% (ota bench). It sits in BP2 and in parts of BP1 and the LP, and the passband spread with
+the code held is still 2.49 dB at worst (filter bench, tt, 70 C), so it is left as is.
