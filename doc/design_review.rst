@@ -32,31 +32,31 @@ its schematic.
      - high
      - One ``galtone_cmfb`` on each integrating node drives the loads of every OTA on it.
      - cmfb bench, row cmfb_pm: each OTA kind's lightest and heaviest node and a notch's node 1.
-       54.7 deg at fast, met.
+       54.8 deg at fast, met.
    * - DR3
      - A 4-bit bank cannot span +-30% in steps of 4%.
      - medium
      - cap[4:0], fixed 0.68 and 31 units of 0.02 of nominal.
-     - filter, sens and blocker benches print trim_code and trim_end_code. Codes 15 (tt), 6
-       (slow), 28 (fast), no end code.
+     - filter, sens and blocker benches print trim_code and trim_end_code. Codes 14 (tt), 5
+       (slow), 26 (fast), no end code.
    * - DR4
      - An interferer at three times the tone can be tested at a benign phase.
      - high
      - The blocker bench sets the interferer's phase from its own .ac (see RV3 for where).
-     - Row blocker: 0 edge errors at every corner, the interferer 48-54 dB under the wanted tone
-       at the stage that decides the crossings.
+     - Row blocker: 0 edge errors at every corner, the interferer 47.6-52.1 dB under the wanted
+       tone at the stage that decides the crossings.
    * - DR5
      - BP1's input OTA cannot hold the interferer at the slow corner.
      - high
      - ``galtone_ota_in`` at 12 uA, W/L 0.625, the only OTA that sees the raw input.
-     - Row ota_linear: 0.62 at slow, met.
+     - Row ota_linear: 0.64 at slow, met; BP1's input OTA has 123 mV of range there.
    * - DR6
      - The three corners do not reach the filter's f0 extremes.
      - medium
      - Filter rows at 0, 27 and 70 C at every corner, with the code trimmed at 27 C and held;
        crossings outside CI.
-     - Rows rejection (75.9 dB worst) and passband (2.38 dB worst), met. Crossings in
-       ``doc/crossings.md``.
+     - Rows rejection (75.8 dB worst) and passband (2.49 dB worst), met. Crossings in
+       ``doc/crossings.md``: every row met.
    * - DR7
      - A gain-code change steps the preamp's output common mode.
      - high
@@ -73,12 +73,13 @@ its schematic.
      - The filter's noise share does not hold with 0 dB in the filter.
      - high
      - The gain sits in BP2 (RV1), the preamp runs at 44 uA a side.
-     - Row noise: 13.1 nV/rtHz at 27 C and 15.1 at 70 C (tt), met.
+     - Row noise: 13.2 nV/rtHz at 27 C and 15.2 at 70 C (tt), met; the noise bench prints each
+       block's share (preamp 7.9, N1 6.0, BP1 5.5 at 70 C).
    * - DR10
      - Gains drift with corners and the sensitivity tone may reach the comparator unlimited.
      - medium
      - Levels budgeted at the worst corner; limiter gain 42.7-52.5 dB.
-     - sens bench prints comparator_in_mv: 409 (tt), 434 (slow), 356 (fast), each over twice the
+     - sens bench prints comparator_in_mv: 409 (tt), 434 (slow), 357 (fast), each over twice the
        largest half-window.
    * - DR11
      - MIM does not fit in 200 pF as split.
@@ -90,7 +91,8 @@ its schematic.
      - high
      - The blocker bench also runs at the odd harmonic from 1 to 3 MHz that the filter passes
        most, at the worst phase.
-     - Row blocker_hf: 1.1 MHz, 69-70 dB under the wanted tone, 0 edge errors at every corner.
+     - Row blocker_hf: 1.1 MHz, 68.6-70.0 dB under the wanted tone, 0 edge errors at every
+       corner.
    * - R2-2
      - Retrimming at each temperature hides the filter's drift with a fixed code.
      - high
@@ -102,14 +104,16 @@ its schematic.
      - BP2 carries the gain with ``galtone_ota_in`` at its input; every OTA that reads BP1's
        output, BP2's nodes or the LP's first node is ``galtone_ota_wide`` (2.3 times the linear
        range); the LP and notches keep a DC gain of 1.
-     - Rows ota_headroom and ota_headroom_hf (0.77): 0.62 worst, at slow, met. The ota bench
-       prints each kind's range at each corner.
+     - Rows ota_headroom and ota_headroom_hf (0.77): 0.64 worst, at slow, met. The ota bench
+       and the blocker benches print each kind's range at each corner.
    * - RV2
      - With Gm set by a resistor the bank no longer reaches the fast corner.
      - high
-     - Nominal Gm 5.5% low (12.99 uS at tt against 13.7).
-     - filter, sens and blocker benches: codes 6 to 28, trim_end_code 0 at every corner. The
-       crossings give the codes at the other pairings of res and cap.
+     - Nominal Gm 8% low (12.6 uS at tt against 13.7).
+     - filter, sens and blocker benches: codes 5 to 26, trim_end_code 0 at every corner; the
+       crossings give 4 to 28. Met with the nominal models. With mismatch, both samples at ss
+       with passives low trim to 31, the bank's end, while the rows still hold: listed in
+       ``doc/crossings.md``, no wider bank built.
    * - RV3
      - The blocker's worst phase is taken where the crossings are not decided.
      - high
@@ -122,11 +126,12 @@ its schematic.
      - high
      - Gain in BP2 only; the LP and notches at a DC gain of 1.
      - Rows blocker_mismatch and ota_linear_mismatch, 3 samples at tt: 0 edge errors, ratio
-       0.49-0.52 (0.77 allowed), met.
+       0.48-0.52 (0.77 allowed), met. Rows rejection_mismatch and passband_mismatch, 5 samples at
+       27 and 70 C: 76.4 dB and 2.71 dB at worst, met.
    * - RV5
      - A replica servo driven by iref sets a chord Gm, not the small-signal Gm.
      - medium
      - No servo: a constant-gm cell whose reference device is the OTA pair's finger at its
-       current density sets Gm against 36 kOhm.
-     - ota bench: Gm within +0.7/-1.4% from 0 to 70 C at tt; row fbias_startup (0.02% at worst),
+       current density sets Gm against 37 kOhm.
+     - ota bench: Gm within +0.6/-1.4% from 0 to 70 C at tt; row fbias_startup (0.02% at worst),
        met.
