@@ -1,6 +1,6 @@
 * First band-pass biquad: two-integrator loop, band-pass taken at node 1
 * w0 = K / sqrt(C1 C2), Q = sqrt(C1 / C2) with equal loop OTAs (K = Gm / 2 for floating C)
-* centre gain Gm_in / Gm_q = 2.9 at tt from galtone_ota_in, the only OTA that sees the raw interferer
+* centre gain Gm_in / Gm_q = 3.2 at tt from galtone_ota_in, the only OTA that sees the raw interferer
 .subckt galtone_bp1 inp inn outp outn c0 c1 c2 c3 c4 vcm vbn vdd vss c1nom=20p c2nom=10p
 
 * NODE 1 (output)

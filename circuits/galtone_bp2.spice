@@ -1,6 +1,6 @@
 * Second band-pass biquad, the filter's gain stage: two-integrator loop, band-pass taken at node 1
 * w0 = K / sqrt(C1 C2), Q = sqrt(C1 / C2) with equal loop OTAs (K = Gm / 2 for floating C)
-* centre gain Gm_in / Gm_q = 2.8 at tt. The interferer has passed BP1 here, and a band-pass has
+* centre gain Gm_in / Gm_q = 3.2 at tt. The interferer has passed BP1 here, and a band-pass has
 * no DC gain to multiply the OTAs' offsets.
 .subckt galtone_bp2 inp inn outp outn c0 c1 c2 c3 c4 vcm vbn vdd vss c1nom=20p c2nom=10p
 

@@ -1,10 +1,10 @@
-* Input OTA of the first band-pass: the galtone_ota topology at 12 uA, six times its tail
+* Input OTA of BP1 and BP2: the galtone_ota topology at 11.5 uA, six times its tail
 * At 6 uA a side its pair has about twice the overdrive of galtone_ota's, so about twice the linear
-* range, and 2.9 times the Gm.
+* range, and 3.2 times the Gm.
 .subckt galtone_ota_in inp inn outp outn vcmfb vbn vdd vss
 
-* input pair, 6 uA each, gm/ID 6.7 (Gm 40.2 uS at tt, ota bench)
-* W/L 0.625 for 134 mV of linear range at the slow corner, where 125 mV is needed
+* input pair, 5.8 uA each, gm/ID 7 (Gm 40.1 uS at tt, ota bench)
+* W/L 0.625 for 123 mV of linear range at the slow corner, 0.64 of it used by the interferer
 XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
