@@ -10,10 +10,11 @@ interferer (30 dB stronger) at 300 kHz.
 ```
           gain[1:0]                cap[4:0]                                   hyst[1:0]
  inp ─┐  ┌────────┐      ┌───────────────────────────────────────┐      ┌──────────┐   ┌───────────┐
- 2k   ├──┤ preamp ├─C||R─┤ BP1 → BP2 → LP(peaking) → N1 → N2     ├─C||R─┤ limiter  ├───┤ hysteresis├── out
- inn ─┘  └────────┘      │ composite notched gm-C filter         │      │ 4 stages │   │ comp+buf  │
+ 2k   ├──┤ preamp ├─C||R─┤ BP1 → BP2(gain) → LP → N1 → N2        ├─C||R─┤ limiter  ├───┤ hysteresis├── out
+ inn ─┘  └────────┘      │ composite gm-C filter, N1 drawn       │      │ 4 stages │   │ comp+buf  │
                          └───────────────────────────────────────┘      └──────────┘   └───────────┘
- iref ── bias: one mirror tree from the bench's reference current to every block
+ iref ── bias: mirrors from the bench's reference current to every block; in the filter, a
+         constant-gm cell started from iref sets every OTA's Gm against a res_high_po resistor
 ```
 
 ![Whole channel at tt: chain bench, N1 extracted](doc/chain_tt.png)
