@@ -192,19 +192,21 @@ def loudest_harmonic(response, low, high):
     return max(odd, key=lambda n: abs(response[n]))
 
 
+def swept_range(corner, deck, stem, vector):
+    """Linear input range from a DC sweep that writes one vector to STEM.txt."""
+    run(deck, corner.folder, stem)
+    sweep = read_wrdata(corner.folder / f"{stem}.txt", [vector])
+    return linear_range(next(iter(sweep.values())), sweep[vector])
+
+
 def stage_linear_range(corner):
-    run(STAGE_SWEEP.format(preamble=corner.preamble()), corner.folder, "stage_sweep")
-    sweep = read_wrdata(corner.folder / "stage_sweep.txt", ["vout"])
-    return linear_range(next(iter(sweep.values())), sweep["vout"])
+    return swept_range(corner, STAGE_SWEEP.format(preamble=corner.preamble()), "stage_sweep", "vout")
 
 
 def linear_ranges(corner):
-    ranges = {}
-    for cell in ("galtone_ota", "galtone_ota_in", "galtone_ota_wide"):
-        run(OTA_SWEEP.format(preamble=corner.preamble(), cell=cell), corner.folder, f"{cell}_sweep")
-        sweep = read_wrdata(corner.folder / f"{cell}_sweep.txt", ["iout"])
-        ranges[cell] = linear_range(next(iter(sweep.values())), sweep["iout"])
-    return ranges
+    return {cell: swept_range(corner, OTA_SWEEP.format(preamble=corner.preamble(), cell=cell),
+                              f"{cell}_sweep", "iout")
+            for cell in ("galtone_ota", "galtone_ota_in", "galtone_ota_wide")}
 
 
 def main():
