@@ -4,8 +4,8 @@ The blocker's interferer phase is set from the bench's own .ac so that it meets 
 the worst phase at the input of the first limiter stage that compresses at sensitivity, where the
 crossings are decided, since each coupling ahead of it turns the interferer against the wanted tone.
 For an odd harmonic n of the wanted tone that is sin(x) + r sin(n x + pi): the interferer's slope
-opposes the wanted tone's at every zero crossing. The blocker_hf mode puts the interferer at the odd harmonic from 1 to 3 MHz where the filter passes
-the most, with the same level and phase rule.
+opposes the wanted tone's at every zero crossing. The blocker_hf mode puts the interferer at the odd
+harmonic from 1 to 3 MHz where the filter passes the most, with the same level and phase rule.
 """
 import argparse
 import math
