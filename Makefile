@@ -3,7 +3,7 @@ PYTHON_SYSTEM ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: venv gmid demo layout layout-png unit signoff test crossings clean
+.PHONY: venv gmid demo layout layout-png unit signoff test crossings datasheet-plots clean
 
 venv: .venv/.installed
 
@@ -42,6 +42,13 @@ CROSSING_BENCHES := preamp ota cmfb limiter hyst filter chain
 
 crossings: venv
 	signoff sim crossings/galtone.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings
+
+# the datasheet's filter, noise and hysteresis curves from the run folders of a signoff run
+DATASHEET_RUN ?= build/signoff/galtone
+DATASHEET_LABEL ?= signoff run of signoff/galtone.toml
+
+datasheet-plots: venv
+	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_RUN) --label "$(DATASHEET_LABEL)"
 
 clean:
 	rm -rf build

@@ -39,5 +39,12 @@ let out_uv_rthz = 1e6*onoise_spectrum
 echo "in_nv_rthz = $&in_nv_rthz"
 echo "out_uv_rthz = $&out_uv_rthz"
 print all > noise_contributions.txt
+
+* spectrum for the datasheet, 10 points a decade
+noise v(xdut.lim_p, xdut.lim_n) Vsig dec 10 1k 10meg 0
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc
 .end
