@@ -3,7 +3,7 @@ PYTHON_SYSTEM ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: venv gmid demo layout layout-png unit signoff test crossings clean
+.PHONY: venv gmid demo layout layout-png flow flow-png unit signoff test crossings clean
 
 venv: .venv/.installed
 
@@ -24,6 +24,14 @@ layout: venv
 # doc/notch1_layout.png, with the klayout module of the machine's EDA Python
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/galtone_notch1.gds doc/notch1_layout.png
+
+# galtone_ctrl through the stock OpenROAD flow; FLOW_MAX_CORES caps its threads
+flow:
+	flow/run.sh build/flow
+
+# doc/ctrl_routed.png from the flow's GDS
+flow-png: flow
+	$(PYTHON_EXE) layout/png.py build/flow/results/sky130hd/galtone_ctrl/base/6_final.gds doc/ctrl_routed.png
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

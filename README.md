@@ -41,7 +41,9 @@ loads. The worst value over the corners is shown.
 | supply current with iref | 440 uA | 256.8 uA | tt | met |
 | cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind and a notch's node 1 | 45 deg | 54.8 deg | fast | met |
 | model against transistors | 1 dB | | | not built |
-| logic bench, reset, flow | | | | not built |
+| flow_routed: violations left after detailed routing (stock OpenROAD flow) | 0 | 0 | flow bench by `signoff sim` | met |
+| flow_slack_slow, flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | 0.402 / 0.195 ns | slow / fast Liberty | met |
+| logic bench, reset | | | | not built |
 
 The project's own rows, all met:
 
@@ -92,10 +94,50 @@ the channel's met2 tracks, for the lower row's. Node 1's compensation capacitors
 (outn), 18 x 18 um each, are stacked on one g1 bottom plate between the Cx banks, where outp and outn
 reach the channel below from either side and g1 rises from the middle channel. The picture is made by `make layout-png` (KLayout's Python module).
 
+## Routed control registers
+
+`galtone_ctrl` (`rtl/galtone_ctrl.sv`) holds the gain, hysteresis and capacitor codes. `flow/run.sh
+WORK_FOLDER` takes it through the stock OpenROAD flow on sky130hd (`make flow` runs it into
+`build/flow`), with Yosys reading the SystemVerilog through its slang frontend. The flow repairs the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session, with a hold
+margin of 0.1 ns. The kit's fast Liberty stops at 1.95 V, 30 mV under the IP's highest supply. The
+19 registers and their logic, with the flow's buffers, take 1,121 um2 of a 64 x 64 um die, and the
+run takes about a minute. `FLOW_MAX_CORES` caps its threads where other runs share the machine.
+
+![galtone_ctrl routed on sky130hd, 64 x 64 um](doc/ctrl_routed.png)
+
+`flow/constraint.sdc` sets the clock and the port budgets below, and the 5% derate, early and late,
+on cells and nets. rst_n is asserted at any time, and its release comes from the chip's reset
+synchroniser on clk, so it is timed as recovery and removal.
+
+| constraint | value |
+|---|---|
+| clk | 20 MHz, uncertainty 0.25 ns for setup and 0.10 ns for hold |
+| inputs, rst_n included | 20 ns after clk at the latest, 0.5 ns at the earliest, driven by a buf_2 |
+| outputs | 20 ns before clk for the receiver, 20 fF load |
+
+The flow bench (`benches/flow.py`) runs the script and reads the violations left after detailed
+routing from the route step's metrics, which must agree with the router's DRC report. It then times
+the routed database in one OpenROAD session for each corner (`flow/slack.tcl`), with parasitics
+extracted by the kit's OpenRCX rules, at maximum RC for the slow corner and minimum RC for the fast
+one. `signoff sim signoff/galtone.toml flow --corner tt` gives:
+
+| figure | limit | value |
+|---|---|---|
+| route_violations (DRC and antenna) | 0 | 0 |
+| slack_slow_ns, worst of setup and hold | 0 ns | 0.402 at hold (setup 7.53) |
+| slack_fast_ns, worst of setup and hold | 0 ns | 0.195 at hold (setup 9.01) |
+
+Setup is set by the path from address to read_data, which the two port budgets leave 10 ns. The
+flow's own KLayout DRC (its `make drc`, run once by hand on `build/flow`) finds nothing in the GDS,
+but it is not part of the bench. The flow's `make lvs` fails as installed, so the routed block has
+no LVS yet. `make flow-png` draws the picture from the flow's GDS.
+
 ## Use
 
 The project needs the tools of the `chip` machine: ngspice 45, the SKY130 kit at `$PDK_ROOT`, GNU
-make, Python 3.11 with venv, and `signoff`, the sign-off command installed on that machine (it is a
+make, Python 3.11 with venv, the OpenROAD flow scripts at `$FLOW_HOME` with OpenROAD, Yosys and
+KLayout, and `signoff`, the sign-off command installed on that machine (it is a
 tool the project needs, not part of it). Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; while rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 
@@ -159,6 +201,7 @@ Implementation) and "LIMITER".
 | galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
 | tools/ | gm/ID extraction, filter placement and capacitor fit, the demo |
 | layout/ | the gdstk script of the drawn notch section and its picture script |
+| flow/ | the OpenROAD flow script of galtone_ctrl, its configuration and SDC, and the timing session of the flow bench |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
 | tests/ | unit tests; tests/cases holds the project's own inputs, tests/faults the planted faults |
