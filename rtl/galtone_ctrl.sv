@@ -1,4 +1,6 @@
 // Control registers of the Galtone I channel, which hold the preamp gain, hysteresis and filter capacitor codes.
+`timescale 1ns/1ps
+
 module galtone_ctrl (
   input  logic       clk,
   input  logic       rst_n,

@@ -41,13 +41,15 @@ loads. The worst value over the corners is shown.
 | supply current with iref | 440 uA | 256.8 uA | tt | met |
 | cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind and a notch's node 1 | 45 deg | 54.8 deg | fast | met |
 | model against transistors | 1 dB | | | not built |
-| logic bench, reset, flow | | | | not built |
+| logic_bench: RTL bench, mismatches against its reference model | 0 | 0 of 8,014 cycles | Icarus | met |
+| logic_reset: output bits unknown after reset | 0 | 0 of 204 bits | Icarus | met |
+| flow: routed, slack at slow and fast | | | | not built |
 
 The project's own rows, all met:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| gain_step: gain code 01 to 11 mid-run, edge errors after 100 us | 0 | 0 | tt |
+| gain_step: gain code 01 to 11 mid-run, written through galtone_ctrl, edge errors after 100 us | 0 | 0 | tt |
 | blocker_hf: interferer at the loudest odd harmonic from 1 to 3 MHz (1.1 MHz) | 0 | 0 | all |
 | preamp_cm: preamp output common mode over the gain codes | 50 mV | under 0.01 mV | all |
 | mim_total: the IP's MIM, N1's dummy units included | 200 pF | 192.8 pF | tt |
@@ -94,8 +96,8 @@ reach the channel below from either side and g1 rises from the middle channel. T
 
 ## Use
 
-The project needs the tools of the `chip` machine: ngspice 45, the SKY130 kit at `$PDK_ROOT`, GNU
-make, Python 3.11 with venv, and `signoff`, the sign-off command installed on that machine (it is a
+The project needs the tools of the `chip` machine: ngspice 45 with its d_cosim library for Icarus
+(ivlng), Icarus Verilog 13, the SKY130 kit at `$PDK_ROOT`, GNU make, Python 3.11 with venv, and `signoff`, the sign-off command installed on that machine (it is a
 tool the project needs, not part of it). Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; while rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 
@@ -128,6 +130,51 @@ While designing, one bench at one corner runs with
 Control pins are static CMOS levels. Every switch makes its own complement, so the analog needs no
 logic to run.
 
+## Control registers
+
+`galtone_ctrl` (`rtl/galtone_ctrl.sv`) holds the codes that drive the control pins. It runs on a
+20 MHz clock with an asynchronous active-low reset. A write takes `write_data` into the register at
+`address` on the rising edge where `write` is high, and on the next rising edge all three codes move
+to the pins together, so the capacitor bank never sees a mix of its old and new code. `read_data`
+returns the code on the pins at `address`, without a clock.
+
+| address | register | bits taken | reset |
+|---|---|---|---|
+| 0 | gain | write_data[1:0] | 11 |
+| 1 | hyst | write_data[1:0] | 00 |
+| 2 | cap | write_data[4:0] | 10000 |
+| 3 | none: writes are ignored, reads give 0 | | |
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | 20 MHz clock, reset (low) |
+| write, address[1:0], write_data[4:0] | in | one-clock write strobe, register, data |
+| read_data[4:0] | out | code on the pins at address |
+| gain[1:0], hyst[1:0], cap[4:0] | out | to the pins of galtone_top |
+
+The logic bench (`benches/logic.py`, rows logic_bench and logic_reset) compiles two testbenches with
+Icarus (`iverilog -g2012`) and runs them. `benches/rtl/galtone_ctrl_tb.sv` holds its own reference
+model and runs 8,014 clocks of fixed-seed traffic: writes to all four addresses, back to back and to
+one register on consecutive clocks, reads at every address, and resets asserted and released
+between clock edges, 57 of them between a write and its load edge. It compares gain, hyst, cap and
+read_data with the model 10 ns before every rising edge. `benches/rtl/galtone_ctrl_reset_tb.sv`
+starts with every input unknown, asserts reset, releases it with the inputs defined and counts the
+unknown bits of every output at every address, once from power-up and once from written codes; it
+also checks the reset values. `failures` adds the mismatches of both benches.
+`signoff sim signoff/galtone.toml logic --corner tt` gives failures = 0 (4,396 writes, 3,618 reads,
+133 resets) and unknown_after_reset = 0. The planted fault `fault_logic`, which loads the codes on
+the write edge itself, gives failures = 2564.
+
+The gain_step bench runs the controller inside the whole-IP transient. ngspice builds
+`rtl/galtone_ctrl.sv` with iverilog in the run's folder and runs it in Icarus through d_cosim. Bench
+sources drive clk, rst_n, write, address and write_data through adc_bridge, and the codes reach the
+pins through dac_bridge (1 ns edges) and 1 kOhm. The bench resets the controller, writes gain 01
+and hyst 01 during the supply ramp and gain 11 at 150 us. The clock runs in two bursts around the
+writes, since every clock cycle costs the solver about 25 time points. At tt
+(`signoff sim signoff/galtone.toml gainstep --corner tt`, N1 extracted) gain1 reaches vdd/2
+54.7 ns after the write's clock edge, one clock and the bridges' delays later, and the row gives
+edge_errors = 0 of 19 periods.
+
 ## Blocks
 
 | block | file | design | current (tt) |
@@ -155,7 +202,8 @@ Implementation) and "LIMITER".
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file; levels above the leaf cells (sections, filter, limiter, top) are included by the benches |
-| benches/ | ngspice decks and the command benches (trim search, whole-IP runs) with their measurement scripts |
+| rtl/ | galtone_ctrl, the control registers, in SystemVerilog |
+| benches/ | ngspice decks and the command benches (trim search, whole-IP runs, logic) with their measurement scripts; benches/rtl the Icarus testbenches of galtone_ctrl |
 | galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
 | tools/ | gm/ID extraction, filter placement and capacitor fit, the demo |
 | layout/ | the gdstk script of the drawn notch section and its picture script |

@@ -250,3 +250,36 @@ galtone_ota_wide runs at four times galtone_ota's current density, so the consta
 reference matches galtone_ota, does not hold its Gm: +4% at 0 C and -5.6% at 70 C at tt against
 +0.7/-1.4% (ota bench). It sits in BP2 and in parts of BP1 and the LP, and the passband spread with
 the code held is still 2.49 dB at worst (filter bench, tt, 70 C), so it is left as is.
+
+## Controller codes frozen in d_cosim
+
+A trial of galtone_ctrl in d_cosim (the controller alone, driven by bench sources through
+adc_bridge), built from the RTL without a `timescale`, never moved a code off its reset value.
+ivlng steps Icarus in ticks of the simulation's time unit, and without a `timescale` Icarus runs in
+its default of 1 s. The RTL now carries `timescale 1ns/1ps`, as the two Icarus testbenches do.
+
+## Two rising edges on each clock edge
+
+With adc_bridge thresholds at 0.3 and 0.7 vdd, the same trial loaded a written gain on the write's
+own clock edge (pins at 228 ns for a write on the edge at 225 ns, where 278 ns was due). Between its
+thresholds the bridge gives an unknown level, and Icarus takes both 0 to unknown and unknown to 1 as
+rising edges, so every clock edge clocked the registers twice. The gain_step bench's bridges now
+have one threshold at vdd/2, and the trial then gave 278 ns.
+
+## d_cosim waits on a missing vvp
+
+With the vvp file missing, ngspice printed "Unable to open input file" and then hung in the
+transient until it was stopped after 60 s. The gain_step deck builds the vvp in a backquoted
+command before tran and quits with status 1 when iverilog fails or is missing.
+
+## Clock edges in a whole-IP transient
+
+Each edge of a 20 MHz clock with 1 ns edges is a breakpoint, and the solver restarts from a small
+step after each one. Over the first 30 us of the gain_step deck, a free-running clock gave 15,181
+time points and 129 s against 617 points and 15 s without the controller, and the whole 450 us run
+had not finished after 23 minutes. Raising trtol back to 7 (ngspice lowers it to 1 when XSPICE
+devices are present) gained 5% there. The clock now runs in two bursts, from 0 to 3 us and from 149
+to 151 us, around the writes. The whole run then takes 4 min 48 s at trtol 1 (16,833 time points)
+and 3 min 1 s at 7 (11,694), against 1 min 53 s before the controller; out's edges after 250 us
+move by 33 ns at most between the two, and both give edge_errors = 0 of 19 periods. The deck keeps
+trtol at 7, as the other decks have it.
