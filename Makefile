@@ -3,7 +3,7 @@ PYTHON_SYSTEM ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: venv gmid demo layout layout-png unit signoff test crossings clean
+.PHONY: venv gmid demo layout layout-png unit signoff test crossings records-model blocker-table ber clean
 
 venv: .venv/.installed
 
@@ -42,6 +42,27 @@ CROSSING_BENCHES := preamp ota cmfb limiter hyst filter chain
 
 crossings: venv
 	signoff sim crossings/galtone.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings
+
+# LONG RECORDS
+# outside CI, each from the model bench's parameters at tt; results in doc/records.md
+RECORD_PARAMETERS := build/records/model_tt/spec/model/tt/model_parameters.json
+
+# one core, as every run on the shared machine
+blocker-table ber: export OMP_NUM_THREADS := 1
+blocker-table ber: export OPENBLAS_NUM_THREADS := 1
+
+records-model: venv layout
+	signoff sim signoff/galtone.toml model --corner tt --out build/records/model_tt -j1
+
+blocker-table: records-model
+	signoff sim signoff/galtone.toml blocker blocker_hf --corner tt --samples 0 --out build/records/blocker_tt -j2
+	$(PYTHON) -m model.blocker_table --parameters $(RECORD_PARAMETERS) --transistors build/records/blocker_tt/spec \
+		--csv doc/blocker_table.csv --png doc/blocker_table.png \
+		--command "make blocker-table (model and blocker benches at tt by signoff sim, then python3 -m model.blocker_table)"
+
+ber: records-model
+	$(PYTHON) -m model.ber --parameters $(RECORD_PARAMETERS) --csv doc/ber.csv --png doc/ber.png \
+		--command "make ber (model bench at tt by signoff sim, then python3 -m model.ber)"
 
 clean:
 	rm -rf build

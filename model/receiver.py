@@ -113,8 +113,9 @@ class Receiver:
 
 
 def tones(time, components):
-    """Sum of amplitude cos(2 pi f t + phase) over (amplitude, frequency, phase) components."""
+    """Sum of amplitude sin(2 pi f t + phase) over (amplitude, frequency, phase) components, the form
+    of the transistor benches' sources."""
     total = np.zeros_like(time)
     for amplitude, frequency, phase in components:
-        total += amplitude * np.cos(2 * math.pi * frequency * time + phase)
+        total += amplitude * np.sin(2 * math.pi * frequency * time + phase)
     return total
