@@ -40,8 +40,11 @@ loads. The worst value over the corners is shown.
 | hysteresis width, 45 / 75 / 100 mV settings, 20 mismatch samples | 72-108 / 120-180 / 160-240 mV | 82.0-100.1 / 136.0-167.0 / 182.1-224.1 | all | met |
 | supply current with iref | 440 uA | 256.8 uA | tt | met |
 | cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind and a notch's node 1 | 45 deg | 54.8 deg | fast | met |
-| model against transistors | 1 dB | | | not built |
+| model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.093 dB | slow | met |
 | logic bench, reset, flow | | | | not built |
+
+The model row was run with `signoff sim signoff/galtone.toml model` at each corner: 0.011 dB at tt,
+0.093 dB at slow and 0.044 dB at fast.
 
 The project's own rows, all met:
 
@@ -91,6 +94,19 @@ the n-well, and XC2 in the middle channel, under XC1 for the upper row's OTAs an
 the channel's met2 tracks, for the lower row's. Node 1's compensation capacitors XCC1 (outp) and XCC2
 (outn), 18 x 18 um each, are stacked on one g1 bottom plate between the Cx banks, where outp and outn
 reach the channel below from either side and g1 rises from the middle channel. The picture is made by `make layout-png` (KLayout's Python module).
+
+## System model and records
+
+`model/` is the channel's system model (numpy, scipy, control). The model bench runs each block alone
+at the run's corner, driven and loaded as in the IP: the preamp at gain 11 from the 2 kOhm source,
+each filter section at code 10000 with the sections after it as its load, the OTA kinds' and a
+limiter stage's DC sweeps, and the comparator's trip points. It fits each section's poles and zeros,
+writes the parameters as JSON into its run folder, and compares the model's 100 kHz gain from the
+input to the filter output with a transistor .ac of the whole IP in the same run. A time-domain
+receiver built from the same parameters runs the long records, `make blocker-table` (edge errors and
+OTA headroom over interferer level and offset, checked against the transistor blocker benches) and
+`make ber` (noncoherent FSK at 75 kbps beside Pb = 0.5 exp(-Eb/2N0)). Both are outside CI, and their
+results are in `doc/records.md`.
 
 ## Use
 
@@ -157,9 +173,10 @@ Implementation) and "LIMITER".
 | circuits/ | one subcircuit a file; levels above the leaf cells (sections, filter, limiter, top) are included by the benches |
 | benches/ | ngspice decks and the command benches (trim search, whole-IP runs) with their measurement scripts |
 | galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
+| model/ | the system model: block runs, section fits, chain equations, time-domain receiver, FSK discriminator, the model bench and the long records |
 | tools/ | gm/ID extraction, filter placement and capacitor fit, the demo |
 | layout/ | the gdstk script of the drawn notch section and its picture script |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
 | tests/ | unit tests; tests/cases holds the project's own inputs, tests/faults the planted faults |
-| doc/ | design notes, the design review (design_review.rst), the crossings record, plots |
+| doc/ | design notes, the design review (design_review.rst), the crossings record, the long records (records.md), plots |

@@ -250,3 +250,27 @@ galtone_ota_wide runs at four times galtone_ota's current density, so the consta
 reference matches galtone_ota, does not hold its Gm: +4% at 0 C and -5.6% at 70 C at tt against
 +0.7/-1.4% (ota bench). It sits in BP2 and in parts of BP1 and the LP, and the passband spread with
 the code held is still 2.49 dB at worst (filter bench, tt, 70 C), so it is left as is.
+
+## Section fits with a notch after them
+
+The model first fitted every section as the biquad it is. At tt the LP then missed its .ac by
+1.96 dB and 16 degrees, and N1 by 3.3 dB and 20 degrees, and at 100 kHz the two were 1.5 and 0.9 dB
+off (model bench). Each of them drives a notch, whose Cx loads its output with sCx (1 - V1/Vin), an
+admittance that carries the notch's own poles. A section that drives a notch is now fitted with a
+pole pair and a zero pair more. The worst error from 10 kHz to 3 MHz is then 0.10 dB for the LP and
+under 0.01 dB for N1, the zero pair that N1 gains sits on N2's poles (220.4 kHz, Q 1.80), and the
+product of the five sections meets the whole IP's .ac at 100 kHz within 0.011 dB (model bench, tt).
+
+## Model noise runs dropped by .save
+
+The first small-signal deck of the model saved only the node voltages that it reads. Every .noise
+analysis in it then stopped with "no data saved for Noise analysis", because a .save line also drops
+the noise analysis's own vectors. The model's small-signal decks have no .save, and their .ac files
+hold only the vectors that wrdata names.
+
+## Model block runs over a minute a corner
+
+One deck with every section and its loads took 30 s, most of it in operating points, and one DC deck
+that swept the OTAs, the preamp and a limiter stage solved all three at every point (37 s). The
+small-signal runs are now three decks (front end, limiter stage, BP1 and BP2; LP; N1 and N2) and
+each sweep has its own deck, so the model bench takes 20-26 s a corner.
