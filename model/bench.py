@@ -1,5 +1,4 @@
-"""Model bench: block runs at the run's corner, the fitted model, and its 100 kHz gain from the IP
-input to the filter output against a transistor .ac of the whole IP in the same run."""
+"""Model bench: the model's 100 kHz gain from the IP input to the filter output against the IP's .ac."""
 
 import math
 import sys
@@ -80,7 +79,7 @@ def main():
         parameters["figures"] = found
         save(parameters, corner.folder / PARAMETERS)
     except (SimulationError, blocks.BlockError, WaveformError, FitError, ParameterError, ValueError,
-            OSError) as error:
+            KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -1,5 +1,4 @@
-"""BER at 75 kbps: noncoherent FSK through the receiver model with the IP's input noise, beside the
-discriminator alone on clean signal plus noise and Pb = 0.5 exp(-Eb/2N0)."""
+"""BER of noncoherent FSK at 75 kbps through the receiver model, beside Pb = 0.5 exp(-Eb/2N0)."""
 
 import argparse
 import csv

@@ -1,5 +1,4 @@
-"""Blocker table: the model's edge errors and filter OTA headroom over interferer level and offset,
-checked against the transistor blocker and blocker_hf runs at the same corner."""
+"""Blocker table of the model over interferer level and offset, against the transistor blocker runs."""
 
 import argparse
 import csv

@@ -1,15 +1,4 @@
-"""Block runs at the corner: each stage of the channel alone, driven and loaded as in the IP.
-
-Four ngspice runs give the model its parameters:
-- small signal (.ac and .noise): the preamp at maximum gain from the 2 kOhm source, loaded by the
-  filter's input coupling and BP1; each filter section driven differentially at the filter's common
-  mode and loaded by the sections after it and the limiter's input; one limiter stage loaded by the
-  next coupling and stage; all at cap code 10000;
-- DC sweeps: each OTA kind (outputs held at vcm, as benches/receive.py sweeps them), the preamp
-  and one limiter stage;
-- a transient of the comparator at hysteresis 00, driven by a limiter stage, for its trip points;
-- the reference: .ac of the whole IP (galtone_top) with the same source and codes.
-"""
+"""Block runs of the model at the corner: each stage alone, driven and loaded as in the IP."""
 import math
 import re
 
@@ -32,7 +21,7 @@ CELL_KINDS = {"galtone_bp1": "bandpass", "galtone_bp2": "bandpass", "galtone_lp"
 INPUT_OTA = {"bp1": "galtone_ota_in", "bp2": "galtone_ota_in", "lp": "galtone_ota_wide",
              "n1": "galtone_ota", "n2": "galtone_ota"}
 
-# narrowest OTA input on each section's input node and on the filter output, as in the blocker benches
+# narrowest OTA input on each section's input and on the filter output, as the blocker benches take it
 NODE_OTA = {"bp1": "galtone_ota_in", "bp2": "galtone_ota_wide", "lp": "galtone_ota_wide",
             "n1": "galtone_ota", "n2": "galtone_ota", "out": "galtone_ota"}
 
@@ -130,8 +119,8 @@ def drive(tag, reference, p, n):
     ])
 
 
-def bias_lines(codes=True):
-    lines = [
+def bias_lines():
+    return "\n".join([
         "Vdd vdd 0 {vdd}",
         "Iref 0 iref 5u",
         "Xbias iref ib_pre ib_filt ib_lim ib_comp vdd 0 galtone_bias",
@@ -141,12 +130,10 @@ def bias_lines(codes=True):
         "XRtop vdd vref 0 sky130_fd_pr__res_high_po_0p35 l=720",
         "XRbot vref 0 0 sky130_fd_pr__res_high_po_0p35 l=1080",
         wires("vbn", "vcm"),
-    ]
-    if codes:
-        lines += ["* gain 11, cap 10000",
-                  "Rg0 vdd gain0 1k", "Rg1 vdd gain1 1k",
-                  "Rc4 vdd c4 1k", "Rc3 c3 0 1k", "Rc2 c2 0 1k", "Rc1 c1 0 1k", "Rc0 c0 0 1k"]
-    return "\n".join(lines)
+        "* gain 11, cap 10000",
+        "Rg0 vdd gain0 1k", "Rg1 vdd gain1 1k",
+        "Rc4 vdd c4 1k", "Rc3 c3 0 1k", "Rc2 c2 0 1k", "Rc1 c1 0 1k", "Rc0 c0 0 1k",
+    ])
 
 
 def small_signal_deck(corner, parts):

@@ -1,10 +1,4 @@
-"""Rational least-squares fit of a measured frequency response: H(s) = N(s) / D(s), D monic.
-
-The fit minimises the relative error |N/D - H| / |H| over the given points, so a notch's deep
-region weighs as much as its passband. Sanathanan-Koerner iterations solve the linearised problem
-N - H D = 0 with the weight 1 / |H D_previous|, and a nonlinear least-squares pass then refines the
-relative error itself. Frequencies are scaled by a reference angular frequency for conditioning.
-"""
+"""Rational least-squares fit of a sampled frequency response, H(s) = N(s) / D(s) with D monic."""
 import math
 from typing import NamedTuple
 
@@ -75,10 +69,12 @@ def fit(frequency, response, kind, reference=None):
     if frequency.size < 2 * unknowns:
         raise FitError(f"{frequency.size} points for {unknowns} unknowns")
 
+    # s scaled for conditioning
     scale = 2 * math.pi * (reference or math.sqrt(frequency[0] * frequency[-1]))
     s = 2j * math.pi * frequency / scale
 
-    # Sanathanan-Koerner
+    # Sanathanan-Koerner iterations on N - H D = 0, weighted by 1 / |H D_previous| so that the error
+    # is relative and a notch's deep region weighs as much as the passband
     previous = np.ones_like(s)
     columns = np.concatenate([_powers(s, numerator_powers), -response[:, None] * _powers(s, range(order))],
                              axis=1)
@@ -91,7 +87,7 @@ def fit(frequency, response, kind, reference=None):
         x, *_ = np.linalg.lstsq(np.concatenate([a.real, a.imag]), np.concatenate([b.real, b.imag]), rcond=None)
         previous = s**order + _powers(s, range(order)) @ x[len(numerator_powers):]
 
-    # relative error refinement
+    # refinement of the relative error itself
     def residual(values):
         numerator, denominator = _evaluate(values, s, numerator_powers, order)
         error = numerator / (denominator * response) - 1

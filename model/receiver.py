@@ -63,12 +63,10 @@ class Comparator:
 
 
 class Receiver:
-    """IP input (source open-circuit voltage, V) to the comparator output (0 or vdd).
+    """IP input (the source's open-circuit voltage) to the comparator output, 0 or vdd.
 
-    preamp (tanh at its linear range, then its .ac), coupling, each section (its input OTA's tanh,
-    then its fitted response), then each limiter stage (its coupling, a tanh of its gain and
-    limiting level, its pole), then the comparator's trip points. The nodes are kept by name:
-    each section's input, the filter output, each limiter stage's input and the comparator input.
+    A differential pair's compression stands before the preamp and each section, as a tanh at the
+    input OTA's linear range.
     """
 
     def __init__(self, parameters, rate):
