@@ -53,23 +53,31 @@ def phases(parameters, frequency, rng):
     return chosen
 
 
+def worst_of(results):
+    """Largest edge error count and largest OTA ratio (with its node) over per-phase results."""
+    if not results:
+        raise ValueError("no phase was run")
+    errors = max(results, key=lambda result: result["edge_errors"])
+    headroom = max(results, key=lambda result: result["ota_ratio"])
+    return {"edge_errors": errors["edge_errors"], "periods": errors["periods"],
+            "ota_ratio": headroom["ota_ratio"], "ota_node": headroom["ota_node"]}
+
+
 def cell(parameters, frequency, peak, phase_list):
-    """Worst edge errors and worst OTA peak ratio over the phases."""
+    """Edge errors and largest OTA peak ratio of one level and offset, worst over the phases."""
     time = np.arange(int(round(STOP * RATE)) + 1) / RATE
     settled = time >= SETTLE
     ranges = chain.node_ranges(parameters)
-    worst = {"edge_errors": -1, "periods": 0, "ota_ratio": -1.0, "ota_node": ""}
+    results = []
     for phase in phase_list:
         components = [(WANTED_PEAK, WANTED_FREQUENCY, 0.0), (peak, frequency, phase)]
         output, nodes = Receiver(parameters, RATE)(tones(time, components), keep=True)
         report = count_edge_errors(time, output, parameters["corner"]["vdd"], WANTED_FREQUENCY, SETTLE, STOP)
-        if report.errors > worst["edge_errors"]:
-            worst["edge_errors"], worst["periods"] = report.errors, report.periods
-        for node, reach in ranges.items():
-            ratio = float(np.abs(nodes[node][settled]).max() / reach)
-            if ratio > worst["ota_ratio"]:
-                worst["ota_ratio"], worst["ota_node"] = ratio, node
-    return worst
+        ratios = {node: float(np.abs(nodes[node][settled]).max() / reach) for node, reach in ranges.items()}
+        node = max(ratios, key=ratios.get)
+        results.append({"edge_errors": report.errors, "periods": report.periods,
+                        "ota_ratio": ratios[node], "ota_node": node})
+    return worst_of(results)
 
 
 def transistor_figures(folder, bench, corner):

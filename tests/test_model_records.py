@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import COUPLING_100K, PREAMP_100K
 from model import ber, blocker_table, discriminator
 
 
@@ -92,3 +93,29 @@ def test_transistor_run_without_its_figure_fails(tmp_path):
     log.write_text("trim_code = 14\nedge_errors = 0\ninterferer_khz = 1100\n")
     with pytest.raises(ValueError, match="ota_linear_ratio"):
         blocker_table.transistor_figures(tmp_path, "blocker_hf", "tt")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_the_phases_in_either_order(order):
+    results = [
+        {"edge_errors": 0, "periods": 19, "ota_ratio": 0.91, "ota_node": "bp1"},
+        {"edge_errors": 3, "periods": 19, "ota_ratio": 0.42, "ota_node": "lp"},
+        {"edge_errors": 1, "periods": 19, "ota_ratio": 0.60, "ota_node": "n1"},
+    ][::order]
+    assert blocker_table.worst_of(results) == {"edge_errors": 3, "periods": 19, "ota_ratio": 0.91,
+                                               "ota_node": "bp1"}
+
+
+def test_no_phase_fails():
+    with pytest.raises(ValueError):
+        blocker_table.worst_of([])
+
+
+def test_cell_of_a_clean_tone(example):
+    result = blocker_table.cell(example, 300e3, 0.0, [0.0, 1.0])
+    assert (result["edge_errors"], result["periods"]) == (0, 19)
+    # no interferer: N1's input carries the wanted tone at the largest share of its OTA's range,
+    # 119 uV through the front end, BP1, BP2 and the LP (1.5 x 3 x 0.8)
+    assert result["ota_node"] == "n1"
+    expected = 119e-6 * PREAMP_100K * COUPLING_100K * 3.6 / 0.056
+    assert result["ota_ratio"] == pytest.approx(expected, rel=0.01)
