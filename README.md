@@ -40,11 +40,14 @@ loads. The worst value over the corners is shown.
 | hysteresis width, 45 / 75 / 100 mV settings, 20 mismatch samples | 72-108 / 120-180 / 160-240 mV | 82.0-100.1 / 136.0-167.0 / 182.1-224.1 | all | met |
 | supply current with iref | 440 uA | 256.8 uA | tt | met |
 | cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind and a notch's node 1 | 45 deg | 54.8 deg | fast | met |
-| model against transistors | 1 dB | | | not built |
+| model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.093 dB | slow | met |
 | logic_bench: RTL bench, mismatches against its reference model | 0 | 0 of 8,014 cycles | Icarus | met |
 | logic_reset: output bits unknown after reset | 0 | 0 of 204 bits | Icarus | met |
 | flow_routed: violations left after detailed routing (stock OpenROAD flow) | 0 | 0 | flow bench by `signoff sim` | met |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | 0.402 / 0.195 ns | slow / fast Liberty | met |
+
+The model row was run with `signoff sim signoff/galtone.toml model` at each corner: 0.011 dB at tt,
+0.093 dB at slow and 0.044 dB at fast.
 
 The project's own rows, all met:
 
@@ -133,6 +136,19 @@ Setup is set by the path from address to read_data, which the two port budgets l
 flow's own KLayout DRC (its `make drc`, run once by hand on `build/flow`) finds nothing in the GDS,
 but it is not part of the bench. The flow's `make lvs` fails as installed, so the routed block has
 no LVS yet. `make flow-png` draws the picture from the flow's GDS.
+
+## System model and records
+
+`model/` is the channel's system model (numpy, scipy, control). The model bench runs each block alone
+at the run's corner, driven and loaded as in the IP: the preamp at gain 11 from the 2 kOhm source,
+each filter section at code 10000 with the sections after it as its load, the OTA kinds' and a
+limiter stage's DC sweeps, and the comparator's trip points. It fits each section's poles and zeros,
+writes the parameters as JSON into its run folder, and compares the model's 100 kHz gain from the
+input to the filter output with a transistor .ac of the whole IP in the same run. A time-domain
+receiver built from the same parameters runs the long records, `make blocker-table` (edge errors and
+OTA headroom over interferer level and offset, checked against the transistor blocker benches) and
+`make ber` (noncoherent FSK at 75 kbps beside Pb = 0.5 exp(-Eb/2N0)). Both are outside CI, and their
+results are in `doc/records.md`.
 
 ## Use
 
@@ -247,10 +263,11 @@ Implementation) and "LIMITER".
 | rtl/ | galtone_ctrl, the control registers, in SystemVerilog |
 | benches/ | ngspice decks and the command benches (trim search, whole-IP runs, logic) with their measurement scripts; benches/rtl the Icarus testbenches of galtone_ctrl |
 | galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
+| model/ | the system model: block runs, section fits, chain equations, time-domain receiver, FSK discriminator, the model bench and the long records |
 | tools/ | gm/ID extraction, filter placement and capacitor fit, the demo |
 | layout/ | the gdstk script of the drawn notch section and its picture script |
 | flow/ | the OpenROAD flow script of galtone_ctrl, its configuration and SDC, and the timing session of the flow bench |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
 | tests/ | unit tests; tests/cases holds the project's own inputs, tests/faults the planted faults |
-| doc/ | design notes, the design review (design_review.rst), the crossings record, plots |
+| doc/ | design notes, the design review (design_review.rst), the crossings record, the long records (records.md), plots |
