@@ -15,7 +15,15 @@ interferer (30 dB stronger) at 300 kHz.
                          └───────────────────────────────────────┘      └──────────┘   └───────────┘
  iref ── bias: mirrors from the bench's reference current to every block; in the filter, a
          constant-gm cell started from iref sets every OTA's Gm against a res_high_po resistor
+          ▲ gain, hyst, cap
+ ┌────────┴─────────┐
+ │ galtone_ctrl     │◄── clk (20 MHz), rst_n, write, address[1:0], write_data[4:0]
+ │ (sky130hd cells) │──► read_data[4:0]
+ └──────────────────┘
 ```
+
+The system model (`model/`) is built from block runs at each corner and checked against the
+transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
 ![Whole channel at tt: chain bench, N1 extracted](doc/chain_tt.png)
 
@@ -25,7 +33,8 @@ Every figure below is from `signoff run signoff/galtone.toml` (the run that CI m
 tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V, 70 C, low res
 and cap). The filter's first notch section, N1, is simulated from its extracted layout in every bench
 that holds the filter; every other block is its schematic, with junction areas and estimated wire
-loads. The worst value over the corners is shown.
+loads. The worst value over the corners is shown. The datasheet (`doc/datasheet.md`) gives the same
+rows with the conditions, the source of each figure and the run that made it.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -167,9 +176,19 @@ make test    # unit tests, then signoff run on every configuration in signoff/, 
 ```
 
 Both create the Python environment in `.venv` (numpy, scipy, control, matplotlib, pytest, gdstk) on
-first use. `make gmid` writes the gm/ID tables that the block files cite into `build/gmid/`, `make
-layout` the drawn notch section's GDS (`make test` builds it before the sign-off runs), and `make
-crossings` runs each block's shortest bench at the crossing corners outside CI (`doc/crossings.md`).
+first use. Other targets:
+
+| target | does |
+|---|---|
+| `make gmid` | the gm/ID tables that the block files cite, into `build/gmid/` |
+| `make layout`, `make layout-png` | the drawn notch section's GDS (`make test` builds it first), and its picture |
+| `make flow`, `make flow-png` | galtone_ctrl through the stock OpenROAD flow into `build/flow`, and its picture |
+| `make crossings` | each block's shortest bench at the crossing corners (`doc/crossings.md`) |
+| `make blocker-table` | the model's blocker table over interferer level and offset (`doc/records.md`) |
+| `make ber` | the model's BER sweep at 75 kbps (`doc/records.md`) |
+| `make datasheet-plots` | the datasheet's filter, noise and hysteresis curves from a signoff run's folders |
+
+CI runs only `make test`.
 While designing, one bench at one corner runs with
 `signoff sim signoff/galtone.toml BENCH --corner tt` (or `slow`, `fast`).
 
@@ -264,10 +283,10 @@ Implementation) and "LIMITER".
 | benches/ | ngspice decks and the command benches (trim search, whole-IP runs, logic) with their measurement scripts; benches/rtl the Icarus testbenches of galtone_ctrl |
 | galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
 | model/ | the system model: block runs, section fits, chain equations, time-domain receiver, FSK discriminator, the model bench and the long records |
-| tools/ | gm/ID extraction, filter placement and capacitor fit, the demo |
+| tools/ | gm/ID extraction, filter placement and capacitor fit, the demo, the datasheet's plots and table |
 | layout/ | the gdstk script of the drawn notch section and its picture script |
 | flow/ | the OpenROAD flow script of galtone_ctrl, its configuration and SDC, and the timing session of the flow bench |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
 | tests/ | unit tests; tests/cases holds the project's own inputs, tests/faults the planted faults |
-| doc/ | design notes, the design review (design_review.rst), the crossings record, the long records (records.md), plots |
+| doc/ | the datasheet, design notes, the design review (design_review.rst), the crossings record, the long records (records.md), plots |
