@@ -1,0 +1,151 @@
+# Galtone: baseband I channel for a 402-405 MHz MICS receiver
+
+Galtone takes the passive mixer's differential output in a 402-405 MHz MICS receiver for an
+implant, amplifies it, selects the 60-140 kHz data band with a composite notched gm-C filter and
+limits it to a rail-to-rail IF for the chip's digital FSK discriminator. It is built on SKY130 at
+1.8 V. A 119 uV peak wanted tone at 100 kHz decodes without a missed or extra edge while a 3.77 mV
+peak interferer (30 dB stronger) sits at 300 kHz, at every corner. The filter's capacitor code is
+trimmed once at 27 C and held over temperature. The codes are held by `galtone_ctrl`, a small
+register block that is synthesised and routed by the kit's stock OpenROAD flow.
+
+```
+          gain[1:0]                cap[4:0]                                   hyst[1:0]
+ inp ─┐  ┌────────┐      ┌───────────────────────────────────────┐      ┌──────────┐   ┌───────────┐
+ 2k   ├──┤ preamp ├─C||R─┤ BP1 → BP2(gain) → LP → N1 → N2        ├─C||R─┤ limiter  ├───┤ hysteresis├── out
+ inn ─┘  └────────┘      │ composite gm-C filter, N1 drawn       │      │ 4 stages │   │ comp+buf  │
+                         └───────────────────────────────────────┘      └──────────┘   └───────────┘
+ iref ── bias: mirrors to every block; a constant-gm cell sets the filter's Gm against res_high_po
+          ▲ gain, hyst, cap
+ ┌────────┴─────────┐
+ │ galtone_ctrl     │◄── clk (20 MHz), rst_n, write, address[1:0], write_data[4:0]
+ │ (sky130hd cells) │──► read_data[4:0]
+ └──────────────────┘
+```
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62-1.98 V; vss is the substrate |
+| inp, inn | in | mixer output, 2 kOhm differential source, common mode vdd/2, DC-coupled |
+| iref | in | 5 uA into the pin (an NMOS diode, 0.6-0.7 V) |
+| gain1, gain0 | in | preamp gain: 11 = 26 dB, 10 = 20 dB, 01 = 14 dB, 00 = 8 dB |
+| hyst1, hyst0 | in | window half-width: 00 = 45 mV, 01 = 75 mV, 1x = 100 mV |
+| cap4 ... cap0 | in | filter capacitor code, binary, 10000 nominal; a higher code lowers f0 |
+| out | out | rail-to-rail limited IF, one rising and one falling edge per cycle, drives 50 fF |
+
+The control pins are static CMOS levels. Each switch makes its own complement, so the analog part
+needs no logic to run.
+
+## Control registers
+
+`galtone_ctrl` runs on a 20 MHz clock with an asynchronous active-low reset. A write takes
+`write_data` into the register at `address` on the rising clock edge where `write` is high. On the
+next rising edge all three codes move to the pins together, so the capacitor bank never holds a mix
+of its old and new code. `read_data` returns the code on the pins at `address`, without a clock.
+
+| address | register | bits taken | reset |
+|---|---|---|---|
+| 0 | gain | write_data[1:0] | 11 (26 dB) |
+| 1 | hyst | write_data[1:0] | 00 (45 mV) |
+| 2 | cap | write_data[4:0] | 10000 (mid code) |
+| 3 | none: writes are ignored, reads return 0 | | |
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | 20 MHz clock, reset (active low) |
+| write, address[1:0], write_data[4:0] | in | one-clock write strobe, register address, data |
+| read_data[4:0] | out | the code on the pins at address |
+| gain[1:0], hyst[1:0], cap[4:0] | out | to the control pins of the channel |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 70 C |
+| reference current | 5 uA from the chip's bias |
+| source | 2 kOhm differential (1 kOhm a side), common mode vdd/2 |
+| load on out | 50 fF |
+| wanted tone | 100 kHz; data tones from 60 to 140 kHz |
+| interferer | 300 kHz to 3 MHz |
+
+Three corners bound the characteristics: tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and
+cap) and fast (ff, 1.98 V, 70 C, low res and cap). The filter rows are also taken at 0, 27 and 70 C
+at every corner, with the code trimmed at 27 C and held. The crossings of process, supply,
+temperature and passives that these corners leave out were run once and are recorded in the
+crossings record (doc/crossings.md).
+
+## Electrical characteristics
+
+Every row of the specification, with the project's own rows below them. The worst figure is taken
+over every corner, temperature and mismatch sample that the row runs at. The source column says what
+was simulated: N1, the filter's first notch section, is its extracted layout in every bench that
+holds the filter, and the other analog blocks are schematics with junction areas and estimated wire
+loads.
+
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
+
+## Typical curves
+
+The filter, noise and hysteresis curves are drawn by `tools/plot_datasheet.py` (`make
+datasheet-plots`) from the run folders of the sign-off run named under the characteristics table.
+
+![Filter response at the three corners](filter_corners.png)
+
+The filter response is taken from the filter's input to its output, driven by the preamp's output
+impedance and loaded by the limiter, at each corner's trimmed code. The three curves of each corner
+are 0, 27 and 70 C with that code held.
+
+![Input-referred noise against frequency](noise_spectrum.png)
+
+The noise is referred to the open-circuit voltage of the 2 kOhm source, at gain 11 and code 10000,
+from .noise of the whole IP with the output at the limiter's output. Inside the band it is set by
+the source (5.8 nV/rtHz at 27 C), the preamp and the first three filter sections.
+
+![Hysteresis window widths](hysteresis.png)
+
+Each hysteresis setting carries 20 mismatch samples at each corner, untrimmed. The dashed lines are
+the limits, 20% either side of nominal.
+
+## Blocker immunity and bit error rate
+
+These two records are too long for CI and run on the system model at tt (`make blocker-table`,
+`make ber`), whose parameters come from the model bench's block runs. The record of both, with the
+model's parameters and its limits, is the long-records note (doc/records.md).
+
+![Blocker table from the model at tt](blocker_table.png)
+
+The model finds no edge error from 0 to 45 dB above the 119 uV wanted tone, at every offset from
+300 kHz to 3 MHz and at every phase tried. The right-hand table is the largest peak at a filter
+node's input over that OTA's linear range. It passes 1 at about 36 dB (BP1's input OTA), so the
+specification's invariant holds to 36 dB, 6 dB beyond the 30 dB of the blocker row. The cells above
+36 dB rest on a tanh in place of that OTA and have not been run on transistors. At 300 kHz and at
+1.1 MHz (the blocker_hf offset), 30 dB, the model's verdicts and OTA ratios agree with the transistor
+blocker benches at tt (0 edge errors, 0.50 against 0.50).
+
+![BER at 75 kbps from the model at tt](ber.png)
+
+Binary FSK at 75 kbps with tones at 62.5 and 137.5 kHz, with white noise at the model's
+input-referred density, goes through the receiver model and a noncoherent discriminator that
+correlates the limited output with both tones over each bit. At a BER of 1e-3 the channel needs
+1.4 dB more Eb/N0 than Pb = 0.5 exp(-Eb/2N0), 0.4 dB of it in the discriminator itself (the tones
+complete 0.83 and 1.83 cycles a bit) and the rest in the limiter and comparator. At the sensitivity
+level (119 uV peak) Eb/N0 is about 27 dB.
+
+## Layout
+
+![galtone_notch1](notch1_layout.png)
+
+`galtone_notch1` (N1 with its four OTAs, two CMFB cells and four unit-MIM banks) measures
+246.5 x 235.3 um. `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS, and
+the section's own row on the extracted cell. The other analog blocks are not drawn.
+
+![galtone_ctrl routed on sky130hd](ctrl_routed.png)
+
+`galtone_ctrl` is routed by the kit's stock OpenROAD flow (sky130hd) on a 64 x 64 um die, with 19
+registers. The flow bench times it on the routed database with extracted parasitics at the slow and
+fast Liberty corners, one corner a session, with a 5% derate. The kit's fast Liberty stops at
+1.95 V, 30 mV under the channel's highest supply. The flow's LVS does not run as installed, so the
+routed block has no LVS.
