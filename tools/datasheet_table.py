@@ -31,6 +31,9 @@ SOURCES = {
     "notchloop": "extracted layout",
 }
 
+# benches that run once, with no transistor corner
+ONE_RUN = {"logic": "one run, no corner", "flow": "one run, slow and fast Liberty"}
+
 
 def load_rows(config):
     """Every [[spec]] row of a configuration and the files that it includes, in order."""
@@ -87,6 +90,7 @@ def table(configs_and_runs, label):
                 worst, where = "not measured", ""
             else:
                 worst, where = worst_text(row, found)
+                where = ONE_RUN.get(bench, where)
             about = re.sub(r"\s+", " ", row.get("about", "")).replace("|", "/")
             lines.append(f"| {row['name']} | {about} | {limit_text(row)} | {worst} | {where} | {SOURCES[bench]} |")
     lines.append("")

@@ -29,7 +29,8 @@ transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/galtone.toml` (the run that CI makes) at the corners
+`signoff run signoff/galtone.toml` ends SIGNOFF PASS, with every row met and the three planted
+faults of its configuration caught. Every figure below is from that run, made by CI on commit 20eddfd, at the corners
 tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V, 70 C, low res
 and cap). The filter's first notch section, N1, is simulated from its extracted layout in every bench
 that holds the filter; every other block is its schematic, with junction areas and estimated wire
@@ -50,13 +51,13 @@ rows with the conditions, the source of each figure and the run that made it.
 | supply current with iref | 440 uA | 256.8 uA | tt | met |
 | cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind and a notch's node 1 | 45 deg | 54.8 deg | fast | met |
 | model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.093 dB | slow | met |
-| logic_bench: RTL bench, mismatches against its reference model | 0 | 0 of 8,014 cycles | Icarus | met |
-| logic_reset: output bits unknown after reset | 0 | 0 of 204 bits | Icarus | met |
-| flow_routed: violations left after detailed routing (stock OpenROAD flow) | 0 | 0 | flow bench by `signoff sim` | met |
+| logic_bench: RTL bench, mismatches against its reference model | 0 | 0 of 8,014 cycles | Icarus, no corner | met |
+| logic_reset: output bits unknown after reset | 0 | 0 of 204 bits | Icarus, no corner | met |
+| flow_routed: violations left after detailed routing (stock OpenROAD flow) | 0 | 0 | one flow run | met |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | 0.402 / 0.195 ns | slow / fast Liberty | met |
 
-The model row was run with `signoff sim signoff/galtone.toml model` at each corner: 0.011 dB at tt,
-0.093 dB at slow and 0.044 dB at fast.
+The model row gives 0.011 dB at tt, 0.093 dB at slow and 0.044 dB at fast. The logic rows come from
+the RTL in Icarus, and the flow rows from the routed block with extracted parasitics.
 
 The project's own rows, all met:
 
@@ -72,7 +73,7 @@ The project's own rows, all met:
 | blocker_mismatch, ota_linear_mismatch: 3 mismatch samples | 0, 0.77 | 0, 0.52 | tt |
 
 `signoff run signoff/notch.toml` signs off the drawn N1 alone: zero DRC errors in Magic and KLayout,
-an LVS match, and notch_cmfb_pm (45 deg) at 64.4 deg at tt, 68.1 at slow and 61.1 at fast on the
+an LVS match, and notch_cmfb_pm (45 deg) at 64.3 deg at tt, 67.7 at slow and 61.5 at fast on the
 extracted cell; it ends SIGNOFF PASS. The trim code chosen at 27 C is 14 at tt, 5 at slow and 26 at
 fast, and 4 to 28 over the crossings (`doc/crossings.md`), so no pairing of res and cap ends on a
 code at the bank's ends. Open items are listed in `signoff/pending`.
@@ -89,8 +90,8 @@ The plots come from the filter bench at tt with the code held from 27 C (made by
 `layout/notch1.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 246.5 x 235.3 um
 (58,002 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
 Magic's capacitance extraction, and its row, notch_cmfb_pm (45 deg on the extracted cell, each CMFB
-loop opened at its pins by the notchloop bench), is met: node 1's loop gives 64.4 deg at tt, 68.1 at
-slow and 61.1 at fast, node 2's 76.0-80.0.
+loop opened at its pins by the notchloop bench), is met: node 1's loop gives 64.3 deg at tt, 67.7 at
+slow and 61.5 at fast, node 2's 76.3-79.9 (CI's sign-off run).
 
 ![galtone_notch1: Cx banks above with node 1's compensation capacitors between them, C1 and C2 below, the OTA and CMFB rows between](doc/notch1_layout.png)
 
