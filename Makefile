@@ -19,7 +19,7 @@ demo: venv
 	$(PYTHON) tools/demo.py
 
 layout: venv
-	$(PYTHON) layout/notch1.py build/layout/galtone_notch1.gds
+	$(PYTHON) layout/filter.py build/layout
 
 # doc/notch1_layout.png, with the klayout module of the machine's EDA Python
 layout-png: layout

@@ -1,4 +1,4 @@
-"""galtone_notch1 drawn on SKY130: writes build/layout/galtone_notch1.gds (make layout)."""
+"""The filter sections drawn on SKY130: writes build/layout/CELL.gds for each (make layout)."""
 import sys
 from pathlib import Path
 
@@ -23,9 +23,18 @@ M2W = 0.30      # met2 rail or track
 M3W = 0.40      # met3 stub
 TRACK = 0.50    # channel track pitch
 
-cell = gdstk.Cell("galtone_notch1")
+cell = None     # the section being drawn
 stubs = []      # (x0, y0, x1, y1, net) of every met3 stub, checked for clashes
 gate_bars = []  # [x0, x1, y centre] of every gate bar
+
+
+def start(name):
+    """A new top cell; every box drawn after this goes into it."""
+    global cell
+    cell = gdstk.Cell(name)
+    stubs.clear()
+    gate_bars.clear()
+    return cell
 
 
 def snap(v):
@@ -690,7 +699,8 @@ def clear(x, avoid):
     return snap(x)
 
 
-def build():
+def build_notch1():
+    start("galtone_notch1")
     x_vss, x_arr = 0.0, 6.4
     wcx, hcx = frame_size(W_CX)
     wc1, hc1 = frame_size(W_C1)
@@ -824,14 +834,19 @@ def build():
     return (right + 2.0, frame_xp[3])
 
 
-def main(path):
-    size = build()
-    lib = gdstk.Library(unit=1e-6, precision=5e-9)
-    lib.add(cell, *cell.dependencies(True))
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(path)
-    print(f"{path}: {size[0]:.1f} x {size[1]:.1f} um")
+SECTIONS = {"galtone_notch1": build_notch1}
+
+
+def main(folder, names):
+    for name in names or SECTIONS:
+        size = SECTIONS[name]()
+        lib = gdstk.Library(unit=1e-6, precision=5e-9)
+        lib.add(cell, *cell.dependencies(True))
+        path = Path(folder) / f"{name}.gds"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(path)
+        print(f"{path}: {size[0]:.1f} x {size[1]:.1f} um")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/galtone_notch1.gds")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout", sys.argv[2:])
