@@ -8,7 +8,7 @@ import numpy as np
 
 from galtone.ngspice import Corner, code_sources, run
 from galtone.search import search
-from galtone.trim import format_code
+from galtone.trim import end_margin, format_code
 from galtone.wave import read_wrdata_complex
 
 CIRCUIT = """Galtone filter bench
@@ -72,6 +72,7 @@ def main():
     print(f"trim_code = {trim.code}")
     print(f"trim_bits = {format_code(trim.code)}")
     print(f"trim_end_code = {int(trim.end_code)}")
+    print(f"trim_margin = {end_margin(trim.code)}")
 
     run(circuit.replace(".param code=16", f".param code={trim.code}") + MEASURE, corner.folder, "filter_ac")
     wave = read_wrdata_complex(corner.folder / "filter_ac.txt", ["filter_in", "filter_out"])

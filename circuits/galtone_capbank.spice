@@ -1,9 +1,11 @@
 * Integrating capacitor across a differential node, trimmed by cap[4:0]
-* C = cnom (0.68 + 0.02 code): 0.68-1.30 of cnom, nominal at code 16, steps 1.5-2.9%
+* C = cnom (0.64 + 0.024 code): 0.64-1.384 of cnom in steps of 1.7-3.6%, cnom at code 15
+* The step is wide enough that every corner, crossing and mismatch sample trims to a code from
+* 2 to 29 (filter bench, trim_margin).
 * Every part is two antiparallel halves so that p and n see the same bottom-plate parasitic.
 .subckt galtone_capbank p n c0 c1 c2 c3 c4 vdd vss cnom=10p
-.param cfixed = {0.34*cnom}
-.param cunit = {0.01*cnom}
+.param cfixed = {0.32*cnom}
+.param cunit = {0.012*cnom}
 
 * FIXED PART
 XCF1 p n sky130_fd_pr__cap_mim_m3_1 w={1e6*sqrt(cfixed/2.06e-3)} l={1e6*sqrt(cfixed/2.06e-3)}

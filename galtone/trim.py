@@ -38,6 +38,13 @@ def choose_code(gains):
     return TrimResult(code, code in (0, LAST_CODE))
 
 
+def end_margin(code):
+    """Codes left between a chosen code and the nearer end of the bank."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= LAST_CODE:
+        raise ValueError(f"code {code!r} is not an integer in 0..{LAST_CODE}")
+    return min(code, LAST_CODE - code)
+
+
 def format_code(code):
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= LAST_CODE:
         raise ValueError(f"code {code!r} is not an integer in 0..{LAST_CODE}")

@@ -1,6 +1,6 @@
 import pytest
 
-from galtone.trim import choose_code, format_code
+from galtone.trim import choose_code, end_margin, format_code
 
 
 def monotone(centre):
@@ -69,3 +69,14 @@ def test_format_code():
     for bad in (32, -1, 1.0, True):
         with pytest.raises(ValueError):
             format_code(bad)
+
+
+@pytest.mark.parametrize("code, margin", [(0, 0), (2, 2), (14, 14), (16, 15), (29, 2), (31, 0)])
+def test_end_margin(code, margin):
+    assert end_margin(code) == margin
+
+
+@pytest.mark.parametrize("code", [-1, 32, 2.0, True, "5", None])
+def test_end_margin_refuses_a_non_code(code):
+    with pytest.raises(ValueError):
+        end_margin(code)
