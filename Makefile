@@ -3,7 +3,7 @@ PYTHON_SYSTEM ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: venv gmid demo layout layout-png flow flow-png unit signoff test crossings datasheet-plots records-model blocker-table ber clean
+.PHONY: venv gmid demo layout layout-png capm10 flow flow-png unit signoff test crossings datasheet-plots records-model blocker-table ber clean
 
 venv: .venv/.installed
 
@@ -20,6 +20,10 @@ demo: venv
 
 layout: venv
 	$(PYTHON) layout/filter.py build/layout
+
+# the kit's rule capm.10, which signoff's decks leave out, on every drawn cell
+capm10: layout
+	$(PYTHON) layout/capm10.py build/layout/*.gds
 
 # doc/notch1_layout.png, with the klayout module of the machine's EDA Python
 layout-png: layout
@@ -39,7 +43,7 @@ unit: venv
 signoff: venv layout
 	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit signoff
+test: unit capm10 signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
