@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan,
-and who worked concrete cases through it by hand. A second round took the revised plan after the
+The plan was reviewed before design work against the requirements and the plan alone. Concrete
+cases were worked through it by reading and arithmetic, with no simulation. A second round took the revised plan after the
 first whole channel. Each finding that held is listed with its fix and the test or run that covers
 it. Figures are from ``signoff sim`` runs of the benches of ``signoff/galtone.toml`` and
 ``signoff/notch.toml`` at the three corners (tt; slow: ss, 1.62 V, 0 C, res and cap high; fast:

@@ -143,8 +143,9 @@ one. `signoff sim signoff/galtone.toml flow --corner tt` gives:
 | slack_fast_ns, worst of setup and hold | 0 ns | 0.195 at hold (setup 9.01) |
 
 Setup is set by the path from address to read_data, which the two port budgets leave 10 ns. The
-flow's own KLayout DRC (its `make drc`, run once by hand on `build/flow`) finds nothing in the GDS,
-but it is not part of the bench. The flow's `make lvs` fails as installed, so the routed block has
+flow's own KLayout DRC (the flow Makefile's `drc` target with the platform's `sky130hd.lydrc`,
+run outside CI on the GDS of `make flow`, 2026-12-22) reports 0 items, but it is not part of the
+bench. The flow's `make lvs` fails as installed, so the routed block has
 no LVS yet. `make flow-png` draws the picture from the flow's GDS.
 
 ## System model and records
