@@ -1,8 +1,4 @@
 Galtone chain: whole IP from a supply ramp, 1 mV tone, gain 10, hysteresis 01, cap 10000
-.include ../circuits/galtone_bp1.spice
-.include ../circuits/galtone_bp2.spice
-.include ../circuits/galtone_lp.spice
-.include ../circuits/galtone_notch.spice
 .include ../circuits/galtone_filter.spice
 .include ../circuits/galtone_limiter.spice
 .include ../circuits/galtone_top.spice

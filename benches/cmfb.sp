@@ -5,7 +5,8 @@ Galtone filter common-mode feedback: loop phase margin at the lightest and heavi
 .include ../circuits/galtone_ota_in.spice
 .include ../circuits/galtone_ota_wide.spice
 .include ../circuits/galtone_cmfb.spice
-.include ../circuits/galtone_notch.spice
+.include ../circuits/galtone_capswitch.spice
+.include ../circuits/galtone_notch2.spice
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -62,8 +63,7 @@ Xcapdh dhp dhn sky130_fd_pr__cap_mim_m3_1 w=85.3 l=85.3
 * NOTCH NODE 1
 * N2 as in the filter, its input held at vcm and its output on the limiter's input coupling. Its
 * Cx banks load node 1's common mode, which no other node here has; node 2's loop stays closed.
-Xn2 vcm vcm np nn c0 c1 c2 c3 c4 vcm vbn fbn gaten fbn2 fbn2 vdd 0 galtone_notch c1nom=2.76p
-+ c2nom=2.19p cxnom=7.48p ccside=40
+Xn2 vcm vcm np nn c0 c1 c2 c3 c4 vcm vbn fbn gaten fbn2 fbn2 vdd 0 galtone_notch2
 Vbrn gaten fbn dc 0 ac 0
 Ibrn 0 fbn dc 0 ac 0
 Xcpl np nn lnp lnn vcm 0 galtone_couple side=31.2

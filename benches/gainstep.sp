@@ -1,8 +1,4 @@
 Galtone gain step: gain code 01 to 11 at 150 us through galtone_ctrl, edges counted from 250 us
-.include ../circuits/galtone_bp1.spice
-.include ../circuits/galtone_bp2.spice
-.include ../circuits/galtone_lp.spice
-.include ../circuits/galtone_notch.spice
 .include ../circuits/galtone_filter.spice
 .include ../circuits/galtone_limiter.spice
 .include ../circuits/galtone_top.spice

@@ -1,8 +1,4 @@
 Galtone MIM: every capacitor of the IP as the netlist draws it
-.include ../circuits/galtone_bp1.spice
-.include ../circuits/galtone_bp2.spice
-.include ../circuits/galtone_lp.spice
-.include ../circuits/galtone_notch.spice
 .include ../circuits/galtone_filter.spice
 .include ../circuits/galtone_limiter.spice
 .include ../circuits/galtone_top.spice

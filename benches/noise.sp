@@ -1,8 +1,4 @@
 Galtone noise: whole IP at maximum gain and mid code, input-referred at 100 kHz
-.include ../circuits/galtone_bp1.spice
-.include ../circuits/galtone_bp2.spice
-.include ../circuits/galtone_lp.spice
-.include ../circuits/galtone_notch.spice
 .include ../circuits/galtone_filter.spice
 .include ../circuits/galtone_limiter.spice
 .include ../circuits/galtone_top.spice

@@ -4,10 +4,10 @@ Galtone drawn notch section: phase margin of its two CMFB loops, each opened at 
 .include ../circuits/galtone_ota.spice
 .include ../circuits/galtone_ota_wide.spice
 .include ../circuits/galtone_cmfb.spice
-.include ../circuits/galtone_capbank.spice
+.include ../circuits/galtone_capswitch.spice
 .include ../circuits/galtone_lp.spice
-.include ../circuits/galtone_notch.spice
 .include ../circuits/galtone_notch1.spice
+.include ../circuits/galtone_notch2.spice
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ Vc1 c1 0 0
 Vc0 c0 0 0
 
 * SOURCE: the LP section, as in galtone_filter, its input held at vcm
-Xlp vcm vcm s3p s3n c0 c1 c2 c3 c4 vcm vbn vdd 0 galtone_lp c1nom=4.89p c2nom=11.87p
+Xlp vcm vcm s3p s3n c0 c1 c2 c3 c4 vcm vbn lpg1 lpg1 lpg2 lpg2 vdd 0 galtone_lp
 
 * SECTION UNDER TEST
 * Node 1's loop opens between fb1 (CMFB output) and g1 (load gates), node 2's between fb2 and g2.
@@ -39,7 +39,7 @@ Vbr2 g2 fb2 dc 0 ac 0
 Ibr2 0 fb2 dc 0 ac 0
 
 * LOAD: N2, whose Cx banks and input OTA XA hang on N1's outputs
-Xn2 s4p s4n outp outn c0 c1 c2 c3 c4 vcm vbn n2g1 n2g1 n2g2 n2g2 vdd 0 galtone_notch c1nom=2.76p c2nom=2.19p cxnom=7.48p ccside=40
+Xn2 s4p s4n outp outn c0 c1 c2 c3 c4 vcm vbn n2g1 n2g1 n2g2 n2g2 vdd 0 galtone_notch2
 
 * wire loads between sections, as in galtone_filter
 Cw5 s3p 0 10f

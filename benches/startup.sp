@@ -1,8 +1,4 @@
 Galtone filter bias start-up: supply and reference ramps of 10 us and 1 ms
-.include ../circuits/galtone_bp1.spice
-.include ../circuits/galtone_bp2.spice
-.include ../circuits/galtone_lp.spice
-.include ../circuits/galtone_notch.spice
 .include ../circuits/galtone_filter.spice
 
 * SUPPLY AND REFERENCE

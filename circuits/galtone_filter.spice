@@ -13,12 +13,11 @@ Xbias ib vbn vcm vdd vss galtone_fbias
 Xcouple inp inn in_p in_n vcm vss galtone_couple
 
 * SECTIONS
-Xbp1 in_p in_n s1p s1n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_bp1 c1nom=26.79p c2nom=12.03p
-Xbp2 s1p s1n s2p s2n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_bp2 c1nom=8.61p c2nom=4.35p
-Xlp s2p s2n s3p s3n c0 c1 c2 c3 c4 vcm vbn vdd vss galtone_lp c1nom=4.89p c2nom=11.87p
+Xbp1 in_p in_n s1p s1n c0 c1 c2 c3 c4 vcm vbn b1g1 b1g1 b1g2 b1g2 vdd vss galtone_bp1
+Xbp2 s1p s1n s2p s2n c0 c1 c2 c3 c4 vcm vbn b2g1 b2g1 b2g2 b2g2 vdd vss galtone_bp2
+Xlp s2p s2n s3p s3n c0 c1 c2 c3 c4 vcm vbn lpg1 lpg1 lpg2 lpg2 vdd vss galtone_lp
 Xn1 s3p s3n s4p s4n c0 c1 c2 c3 c4 vcm vbn n1g1 n1g1 n1g2 n1g2 vdd vss galtone_notch1
-* N2's node-1 compensation (3.3 pF a side to its load gates) counts as 1.65 pF of its C1
-Xn2 s4p s4n outp outn c0 c1 c2 c3 c4 vcm vbn n2g1 n2g1 n2g2 n2g2 vdd vss galtone_notch c1nom=2.76p c2nom=2.19p cxnom=7.48p ccside=40
+Xn2 s4p s4n outp outn c0 c1 c2 c3 c4 vcm vbn n2g1 n2g1 n2g2 n2g2 vdd vss galtone_notch2
 
 * wire loads between sections
 Cw1 s1p vss 10f

@@ -8,9 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 
-# Levels above the leaf cells, in the order a deck includes them.
+# Levels above the leaf cells, in the order a deck includes them. The sections are leaf cells:
+# signoff's netlist holds them, and a second copy would redefine them.
 LEVELS = {
-    "filter": ["galtone_bp1", "galtone_bp2", "galtone_lp", "galtone_notch", "galtone_filter"],
+    "filter": ["galtone_filter"],
     "limiter": ["galtone_limiter"],
 }
 LEVELS["top"] = LEVELS["filter"] + LEVELS["limiter"] + ["galtone_top"]

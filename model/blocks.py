@@ -9,13 +9,13 @@ from galtone.ngspice import CIRCUITS, run
 from galtone.wave import read_figures, read_wrdata, read_wrdata_complex
 
 SECTIONS = ["bp1", "bp2", "lp", "n1", "n2"]
-NOTCH_CELLS = ("galtone_notch", "galtone_notch1")
+NOTCH_CELLS = ("galtone_notch1", "galtone_notch2")
 OTA_KINDS = ["galtone_ota", "galtone_ota_in", "galtone_ota_wide"]
 
 # fitted form of each section's own cell; a section that drives a notch also carries that
 # notch's Cx load, a pole pair and a zero pair more
 CELL_KINDS = {"galtone_bp1": "bandpass", "galtone_bp2": "bandpass", "galtone_lp": "lowpass",
-              "galtone_notch": "notch", "galtone_notch1": "notch"}
+              "galtone_notch1": "notch", "galtone_notch2": "notch"}
 
 # OTA kind whose input the section's input drives (the input OTA, or the notch's XA)
 INPUT_OTA = {"bp1": "galtone_ota_in", "bp2": "galtone_ota_in", "lp": "galtone_ota_wide",
@@ -86,11 +86,9 @@ def limiter_stages():
 # SMALL-SIGNAL DECK
 
 def section(name, tag, inp, inn, outp, outn, cells):
+    """One section with its two CMFB loops closed, fb1 on g1 and fb2 on g2, as the filter joins them."""
     cell, parameters = cells[name]
-    if cell in NOTCH_CELLS:
-        pins = f"{inp} {inn} {outp} {outn} c0 c1 c2 c3 c4 vcm vbn {tag}_g1 {tag}_g1 {tag}_g2 {tag}_g2 vdd 0"
-    else:
-        pins = f"{inp} {inn} {outp} {outn} c0 c1 c2 c3 c4 vcm vbn vdd 0"
+    pins = f"{inp} {inn} {outp} {outn} c0 c1 c2 c3 c4 vcm vbn {tag}_g1 {tag}_g1 {tag}_g2 {tag}_g2 vdd 0"
     return f"X{tag} {pins} {cell} {parameters}".rstrip()
 
 

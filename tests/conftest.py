@@ -44,7 +44,7 @@ EXAMPLE = {
                "input_ota": "galtone_ota_wide", "node_ota": "galtone_ota_wide"},
         "n1": {"cell": "galtone_notch1", "kind": "notch", "response": notch(300e3, 1.0), "noise": 170e-9,
                "input_ota": "galtone_ota", "node_ota": "galtone_ota"},
-        "n2": {"cell": "galtone_notch", "kind": "notch", "response": notch(200e3, 1.0), "noise": 150e-9,
+        "n2": {"cell": "galtone_notch2", "kind": "notch", "response": notch(200e3, 1.0), "noise": 150e-9,
                "input_ota": "galtone_ota", "node_ota": "galtone_ota"},
     },
     "output_ota": "galtone_ota",

@@ -213,7 +213,7 @@ def test_missing_ac_vector_fails(tmp_path):
 def test_section_kinds_follow_the_filter():
     cells, couple, limiter_couple = blocks.filter_instances()
     assert [cells[name][0] for name in blocks.SECTIONS] == [
-        "galtone_bp1", "galtone_bp2", "galtone_lp", "galtone_notch1", "galtone_notch"]
+        "galtone_bp1", "galtone_bp2", "galtone_lp", "galtone_notch1", "galtone_notch2"]
     assert blocks.section_kinds(cells) == {"bp1": "bandpass", "bp2": "bandpass", "lp": "lowpass_into_notch",
                                            "n1": "notch_into_notch", "n2": "notch"}
     assert limiter_couple == ("galtone_couple", "side=31.2")
