@@ -1,0 +1,133 @@
+Galtone drawn section N2: phase margin of its two CMFB loops, each opened at its pins
+.include ../circuits/galtone_bias.spice
+.include ../circuits/galtone_fbias.spice
+.include ../circuits/galtone_couple.spice
+.include ../circuits/galtone_limstage.spice
+.include ../circuits/galtone_ota.spice
+.include ../circuits/galtone_cmfb.spice
+.include ../circuits/galtone_capswitch.spice
+.include ../circuits/galtone_notch1.spice
+.include ../circuits/galtone_notch2.spice
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Iref vdd iref 5u
+Xbias iref ib_pre ib_filt ib_lim ib_comp vdd 0 galtone_bias
+Vpre ib_pre 0 0.6
+Vcomp ib_comp 0 0.6
+Xfbias ib_filt vbn vcm vdd 0 galtone_fbias
+
+* code 10000
+Vc4 c4 0 {vdd}
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+
+* SOURCE: N1, as in galtone_filter, its input held at vcm
+Xn1 vcm vcm s4p s4n c0 c1 c2 c3 c4 vcm vbn n1g1 n1g1 n1g2 n1g2 vdd 0 galtone_notch1
+
+* SECTION UNDER TEST
+* Node 1's loop opens between fb1 (CMFB output) and g1 (load gates), node 2's between fb2 and g2.
+* Vbr and Ibr inject voltage and current for the two-run loop gain; at DC and while the other
+* loop is measured they are a short and an open.
+Xn2 s4p s4n fil_p fil_n c0 c1 c2 c3 c4 vcm vbn fb1 g1 fb2 g2 vdd 0 galtone_notch2
+Vbr1 g1 fb1 dc 0 ac 0
+Ibr1 0 fb1 dc 0 ac 0
+Vbr2 g2 fb2 dc 0 ac 0
+Ibr2 0 fb2 dc 0 ac 0
+
+* LOAD: the limiter's input coupling and first stage, as in galtone_limiter, with the second
+* coupling on the stage
+XMB ib_lim ib_lim 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRtop vdd vref 0 sky130_fd_pr__res_high_po_0p35 l=720
+XRbot vref 0 0 sky130_fd_pr__res_high_po_0p35 l=1080
+Xc1 fil_p fil_n g1p g1n vref 0 galtone_couple side=31.2
+Xs1 g1p g1n o1p o1n ib_lim vdd 0 galtone_limstage
+Xc2 o1p o1n g2p g2n vref 0 galtone_couple side=31.2
+
+* wire loads, as in galtone_filter, galtone_top and galtone_limiter
+Cw7 s4p 0 10f
+Cw8 s4n 0 10f
+Cw3 fil_p 0 10f
+Cw4 fil_n 0 10f
+Cwvref vref 0 1f
+Cwg1p g1p 0 1f
+Cwg1n g1n 0 1f
+Cwo1p o1p 0 1f
+Cwo1n o1n 0 1f
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* OPERATING POINT
+op
+let err1 = ((v(fil_p) + v(fil_n)) / 2 - v(vcm)) * 1000
+let err2 = ((v(xn2.n2p) + v(xn2.n2n)) / 2 - v(vcm)) * 1000
+let vcm_error_mv = err1
+if abs(err2) > abs(err1)
+  let vcm_error_mv = err2
+end
+let g1_v = v(g1)
+let g2_v = v(g2)
+echo "vcm_error_mv = $&vcm_error_mv"
+echo "g1_v = $&g1_v"
+echo "g2_v = $&g2_v"
+
+* LOOP GAIN
+* Middlebrook double injection, a voltage run and a current run a loop:
+* T = (Tv Ti - 1) / (Tv + Ti + 2). cph can start a whole turn off zero, so the margin is
+* taken against the 1 Hz phase.
+alter Vbr1 acmag=1
+ac dec 40 1 1g
+let vx = v(fb1)
+let vy = v(g1)
+alter Vbr1 acmag=0
+alter Ibr1 acmag=1
+ac dec 40 1 1g
+let iv = i(vbr1)
+let tv = -ac1.vx / ac1.vy
+let ti = -(1 + iv) / iv
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fc1 when tdb=0 cross=1 > /dev/null
+meas ac ph1 find tph at=fc1 > /dev/null
+let pm_node1_deg = 180 + ph1 - 360 * floor((tph[0] + 180) / 360)
+let dc_node1_db = tdb[0]
+let fc_node1_mhz = fc1 / 1e6
+echo "pm_node1_deg = $&pm_node1_deg"
+echo "fc_node1_mhz = $&fc_node1_mhz"
+echo "loop_dc_node1_db = $&dc_node1_db"
+alter Ibr1 acmag=0
+
+alter Vbr2 acmag=1
+ac dec 40 1 1g
+let vx = v(fb2)
+let vy = v(g2)
+alter Vbr2 acmag=0
+alter Ibr2 acmag=1
+ac dec 40 1 1g
+let iv = i(vbr2)
+let tv = -ac3.vx / ac3.vy
+let ti = -(1 + iv) / iv
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fc2 when tdb=0 cross=1 > /dev/null
+meas ac ph2 find tph at=fc2 > /dev/null
+let pm_node2_deg = 180 + ph2 - 360 * floor((tph[0] + 180) / 360)
+let dc_node2_db = tdb[0]
+let fc_node2_mhz = fc2 / 1e6
+echo "pm_node2_deg = $&pm_node2_deg"
+echo "fc_node2_mhz = $&fc_node2_mhz"
+echo "loop_dc_node2_db = $&dc_node2_db"
+
+let pm_deg = ac2.pm_node1_deg
+if pm_node2_deg < pm_deg
+  let pm_deg = pm_node2_deg
+end
+echo "pm_deg = $&pm_deg"
+.endc
+.end
