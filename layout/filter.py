@@ -242,12 +242,10 @@ def mim_unit(w, dummy):
     return units[key]
 
 
-# dummy places in the P rows, centroid row 4, column 6 (fixed part 29, 28, 27 of 34 a half)
-SPARE = {
-    "cx": [(8, 6), (2, 3), (2, 9), (4, 1), (4, 11)],
-    "c1": [(2, 3), (2, 9), (4, 1), (4, 11), (6, 3), (6, 9)],
-    "c2": [(8, 6), (2, 3), (2, 9), (4, 1), (4, 11), (4, 3), (4, 9)],
-}
+# dummy places in the P rows, centroid row 4, column 6: the fixed part is 27 units a half of the
+# grid's 34, as the bank of 0.64 + 0.024 code of galtone_notch1.spice
+SPARE_27 = [(8, 6), (2, 3), (2, 9), (4, 1), (4, 11), (4, 3), (4, 9)]
+SPARE = {"cx": SPARE_27, "c1": SPARE_27, "c2": SPARE_27}
 
 
 def cc_groups(spare):
@@ -678,7 +676,7 @@ def feed(x, net, upper, lower):
 
 CODES = [f"c{k}" for k in range(5)]
 CODES_B = [f"c{k}b" for k in range(5)]
-W_CX, W_C1, W_C2 = 5.06, 5.72, 4.72     # unit sides: 52.8, 67.5 and 45.8 fF
+W_CX, W_C1, W_C2 = 5.23, 5.91, 4.88     # unit sides, as galtone_notch1.spice
 
 
 def frame_size(w):

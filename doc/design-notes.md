@@ -244,6 +244,27 @@ and one mismatch sample of the filter bench there to 31, the bank's end. The fil
 lower (R3 from 35.5 to 36.6 um), and the codes at 27 C now run from 4 to 28 over the three corners
 and the crossings.
 
+## Bank too narrow for mismatch
+
+With 5 bits of 0.02 nominal on a fixed part of 0.68, the crossing run's mismatch samples at ss with
+passives low trimmed to code 31, the bank's end, so a sample there had no margin left. The step went
+to 0.024 of nominal on a fixed part of 0.64 (27 units a half of 0.012 each, 1-16 switched), which
+spans 0.64-1.38 of nominal. The first try moved R3 to 34.0 um to centre the codes and made it worse:
+a shorter R3 raises the filter's Gm, and a higher Gm needs more capacitance, so the codes went up.
+R3 went the other way, to 40.4 um; the filter bench (schematic, 27 C) then trims tt to 13, slow to
+5, fast to 24, ss with passives low to 25 and ff with passives high to 4, and its mismatch samples to
+6-29, inside 2-29.
+
+## MIM over its row with N1 on the wider bank
+
+Redrawn with the 0.024-step bank (unit sides 5.23, 5.91 and 4.88 um, 27 fixed units a half and seven
+dummies in each half's spare places), galtone_notch1 again matches its schematic (signoff run of
+signoff/notch.toml: DRC, LVS, notchloop and fault_layout pass), but the mim bench with N1 extracted
+counts 206.9 pF at tt against 200 (the schematic, 191.5 pF). The cause is the dummy ring: each of
+N1's four arrays is ringed by 50 dummies of a full unit, about 11 pF in all. Not fixed yet: the ring's
+dummies are to become narrow strips at the unit gap, and a section's banks on one side of its rows
+are to share one array and one ring, which also makes room for the tuning replica.
+
 ## Wide OTA against the constant-gm bias
 
 galtone_ota_wide runs at four times galtone_ota's current density, so the constant-gm cell, whose
