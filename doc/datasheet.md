@@ -175,7 +175,7 @@ level (119 uV peak) Eb/N0 is about 27 dB.
 ![galtone_notch1](notch1_layout.png)
 
 `galtone_notch1` (N1 with its four OTAs, two CMFB cells and four unit-MIM banks) measures
-246.5 x 235.3 um. `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS, and
+251.6 x 239.6 um. `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS, and
 the section's own row on the extracted cell. The other analog blocks are not drawn.
 
 ![galtone_ctrl routed on sky130hd](ctrl_routed.png)
