@@ -88,7 +88,7 @@ The plots come from the filter bench at tt with the code held from 27 C (made by
 
 `galtone_notch1` (the filter's first notch, N1, with its four unit-MIM banks) is drawn by
 `layout/filter.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 251.6 x 239.6 um
-(58,002 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
+(60,289 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
 Magic's capacitance extraction, and its row, notch_cmfb_pm (45 deg on the extracted cell, each CMFB
 loop opened at its pins by the notchloop bench), is met: node 1's loop gives 64.3 deg at tt, 67.7 at
 slow and 61.5 at fast, node 2's 76.3-79.9 (CI's sign-off run).
