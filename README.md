@@ -73,7 +73,7 @@ The project's own rows, all met:
 | blocker_mismatch, ota_linear_mismatch: 3 mismatch samples | 0, 0.77 | 0, 0.52 | tt |
 
 `signoff run signoff/notch.toml` signs off the drawn N1 alone: zero DRC errors in Magic and KLayout,
-an LVS match, and notch_cmfb_pm (45 deg) at 64.3 deg at tt, 67.7 at slow and 61.5 at fast on the
+an LVS match, and notch_cmfb_pm (45 deg) at 63.5 deg at tt, 66.8 at slow and 60.8 at fast on the
 extracted cell; it ends SIGNOFF PASS. The trim code chosen at 27 C is 14 at tt, 5 at slow and 26 at
 fast, and 4 to 28 over the crossings (`doc/crossings.md`), so no pairing of res and cap ends on a
 code at the bank's ends. Open items are listed in `signoff/pending`.
