@@ -74,9 +74,10 @@ The project's own rows, all met:
 
 `signoff run signoff/notch.toml` signs off the drawn N1 alone: zero DRC errors in Magic and KLayout,
 an LVS match, and notch_cmfb_pm (45 deg) at 63.5 deg at tt, 66.8 at slow and 60.8 at fast on the
-extracted cell; it ends SIGNOFF PASS. The trim code chosen at 27 C is 14 at tt, 5 at slow and 26 at
-fast, and 4 to 28 over the crossings (`doc/crossings.md`), so no pairing of res and cap ends on a
-code at the bank's ends. Open items are listed in `signoff/pending`.
+extracted cell; it ends SIGNOFF PASS. With the bank of 0.64 + 0.024 code, the filter bench on the
+schematic trims at 27 C to 13 at tt, 5 at slow and 24 at fast, 25 at ss with passives low and 4 at ff
+with passives high, and its mismatch samples to 6-29; `doc/crossings.md` still holds the crossing
+run made before that bank. Open items are listed in `signoff/pending`.
 
 ![Filter response at tt](doc/filter_tt.png)
 
