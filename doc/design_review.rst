@@ -55,8 +55,9 @@ its schematic.
      - medium
      - Filter rows at 0, 27 and 70 C at every corner, with the code trimmed at 27 C and held;
        crossings outside CI.
-     - Rows rejection (75.8 dB worst) and passband (2.49 dB worst), met. Crossings in
-       ``doc/crossings.md``: every row met.
+     - CI run of .ci/run on a clean clone, N1 extracted on the 0.024-step bank: row rejection
+       75.6 dB worst, met; row passband 3.03 dB at slow, 70 C, missed (listed in
+       ``signoff/pending``). ``doc/crossings.md`` holds the crossing run made before that bank.
    * - DR7
      - A gain-code change steps the preamp's output common mode.
      - high
@@ -85,7 +86,8 @@ its schematic.
      - MIM does not fit in 200 pF as split.
      - medium
      - Filter with banks and compensation, couplings at 2 pF in the limiter.
-     - Row mim_total: 192.8 pF at tt with N1's dummy units, met.
+     - Row mim_total: 206.9 pF at tt with N1 extracted on the 0.024-step bank and its four
+       full-size dummy rings, missed (listed in ``signoff/pending``); 191.5 pF on the schematic.
    * - R2-1
      - An interferer above 1 MHz could add edges while every row passes.
      - high
@@ -127,7 +129,8 @@ its schematic.
      - Gain in BP2 only; the LP and notches at a DC gain of 1.
      - Rows blocker_mismatch and ota_linear_mismatch, 3 samples at tt: 0 edge errors, ratio
        0.48-0.52 (0.77 allowed), met. Rows rejection_mismatch and passband_mismatch, 5 samples at
-       27 and 70 C: 76.4 dB and 2.71 dB at worst, met.
+       27 and 70 C (CI run of .ci/run, N1 extracted on the 0.024-step bank): 76.3 dB, met, and
+       3.18 dB at tt, 70 C, sample 4, missed (listed in ``signoff/pending``).
    * - RV5
      - A replica servo driven by iref sets a chord Gm, not the small-signal Gm.
      - medium

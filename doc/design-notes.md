@@ -265,6 +265,16 @@ N1's four arrays is ringed by 50 dummies of a full unit, about 11 pF in all. Not
 dummies are to become narrow strips at the unit gap, and a section's banks on one side of its rows
 are to share one array and one ring, which also makes room for the tuning replica.
 
+## Passband spread at 70 C after N1's redraw
+
+In the .ci/run on a clean clone after N1 was redrawn on the 0.024-step bank, the filter bench misses
+passband at slow, 70 C (3.03 dB, at most 3) and passband_mismatch at tt, 70 C, sample 4 (3.18 dB),
+and the model bench stops at slow because its BP1 band-pass fit misses the .ac by 1.45 dB. The run
+before the redraw, with N1 drawn on the old units, met both passband rows. Rejection is still 75.6 dB
+at worst. The cause is not found yet: the held code at 70 C is one part, and BP1's fit at slow
+points to the section cells, whose wide OTAs do not track the constant-gm bias (see "Wide OTA
+against the constant-gm bias"). Not fixed; the three rows are listed in signoff/pending.
+
 ## Wide OTA against the constant-gm bias
 
 galtone_ota_wide runs at four times galtone_ota's current density, so the constant-gm cell, whose
