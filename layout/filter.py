@@ -244,8 +244,7 @@ def mim_unit(w, dummy):
 
 # dummy places in the P rows, centroid row 4, column 6: the fixed part is 27 units a half of the
 # grid's 34, as the bank of 0.64 + 0.024 code of galtone_notch1.spice
-SPARE_27 = [(8, 6), (2, 3), (2, 9), (4, 1), (4, 11), (4, 3), (4, 9)]
-SPARE = {"cx": SPARE_27, "c1": SPARE_27, "c2": SPARE_27}
+SPARE = [(8, 6), (2, 3), (2, 9), (4, 1), (4, 11), (4, 3), (4, 9)]
 
 
 def cc_groups(spare):
@@ -711,9 +710,9 @@ def build_notch1():
     # bottom arrays, tops aligned under channel B
     top_b = hc1
     ends_c1, _, frame_c1 = mim_array(x_arr, 0, W_C1, "outp", "outn", bits("c1a"), bits("c1b"),
-                                     SPARE["c1"], False)
+                                     SPARE, False)
     ends_c2, _, frame_c2 = mim_array(x_c2, top_b - hc2, W_C2, "n2p", "n2n", bits("c2a"), bits("c2b"),
-                                     SPARE["c2"], False)
+                                     SPARE, False)
     slots_b = [("outp", "n2p"), ("outn", "n2n")] + [(f"c1a{k}", f"c2a{k}") for k in range(5)] \
         + [(f"c1b{k}", f"c2b{k}") for k in range(5)]
     channel_b = Channel(top_b + 1.8 + (len(slots_b) - 1) * TRACK, slots_b)
@@ -727,9 +726,9 @@ def build_notch1():
     channel_a = Channel(y_row1 + 21.2 + (len(slots_a) - 1) * TRACK, slots_a)
     y_top = channel_a.y["inp"] + 1.8
     ends_xp, _, frame_xp = mim_array(x_arr, y_top, W_CX, "inp", "outp", bits("xpa"), bits("xpb"),
-                                     SPARE["cx"], True)
+                                     SPARE, True)
     ends_xn, _, frame_xn = mim_array(x_cxn, y_top, W_CX, "inn", "outn", bits("xna"), bits("xnb"),
-                                     SPARE["cx"], True)
+                                     SPARE, True)
     for f in (frame_xp, frame_xn, frame_c1, frame_c2):
         keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
     spines = []
