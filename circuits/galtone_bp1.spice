@@ -19,23 +19,23 @@ XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 * CAPACITOR BANKS
 * C = cnom (0.64 + 0.024 code), unit 0.012 cnom: a fixed part of 27 units a half (0.648 cnom) and
 * 1, 2, 4, 8, 16 switched units from each side, each half antiparallel so that p and n see the
-* same bottom-plate parasitic. m= on the kit's MIM draws the group's mismatch for its whole area,
-* as separate units would. The bank's step lets every corner, crossing and mismatch sample trim
+* same bottom-plate parasitic. Each group is one kit MIM with m for its units and mf for their
+* mismatch: m= alone would copy one unit's draw to every unit. The bank's step lets every corner, crossing and mismatch sample trim
 * to a code from 2 to 29 (filter bench, trim_margin).
 
 * C1 across node 1, unit 321.5 fF
-XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=27
-XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=27
+XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=27 mf=27
+XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=27 mf=27
 XC1A0 outp c1a0 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=1
 XC1B0 outn c1b0 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=1
-XC1A1 outp c1a1 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=2
-XC1B1 outn c1b1 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=2
-XC1A2 outp c1a2 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=4
-XC1B2 outn c1b2 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=4
-XC1A3 outp c1a3 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=8
-XC1B3 outn c1b3 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=8
-XC1A4 outp c1a4 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=16
-XC1B4 outn c1b4 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=16
+XC1A1 outp c1a1 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=2 mf=2
+XC1B1 outn c1b1 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=2 mf=2
+XC1A2 outp c1a2 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=4 mf=4
+XC1B2 outn c1b2 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=4 mf=4
+XC1A3 outp c1a3 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=8 mf=8
+XC1B3 outn c1b3 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=8 mf=8
+XC1A4 outp c1a4 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=16 mf=16
+XC1B4 outn c1b4 sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 m=16 mf=16
 XSC10 outp outn c1a0 c1b0 c0 c0b vdd vss galtone_capswitch
 XSC11 outp outn c1a1 c1b1 c1 c1b vdd vss galtone_capswitch
 XSC12 outp outn c1a2 c1b2 c2 c2b vdd vss galtone_capswitch
@@ -43,18 +43,18 @@ XSC13 outp outn c1a3 c1b3 c3 c3b vdd vss galtone_capswitch
 XSC14 outp outn c1a4 c1b4 c4 c4b vdd vss galtone_capswitch
 
 * C2 across node 2, unit 144.4 fF
-XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=27
-XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=27
+XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=27 mf=27
+XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=27 mf=27
 XC2A0 n2p c2a0 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=1
 XC2B0 n2n c2b0 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=1
-XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=2
-XC2B1 n2n c2b1 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=2
-XC2A2 n2p c2a2 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=4
-XC2B2 n2n c2b2 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=4
-XC2A3 n2p c2a3 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=8
-XC2B3 n2n c2b3 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=8
-XC2A4 n2p c2a4 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=16
-XC2B4 n2n c2b4 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=16
+XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=2 mf=2
+XC2B1 n2n c2b1 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=2 mf=2
+XC2A2 n2p c2a2 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=4 mf=4
+XC2B2 n2n c2b2 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=4 mf=4
+XC2A3 n2p c2a3 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=8 mf=8
+XC2B3 n2n c2b3 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=8 mf=8
+XC2A4 n2p c2a4 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=16 mf=16
+XC2B4 n2n c2b4 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=16 mf=16
 XSC20 n2p n2n c2a0 c2b0 c0 c0b vdd vss galtone_capswitch
 XSC21 n2p n2n c2a1 c2b1 c1 c1b vdd vss galtone_capswitch
 XSC22 n2p n2n c2a2 c2b2 c2 c2b vdd vss galtone_capswitch

@@ -17,6 +17,6 @@ XM5 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 p
 XM6 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * mirror
-XM7 sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM8 vcmfb sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7 sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8 vcmfb sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

@@ -9,8 +9,8 @@ XM1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.
 * um at tt), so the pair's Gm follows 1 / R3 over temperature. K = 4. R3, 40.4 um of high-po (about
 * 41 kOhm), sets 11.6 uS at tt (ota bench), so that the bank's codes at 27 C run 4-25 over the
 * corners and crossings and 6-29 on mismatch samples, inside 2-29 (filter bench, schematic).
-XM2 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3 pg ng rs vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 pg ng rs vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR3 rs vss vss sky130_fd_pr__res_high_po_0p35 l=40.4
 
 * core mirror, 1:1, 1.5-2.3 uA
@@ -28,7 +28,7 @@ XM8 pg ib x vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * XM9 is 2.7 times the core mirror, not 2.5: the tails run at 0.3 V against XM10's 0.6 V, and
 * 2.7 brings the pair's current density to XM2's within 2% at every corner and temperature.
 XM9 tail pg vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=4 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XM10 tail tail vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM10 tail tail vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail gate line
 * With the 6.7 pF of all the filter's tail gates, 100 kOhm puts a 240 kHz pole on the

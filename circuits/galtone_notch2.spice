@@ -24,23 +24,23 @@ XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 * CAPACITOR BANKS
 * C = cnom (0.64 + 0.024 code), unit 0.012 cnom: a fixed part of 27 units a half (0.648 cnom) and
 * 1, 2, 4, 8, 16 switched units from each side, each half antiparallel so that p and n see the
-* same bottom-plate parasitic. m= on the kit's MIM draws the group's mismatch for its whole area,
-* as separate units would. The bank's step lets every corner, crossing and mismatch sample trim
+* same bottom-plate parasitic. Each group is one kit MIM with m for its units and mf for their
+* mismatch: m= alone would copy one unit's draw to every unit. The bank's step lets every corner, crossing and mismatch sample trim
 * to a code from 2 to 29 (filter bench, trim_margin).
 
 * Cx on the p side, inp to outp, unit 89.8 fF
-XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=27
-XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=27
+XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=27 mf=27
+XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=27 mf=27
 XXPA0 inp xpa0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXPB0 outp xpb0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
-XXPA1 inp xpa1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2
-XXPB1 outp xpb1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2
-XXPA2 inp xpa2 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=4
-XXPB2 outp xpb2 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=4
-XXPA3 inp xpa3 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=8
-XXPB3 outp xpb3 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=8
-XXPA4 inp xpa4 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=16
-XXPB4 outp xpb4 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=16
+XXPA1 inp xpa1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2 mf=2
+XXPB1 outp xpb1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2 mf=2
+XXPA2 inp xpa2 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=4 mf=4
+XXPB2 outp xpb2 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=4 mf=4
+XXPA3 inp xpa3 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=8 mf=8
+XXPB3 outp xpb3 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=8 mf=8
+XXPA4 inp xpa4 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=16 mf=16
+XXPB4 outp xpb4 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=16 mf=16
 XSXP0 inp outp xpa0 xpb0 c0 c0b vdd vss galtone_capswitch
 XSXP1 inp outp xpa1 xpb1 c1 c1b vdd vss galtone_capswitch
 XSXP2 inp outp xpa2 xpb2 c2 c2b vdd vss galtone_capswitch
@@ -48,18 +48,18 @@ XSXP3 inp outp xpa3 xpb3 c3 c3b vdd vss galtone_capswitch
 XSXP4 inp outp xpa4 xpb4 c4 c4b vdd vss galtone_capswitch
 
 * Cx on the n side, inn to outn
-XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=27
-XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=27
+XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=27 mf=27
+XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=27 mf=27
 XXNA0 inn xna0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXNB0 outn xnb0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
-XXNA1 inn xna1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2
-XXNB1 outn xnb1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2
-XXNA2 inn xna2 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=4
-XXNB2 outn xnb2 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=4
-XXNA3 inn xna3 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=8
-XXNB3 outn xnb3 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=8
-XXNA4 inn xna4 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=16
-XXNB4 outn xnb4 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=16
+XXNA1 inn xna1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2 mf=2
+XXNB1 outn xnb1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2 mf=2
+XXNA2 inn xna2 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=4 mf=4
+XXNB2 outn xnb2 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=4 mf=4
+XXNA3 inn xna3 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=8 mf=8
+XXNB3 outn xnb3 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=8 mf=8
+XXNA4 inn xna4 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=16 mf=16
+XXNB4 outn xnb4 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=16 mf=16
 XSXN0 inn outn xna0 xnb0 c0 c0b vdd vss galtone_capswitch
 XSXN1 inn outn xna1 xnb1 c1 c1b vdd vss galtone_capswitch
 XSXN2 inn outn xna2 xnb2 c2 c2b vdd vss galtone_capswitch
@@ -67,18 +67,18 @@ XSXN3 inn outn xna3 xnb3 c3 c3b vdd vss galtone_capswitch
 XSXN4 inn outn xna4 xnb4 c4 c4b vdd vss galtone_capswitch
 
 * C1 across node 1, unit 33.1 fF
-XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=27
-XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=27
+XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=27 mf=27
+XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=27 mf=27
 XC1A0 outp c1a0 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=1
 XC1B0 outn c1b0 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=1
-XC1A1 outp c1a1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2
-XC1B1 outn c1b1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2
-XC1A2 outp c1a2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4
-XC1B2 outn c1b2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4
-XC1A3 outp c1a3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8
-XC1B3 outn c1b3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8
-XC1A4 outp c1a4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=16
-XC1B4 outn c1b4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=16
+XC1A1 outp c1a1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mf=2
+XC1B1 outn c1b1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mf=2
+XC1A2 outp c1a2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mf=4
+XC1B2 outn c1b2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mf=4
+XC1A3 outp c1a3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mf=8
+XC1B3 outn c1b3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mf=8
+XC1A4 outp c1a4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=16 mf=16
+XC1B4 outn c1b4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=16 mf=16
 XSC10 outp outn c1a0 c1b0 c0 c0b vdd vss galtone_capswitch
 XSC11 outp outn c1a1 c1b1 c1 c1b vdd vss galtone_capswitch
 XSC12 outp outn c1a2 c1b2 c2 c2b vdd vss galtone_capswitch
@@ -86,18 +86,18 @@ XSC13 outp outn c1a3 c1b3 c3 c3b vdd vss galtone_capswitch
 XSC14 outp outn c1a4 c1b4 c4 c4b vdd vss galtone_capswitch
 
 * C2 across node 2, unit 26.3 fF
-XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=27
-XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=27
+XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=27 mf=27
+XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=27 mf=27
 XC2A0 n2p c2a0 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=1
 XC2B0 n2n c2b0 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=1
-XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=2
-XC2B1 n2n c2b1 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=2
-XC2A2 n2p c2a2 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=4
-XC2B2 n2n c2b2 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=4
-XC2A3 n2p c2a3 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=8
-XC2B3 n2n c2b3 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=8
-XC2A4 n2p c2a4 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=16
-XC2B4 n2n c2b4 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=16
+XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=2 mf=2
+XC2B1 n2n c2b1 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=2 mf=2
+XC2A2 n2p c2a2 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=4 mf=4
+XC2B2 n2n c2b2 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=4 mf=4
+XC2A3 n2p c2a3 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=8 mf=8
+XC2B3 n2n c2b3 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=8 mf=8
+XC2A4 n2p c2a4 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=16 mf=16
+XC2B4 n2n c2b4 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=16 mf=16
 XSC20 n2p n2n c2a0 c2b0 c0 c0b vdd vss galtone_capswitch
 XSC21 n2p n2n c2a1 c2b1 c1 c1b vdd vss galtone_capswitch
 XSC22 n2p n2n c2a2 c2b2 c2 c2b vdd vss galtone_capswitch
