@@ -15,7 +15,8 @@ venv: .venv/.installed
 gmid: venv
 	$(PYTHON) tools/gmid.py
 
-demo: venv
+# the chain bench simulates N1 from its layout, so the demo builds it first
+demo: venv layout
 	$(PYTHON) tools/demo.py
 
 layout: venv

@@ -31,6 +31,7 @@ Xdut inp inn out iref gain0 gain1 hyst0 hyst1 cap0 cap1 cap2 cap3 cap4 vdd 0 gal
 Cload out 0 50f
 
 .save v(inp) v(inn) v(out) v(xdut.fil_p) v(xdut.fil_n) v(xdut.lim_p) v(xdut.lim_n) i(vdd)
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,4 +1,4 @@
-Galtone filter common-mode feedback: loop phase margin at the lightest and heaviest nodes of each OTA kind and at a notch's node 1
+Galtone filter common-mode feedback: loop phase margin at the lightest and heaviest nodes of each OTA kind, a notch's node 1 and BP1's node 1
 .include ../circuits/galtone_bias.spice
 .include ../circuits/galtone_fbias.spice
 .include ../circuits/galtone_ota.spice
@@ -6,6 +6,7 @@ Galtone filter common-mode feedback: loop phase margin at the lightest and heavi
 .include ../circuits/galtone_ota_wide.spice
 .include ../circuits/galtone_cmfb.spice
 .include ../circuits/galtone_capswitch.spice
+.include ../circuits/galtone_bp1.spice
 .include ../circuits/galtone_notch2.spice
 
 * SUPPLIES AND BIAS
@@ -67,6 +68,15 @@ Xn2 vcm vcm np nn c0 c1 c2 c3 c4 vcm vbn fbn gaten fbn2 fbn2 vdd 0 galtone_notch
 Vbrn gaten fbn dc 0 ac 0
 Ibrn 0 fbn dc 0 ac 0
 Xcpl np nn lnp lnn vcm 0 galtone_couple side=31.2
+
+* SECTION NODE: BP1'S NODE 1
+* BP1 as in the filter, its input held at vcm and its output on BP2's input wire. Its largest bank
+* and its wire loads to vss, which stand for the drawn wiring, sit on this node's common mode.
+Xb1 vcm vcm bp bn c0 c1 c2 c3 c4 vcm vbn fbb gateb fbb2 fbb2 vdd 0 galtone_bp1
+Vbrb gateb fbb dc 0 ac 0
+Ibrb 0 fbb dc 0 ac 0
+Cwbp bp 0 10f
+Cwbn bn 0 10f
 
 * LIGHTEST NODE OF BP2
 * one galtone_ota_wide output, one galtone_ota_wide input, 5 pF
@@ -242,6 +252,29 @@ echo "pm_notch_deg = $&pm_notch_deg"
 echo "fc_notch_mhz = $&fc_notch_mhz"
 wrdata loop_notch.txt t
 
+alter Ibrn acmag=0
+
+alter Vbrb acmag=1
+ac dec 40 1 1g
+let vx = v(fbb)
+let vy = v(gateb)
+alter Vbrb acmag=0
+alter Ibrb acmag=1
+ac dec 40 1 1g
+let iv = i(vbrb)
+let tv = -ac11.vx / ac11.vy
+let ti = -(1 + iv) / iv
+let t = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fc_section when tdb=0 cross=1 > /dev/null
+meas ac ph_section find tph at=fc_section > /dev/null
+let pm_section_deg = 180 + ph_section - 360 * floor((tph[0] + 180) / 360)
+let fc_section_mhz = fc_section / 1e6
+echo "pm_section_deg = $&pm_section_deg"
+echo "fc_section_mhz = $&fc_section_mhz"
+wrdata loop_section.txt t
+
 let pm_deg = ac2.pm_light_deg
 if ac4.pm_heavy_deg < pm_deg
   let pm_deg = ac4.pm_heavy_deg
@@ -252,8 +285,11 @@ end
 if ac8.pm_wide_light_deg < pm_deg
   let pm_deg = ac8.pm_wide_light_deg
 end
-if pm_notch_deg < pm_deg
-  let pm_deg = pm_notch_deg
+if ac10.pm_notch_deg < pm_deg
+  let pm_deg = ac10.pm_notch_deg
+end
+if pm_section_deg < pm_deg
+  let pm_deg = pm_section_deg
 end
 echo "pm_deg = $&pm_deg"
 .endc

@@ -67,6 +67,7 @@ Cload out 0 50f
 
 .save v(inp) v(inn) v(out) v(xdut.fil_p) v(xdut.fil_n) v(xdut.lim_p) v(xdut.lim_n) i(vdd)
 .save v(vdd) v(clk) v(gain1) v(gain0) v(hyst1) v(hyst0) v(cap4) v(cap0)
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

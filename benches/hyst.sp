@@ -37,6 +37,7 @@ Cout45 out45 0 50f
 Cout75 out75 0 50f
 Cout100 out100 0 50f
 
+.option klu
 .control
 set num_threads=1
 save v(vdd) v(p45) v(n45) v(out45) v(p75) v(n75) v(out75) v(p100) v(n100) v(out100)

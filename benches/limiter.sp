@@ -26,6 +26,7 @@ Xlim inp inn outp outn iblim vddlim 0 galtone_limiter
 Cwoutp outp 0 10f
 Cwoutn outn 0 10f
 
+.option klu
 .control
 set num_threads=1
 op

@@ -240,6 +240,7 @@ def main():
 
     nodes = [f"v(xdut.{p}) v(xdut.{n})" for p, n, _ in OTA_NODES.values()]
     control = f"""
+.option klu
 .save v(out) v(xdut.lim_p) v(xdut.lim_n) {' '.join(nodes)}
 .control
 set num_threads=1

@@ -33,6 +33,7 @@ XT tail xfilt.vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.5
 Vtail tail 0 0.3
 
 .save i(vtail) v(xfilt.vcm)
+.option klu
 .control
 set num_threads=1
 * Trapezoidal integration rings from step to step by about 1% on the tail current; gear does not.

@@ -291,6 +291,7 @@ def comparator_deck(corner):
         f"Xcomp lim_p lim_n out {level(h0)} {level(h1)} ib_comp vdd 0 galtone_comp",
         wires("lim_p", "lim_n"),
         "Cload out 0 50f",
+        ".option klu",
         ".save v(lim_p) v(lim_n) v(out)",
         ".control",
         "set num_threads=1",
