@@ -1,7 +1,7 @@
-* Filter OTA: NMOS pair with PMOS current-source loads, 1.8 uA tail at tt
+* Filter OTA: NMOS pair with PMOS current-source loads, 1.9 uA tail at tt
 .subckt galtone_ota inp inn outp outn vcmfb vbn vdd vss
 
-* input pair, 0.9 uA each, gm/ID 14 (Gm 12.6 uS at tt, ota bench), two W 2 fingers a side as drawn
+* input pair, 1.0 uA each, gm/ID 14 (Gm 13.5 uS at tt, ota bench), two W 2 fingers a side as drawn
 * XM1 on inp drains into outn, so outp follows inp. W/L 0.5 for about 60 mV of linear range
 * and a Gm that holds the filter's MIM near 150 pF; L 8 for output resistance and 1/f noise.
 XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

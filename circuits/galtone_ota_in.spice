@@ -1,9 +1,9 @@
-* Input OTA of BP1 and BP2: the galtone_ota topology at 11.5 uA, six times its tail
+* Input OTA of BP1 and BP2: the galtone_ota topology at 12.7 uA, six times its tail
 * At 6 uA a side its pair has about twice the overdrive of galtone_ota's, so about twice the linear
 * range, and 3.2 times the Gm.
 .subckt galtone_ota_in inp inn outp outn vcmfb vbn vdd vss
 
-* input pair, 5.8 uA each, gm/ID 7 (Gm 40.1 uS at tt, ota bench)
+* input pair, 6.4 uA each, gm/ID 7 (Gm 42.0 uS at tt, ota bench)
 * W/L 0.625 for 123 mV of linear range at the slow corner, 0.64 of it used by the interferer
 XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58

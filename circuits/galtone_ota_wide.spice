@@ -4,7 +4,7 @@
 
 * input pair, 2 uA each, gm/ID 6.4
 * W/L 0.21 at twice the current: over four times the inversion level, about twice the linear range;
-* W 1.65 matches galtone_ota's Gm (12.7 uS at tt, ota bench)
+* W 1.65 matches galtone_ota's Gm (13.3 uS against 13.5 at tt, ota bench)
 XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88
 XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=1.65 l=8 ad=0.48 as=0.48 pd=3.88 ps=3.88
 

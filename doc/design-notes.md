@@ -265,15 +265,67 @@ N1's four arrays is ringed by 50 dummies of a full unit, about 11 pF in all. Not
 dummies are to become narrow strips at the unit gap, and a section's banks on one side of its rows
 are to share one array and one ring, which also makes room for the tuning replica.
 
-## Passband spread at 70 C after N1's redraw
+## Trim codes centred on the schematic
 
-In the .ci/run on a clean clone after N1 was redrawn on the 0.024-step bank, the filter bench misses
-passband at slow, 70 C (3.03 dB, at most 3) and passband_mismatch at tt, 70 C, sample 4 (3.18 dB),
-and the model bench stops at slow because its BP1 band-pass fit misses the .ac by 1.45 dB. The run
-before the redraw, with N1 drawn on the old units, met both passband rows. Rejection is still 75.6 dB
-at worst. The cause is not found yet: the held code at 70 C is one part, and BP1's fit at slow
-points to the section cells, whose wide OTAs do not track the constant-gm bias (see "Wide OTA
-against the constant-gm bias"). Not fixed; the three rows are listed in signoff/pending.
+After N1 was redrawn on the 0.024-step bank, the clean-clone CI run missed passband at slow, 70 C
+(3.03 dB) and passband_mismatch at tt, 70 C (3.18 dB), and the model bench gave no value at slow.
+R3 had been set on the schematic, where N1 sits about 11% under its drawn capacitance, so the
+filter bench trimmed to 13, 6 and 24 (tt, slow, fast) on the schematic but to 9, 2 and 19 with N1
+extracted, as signoff simulates it. At code 2 a step is 3.5% of C against 1.8% at code 29, so the
+held code at slow left a coarse residue that 70 C then widened, and BP1's fit at slow failed on the
+same low code.
+
+The codes are now centred on the filter as signoff/galtone.toml simulates it, with N1 extracted
+and the other sections carrying their wiring estimates (next note). R3 went from 40.4 to 34.0 um:
+the filter's Gm rises, each corner needs more capacitance, and the codes at 27 C move to 14, 6 and
+26 (filter bench, tt, slow and fast). 35.0 um gave 13, 5 and 25. The crossings trim 12 above and
+9 below tt, so 34.0 um puts the whole span, 5 to 26, in the middle of 2 to 29. The filter bench
+then gives a worst passband spread of 2.79 dB (slow, 70 C), rejection of 76.3 dB or more, and its
+five mismatch samples trim to 13-16 with 2.68 dB of spread at worst (tt, 70 C). The model bench
+gives 0.005, 0.095 and 0.041 dB at tt, slow and fast.
+
+## Undrawn sections without their wiring
+
+BP1, BP2, the LP and N2 were schematics with no wiring on their banks, while N1's extraction had
+shown that drawing adds 11-14% to each bank. Each section would have moved the codes again when
+drawn. A load to ground sized for the whole excess would not have done either, since a load on
+each side adds only half its value across the node and puts its whole value on the node's common
+mode (R4-7). Each undrawn bank now carries a wire load across its nodes and one from each node to
+vss, scaled from N1's extracted banks by the unit side, since N1's three arrays keep the fraction
+times the side near constant: 0.65 um / side of the bank at code 16 across and 0.31 um / side to vss
+a side (N1's C1 gives 0.40 and C2 0.23; the mean is taken). Shrinking the units to hold the value
+would have narrowed the bank's range, because the wiring hardly moves with the code, so each bank
+instead holds fewer fixed units: 27 a half less round(0.805 um / side x C(16) / 2 units), from 24
+in BP1's C1 to 17 in N2's C2. With the loads in, the filter bench trims tt to 8 where it gave 9,
+and slow and fast stay at 2 and 19 (R3 at 40.4 um). The cmfb bench gained BP1's node 1 with its
+loads, the largest bank's common-mode load: 83.9-85.9 degrees at the three corners.
+
+## Mismatch drawn for one unit's area
+
+Each bank's fixed part and bits were one kit MIM with m= counting the units, and every MOSFET
+copied with m= drew one device's mismatch for the whole group, because the kit scales its mismatch
+by the area of one instance times mf (MIM) or mult (MOSFET) and m= copies one draw. The mismatch
+samples therefore spread the banks and the constant-gm core by about the square root of the count
+too much. Every kit MIM with m=N now also takes mf=N, and every kit MOSFET with m=N takes mult=N.
+netgen accepts both parameters (`signoff extract signoff/notch.toml galtone_notch1` matches). The
+five tt samples of the filter bench then trim to 13-16 at R3 = 34.0 um (8-10 at 40.4 um before the
+change, with a sigma of 0.84 codes against 1.1 after; five samples do not resolve the change).
+
+## N2's compensation capacitors
+
+N2's node-1 loop was compensated with 3.3 pF from each output to its load gates (40 um squares),
+five times N1's, which cost 6.6 pF of MIM. The notch2loop bench (N2 driven by N1, schematic) gives
+node 1 83 degrees or more at every corner with 34 um squares and 54 at fast with 18 um squares, but
+the cmfb bench, which holds N2's input at vcm, is harder: 43.4 degrees at fast with 25 um, 48.7 with
+32 and 50.2 with 34. The squares are now 34 um (2.4 pF a side). The 0.46 pF of C1 that they give
+up is held by seven more fixed units a half in C1.
+
+## Demo on a fresh clone
+
+On a fresh clone `make demo` stopped with "there is no file build/layout/galtone_notch1.gds",
+because the chain bench simulates N1 from its layout and only `make test` built it. `make demo`
+now builds the layout first, and `.ci/run` runs `make demo` before `make test`, as a new user
+would.
 
 ## Wide OTA against the constant-gm bias
 
