@@ -1,4 +1,4 @@
-Galtone filter common-mode feedback: loop phase margin at the lightest and heaviest nodes of each OTA kind, a notch's node 1 and BP1's node 1
+Galtone filter common-mode feedback: loop phase margin at the lightest and heaviest nodes of each OTA kind, a notch's node 1 and the LP's output
 .include ../circuits/galtone_bias.spice
 .include ../circuits/galtone_fbias.spice
 .include ../circuits/galtone_ota.spice
@@ -6,7 +6,8 @@ Galtone filter common-mode feedback: loop phase margin at the lightest and heavi
 .include ../circuits/galtone_ota_wide.spice
 .include ../circuits/galtone_cmfb.spice
 .include ../circuits/galtone_capswitch.spice
-.include ../circuits/galtone_bp1.spice
+.include ../circuits/galtone_lp.spice
+.include ../circuits/galtone_notch1.spice
 .include ../circuits/galtone_notch2.spice
 
 * SUPPLIES AND BIAS
@@ -69,14 +70,16 @@ Vbrn gaten fbn dc 0 ac 0
 Ibrn 0 fbn dc 0 ac 0
 Xcpl np nn lnp lnn vcm 0 galtone_couple side=31.2
 
-* SECTION NODE: BP1'S NODE 1
-* BP1 as in the filter, its input held at vcm and its output on BP2's input wire. Its largest bank
-* and its wire loads to vss, which stand for the drawn wiring, sit on this node's common mode.
-Xb1 vcm vcm bp bn c0 c1 c2 c3 c4 vcm vbn fbb gateb fbb2 fbb2 vdd 0 galtone_bp1
-Vbrb gateb fbb dc 0 ac 0
-Ibrb 0 fbb dc 0 ac 0
-Cwbp bp 0 10f
-Cwbn bn 0 10f
+* SECTION NODE: THE LP'S OUTPUT
+* The LP as in the filter, its input held at vcm and N1 after it. N1's Cx banks and the LP's wire
+* loads to vss, which stand for its drawn wiring, sit on this node's common mode; node 1's loop
+* stays closed.
+Xlps vcm vcm sp sn c0 c1 c2 c3 c4 vcm vbn fbs1 fbs1 fbs gates vdd 0 galtone_lp
+Vbrs gates fbs dc 0 ac 0
+Ibrs 0 fbs dc 0 ac 0
+Xn1s sp sn n1sp n1sn c0 c1 c2 c3 c4 vcm vbn fbs3 fbs3 fbs4 fbs4 vdd 0 galtone_notch1
+Cwsp sp 0 10f
+Cwsn sn 0 10f
 
 * LIGHTEST NODE OF BP2
 * one galtone_ota_wide output, one galtone_ota_wide input, 5 pF
@@ -254,14 +257,14 @@ wrdata loop_notch.txt t
 
 alter Ibrn acmag=0
 
-alter Vbrb acmag=1
+alter Vbrs acmag=1
 ac dec 40 1 1g
-let vx = v(fbb)
-let vy = v(gateb)
-alter Vbrb acmag=0
-alter Ibrb acmag=1
+let vx = v(fbs)
+let vy = v(gates)
+alter Vbrs acmag=0
+alter Ibrs acmag=1
 ac dec 40 1 1g
-let iv = i(vbrb)
+let iv = i(vbrs)
 let tv = -ac11.vx / ac11.vy
 let ti = -(1 + iv) / iv
 let t = (tv * ti - 1) / (tv + ti + 2)

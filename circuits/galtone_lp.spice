@@ -15,6 +15,11 @@ XCM1 n1p n1n vcm fb1 vbn vdd vss galtone_cmfb
 * NODE 2 (output)
 X12 n1p n1n outp outn g2 vbn vdd vss galtone_ota_wide
 XCM2 outp outn vcm fb2 vbn vdd vss galtone_cmfb
+* N1's Cx banks load the output's common mode with 5 pF a side; 0.3 pF from each output to the
+* load gates splits that pole off, as in the notches (lploop, schematic: 58.8 degrees at fast,
+* 43.5 without). To the differential signal it adds 0.15 pF to C2.
+XCC1 outp g2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCC2 outn g2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * CAPACITOR BANKS
 * C = cnom (0.64 + 0.024 code) once drawn, unit 0.012 cnom: 1, 2, 4, 8, 16 switched units from

@@ -297,8 +297,8 @@ a side (N1's C1 gives 0.40 and C2 0.23; the mean is taken). Shrinking the units 
 would have narrowed the bank's range, because the wiring hardly moves with the code, so each bank
 instead holds fewer fixed units: 27 a half less round(0.805 um / side x C(16) / 2 units), from 24
 in BP1's C1 to 17 in N2's C2. With the loads in, the filter bench trims tt to 8 where it gave 9,
-and slow and fast stay at 2 and 19 (R3 at 40.4 um). The cmfb bench gained BP1's node 1 with its
-loads, the largest bank's common-mode load: 83.9-85.9 degrees at the three corners.
+and slow and fast stay at 2 and 19 (R3 at 40.4 um). The cmfb bench gained a section node, the LP's
+output with its loads and N1 after it (next note but one).
 
 ## Mismatch drawn for one unit's area
 
@@ -317,8 +317,19 @@ N2's node-1 loop was compensated with 3.3 pF from each output to its load gates 
 five times N1's, which cost 6.6 pF of MIM. The notch2loop bench (N2 driven by N1, schematic) gives
 node 1 83 degrees or more at every corner with 34 um squares and 54 at fast with 18 um squares, but
 the cmfb bench, which holds N2's input at vcm, is harder: 43.4 degrees at fast with 25 um, 48.7 with
-32 and 50.2 with 34. The squares are now 34 um (2.4 pF a side). The 0.46 pF of C1 that they give
+32 and 50.1 with 34. The squares are now 34 um (2.4 pF a side). The 0.46 pF of C1 that they give
 up is held by seven more fixed units a half in C1.
+
+## LP output loop under 45 degrees
+
+With the wire loads in and R3 at 34.0 um, the lploop bench (the LP driven by BP2 and loaded by N1,
+schematic) gave the output node's loop 45.8 degrees at tt and 43.5 at fast (46.6 at fast before
+either change). N1's Cx banks load that node's common mode with 5 pF a side, as they load N1's own
+node 1 from the LP. The fix is N1's: 0.3 pF (12 um squares) from each LP output to the node's load
+gates split the pole off, and lploop gives 62.0, 66.2 and 58.8 degrees at tt, slow and fast (69.8 at
+fast with 18 um squares). The cmfb bench now opens this loop too, with the LP's input at vcm and N1
+extracted after it: 58.5 degrees at fast. To the differential signal the pair adds 0.15 pF to C2,
+1.2% of it, which is left in place of half a fixed unit a half.
 
 ## Demo on a fresh clone
 
