@@ -1,5 +1,6 @@
 """The filter sections drawn on SKY130: writes build/layout/CELL.gds for each (make layout)."""
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import gdstk
@@ -217,156 +218,217 @@ def rail(net_y, xa, xb):
 
 # --- unit MIM arrays ------------------------------------------------------------------
 
-MARGIN = 0.45   # met3 plate beyond capm on the right: via2 to the bottom plate, via3 of a dummy
+MARGIN = 0.45   # met3 plate beyond capm: via2 to the bottom plate, via3 of a tie
 COLGAP = 1.85   # capm to capm across columns: 1.34 from capm to another plate, plus the margin
 ROWGAP = 1.55   # capm to capm across rows
+STRIP = 1.0     # ring dummy strip, capm.1's least width
+INSET = 0.3     # a strip's met4 inside its capm
 units = {}
 
+# a row's tracks from its collector outward, None for the fixed part's. The order sets how much
+# each off bit couples to the bank's own nodes: bits 0 and 4 beside the fixed part and bit 3
+# beside bit 4 keep N1's extracted notch and pole within 0.45% of the values its banks are placed
+# for at codes 2, 4, 9, 16 and 29 (the fixed part beside bit 0 only: 0.9% high at code 2).
+TRACKS = (2, 1, None, 0, 4, 3)
 
-def mim_unit(w, dummy):
-    """One unit: capm on its met3 plate, via3 array to a met4 pad; a dummy also ties its top
-    plate to its bottom plate in the margin."""
-    key = (w, dummy)
-    if key not in units:
-        c = gdstk.Cell(f"mim_{'dummy' if dummy else 'unit'}_{int(round(w * 100))}")
+# one bank of a section: unit side, top plates of its A and B halves, prefixes of their bit nets,
+# fixed units a half, and the side where its bottom plates leave the array
+Bank = namedtuple("Bank", "w top_a top_b bits_a bits_b fixed side")
+
+
+def mim_unit(w):
+    """One unit: capm on its met3 plate, via3 array to a met4 pad."""
+    if w not in units:
+        c = gdstk.Cell(f"mim_unit_{int(round(w * 100))}")
         box("capm", 0, 0, w, w, c)
         box("met3", -0.14, -0.14, w + MARGIN, w + 0.14, c)
         n = int((w - 0.28 - 0.2) / 0.4 + 1e-6) + 1
         off = snap((w - (n - 1) * 0.4 - 0.2) / 2)
         cuts("via3", off, off, w - off, w - off, 0.2, 0.4, c)
         box("met4", off - 0.065, off - 0.065, w - off + 0.065, w - off + 0.065, c)
-        if dummy:
-            box("via3", w + 0.15, w / 2 - 0.1, w + 0.35, w / 2 + 0.1, c)
-            box("met4", w - off, w / 2 - 0.165, w + 0.415, w / 2 + 0.165, c)
-        units[key] = (c, off)
-    return units[key]
+        units[w] = (c, off)
+    return units[w]
 
 
-# dummy places in the P rows, centroid row 4, column 6: the fixed part is 27 units a half of the
-# grid's 34, as the bank of 0.64 + 0.024 code of galtone_notch1.spice
-SPARE = [(8, 6), (2, 3), (2, 9), (4, 1), (4, 11), (4, 3), (4, 9)]
+def strip(x0, y0, x1, y1, tie):
+    """A ring dummy: capm strip, via3 line to its met4, which reaches via3s on the plate's margin
+    on side tie ('l', 'r', 'b', 't'; None when a neighbour's met4 ties it). The caller draws the
+    plate."""
+    box("capm", x0, y0, x1, y1)
+    m = [x0 + INSET, y0 + INSET, x1 - INSET, y1 - INSET]
+    cuts("via3", x0 + 0.4, y0 + 0.4, x1 - 0.4, y1 - 0.4, 0.2, 0.4)
+    if tie in ("l", "r"):
+        xa = x0 - 0.35 if tie == "l" else x1 + 0.15
+        cuts("via3", xa, y0 + 0.4, xa + 0.2, y1 - 0.4, 0.2, 0.4)
+        m[0 if tie == "l" else 2] = xa - 0.065 if tie == "l" else xa + 0.265
+    elif tie in ("b", "t"):
+        ya = y0 - 0.35 if tie == "b" else y1 + 0.15
+        cuts("via3", x0 + 0.4, ya, x1 - 0.4, ya + 0.2, 0.2, 0.4)
+        m[1 if tie == "b" else 3] = ya - 0.065 if tie == "b" else ya + 0.265
+    box("met4", *m)
 
 
-def cc_groups(spare):
-    """Common-centroid assignment of the P-top rows (real rows 0, 2, 4, 6, 8 of 10, columns 0-12).
-    Each group's centroid is row 4, column 6; the N-top rows hold the 180-degree image (F2, Bk),
-    so each bit and the fixed part centre on the array. Spare places are dummies (D)."""
-    quad = lambda r, c: [(r, c), (r, 12 - c), (8 - r, c), (8 - r, 12 - c)]
-    g = {(4, 6): "A0", (4, 5): "A1", (4, 7): "A1"}
-    for place in quad(2, 5):
-        g[place] = "A2"
-    for place in quad(2, 4) + quad(0, 5):
-        g[place] = "A3"
-    for place in quad(2, 2) + quad(0, 3) + quad(2, 0) + quad(0, 1):
-        g[place] = "A4"
-    assert sum(r for r, _ in spare) == 4 * len(spare) and sum(c for _, c in spare) == 6 * len(spare)
-    for place in spare:
-        assert place not in g, place
-        g[place] = "D"
-    full = {}
-    for r in range(0, 10, 2):
-        for c in range(13):
-            full[(r, c)] = g.get((r, c), "F")
-    for (r, c), name in list(full.items()):
-        full[(9 - r, 12 - c)] = name if name in ("F", "D") else "B" + name[1]
+def cc_bank(fixed):
+    """Common-centroid places of one bank in four rows of (fixed + 31) / 2 columns, an odd count,
+    no place spare: the A half in rows 0 and 2, the B half in rows 1 and 3 as its 180-degree
+    image, so the halves alternate by row and each bit and the fixed part of the two halves centre
+    on the bank. In the A rows every group is mirrored about the middle column and spread evenly
+    from it outward; A0 and the fixed part's odd unit take the middle column. Returns {(row,
+    column): name} and the column count."""
+    cols = (fixed + 31) // 2
+    assert 2 * cols == fixed + 31 and cols % 2 == 1, fixed     # fixed 23, 27, 31 ...
+    m = cols // 2
+    g = {(2, m): "A0", (0, m): "F"}
+    pairs = {"F": (fixed - 1) // 2, "A4": 8, "A3": 4, "A2": 2, "A1": 1}
+    taken = dict.fromkeys(pairs, 0)
+    for d in range(1, m + 1):
+        for r in (2, 0):
+            name = min(pairs, key=lambda n: (taken[n] + 0.5) / pairs[n])
+            taken[name] += 1
+            g[(r, m - d)] = g[(r, m + d)] = name
+    for (r, c), name in list(g.items()):
+        g[(3 - r, cols - 1 - c)] = name if name == "F" else "B" + name[1]
     counts = {}
-    for name in full.values():
+    for name in g.values():
         counts[name] = counts.get(name, 0) + 1
-    fixed = 65 - 31 - len(spare)
-    assert counts == {"F": 2 * fixed, "D": 2 * len(spare), "A0": 1, "A1": 2, "A2": 4, "A3": 8,
-                      "A4": 16, "B0": 1, "B1": 2, "B2": 4, "B3": 8, "B4": 16}, counts
-    return full
+    assert counts == {"F": 2 * fixed, "A0": 1, "A1": 2, "A2": 4, "A3": 8, "A4": 16, "B0": 1,
+                      "B1": 2, "B2": 4, "B3": 8, "B4": 16}, counts
+    return g, cols
 
 
-def mim_array(x0, y0, w, top_p, top_n, bits_a, bits_b, spare, channel_below):
-    """A bank's units in 10 x 13 with a dummy ring (12 x 15). P rows: top plate top_p, bottoms
-    top_n (F1) or bits_a; N rows: top top_n, bottoms top_p (F2) or bits_b. A spare place holds a
-    dummy whose plates both sit on its row's top net, so the row strap runs on. Bottom plates reach
-    met2 tracks under their row, which leave at the left (P rows) or right (N rows) for met1
-    collectors; top plates join met4 row straps and spines. Returns the array's ends for the
-    channel, {net: [(kind, x, y_end)]}, its outline and its frame."""
-    px, py = w + COLGAP, w + ROWGAP
-    X = lambda c: x0 + 0.14 + c * px
-    Y = lambda r: y0 + 0.14 + r * py
-    groups = cc_groups(spare)
-    unit, off = mim_unit(w, False)
-    dummy, _ = mim_unit(w, True)
-    ring = [(r, c) for r in range(12) for c in range(15) if r in (0, 11) or c in (0, 14)]
-    for r, c in ring:
-        cell.add(gdstk.Reference(dummy, (snap(X(c)), snap(Y(r)))))
-    # the ring's plates form one met3 frame
-    for r, c in ring:
-        if (r, c + 1) in ring and r in (0, 11):
-            box("met3", X(c) + w + MARGIN, Y(r) - 0.14, X(c + 1) - 0.14, Y(r) + w + 0.14)
-        if (r + 1, c) in ring and c in (0, 14):
-            box("met3", X(c) - 0.14, Y(r) + w + 0.14, X(c) + w + MARGIN, Y(r + 1) - 0.14)
-    ends = {}
-    collect_left, collect_right = [top_n] + bits_a, [top_p] + bits_b
-    xl = [snap(x0 - 0.7 - i * 0.7) for i in range(6)]
-    xr = [snap(X(14) + w + MARGIN + 0.7 + i * 0.7) for i in range(6)]
-    spine_l = (snap(X(0) + w + 0.85), snap(X(0) + w + 1.45))
-    spine_r = (snap(X(13) + w + 0.85), snap(X(13) + w + 1.45))
-    track_ys = {n: [] for n in collect_left + collect_right}
-    for rr in range(10):
-        r = rr + 1
-        prow = rr % 2 == 0
-        names = [groups[(rr, cc)] for cc in range(13)]
-        nets = []
-        for name in names:
-            if name == "F":
-                net = top_n if prow else top_p
-            elif name == "D":
-                net = None
-            else:
-                net = (bits_a if prow else bits_b)[int(name[1])]
-            nets.append(net)
-        order = [n for n in (collect_left if prow else collect_right) if n in nets]
-        ty = {n: snap(Y(r) + 0.5 + i * TRACK) for i, n in enumerate(order)}
-        for cc in range(13):
-            c = cc + 1
-            if nets[cc] is None:
-                cell.add(gdstk.Reference(dummy, (snap(X(c)), snap(Y(r)))))
-                continue
-            cell.add(gdstk.Reference(unit, (snap(X(c)), snap(Y(r)))))
-            via2(X(c) + w + 0.25, ty[nets[cc]])
-        for n in order:
-            if prow:
-                xs = [X(cc + 1) + w + 0.25 for cc in range(13) if nets[cc] == n]
-                xc = xl[collect_left.index(n)]
-                rail(ty[n], xc - 0.16, max(xs) + 0.19)
-            else:
-                xs = [X(cc + 1) + w + 0.25 for cc in range(13) if nets[cc] == n]
-                xc = xr[collect_right.index(n)]
-                rail(ty[n], min(xs) - 0.19, xc + 0.16)
-            via1(xc, ty[n])
-            track_ys[n].append(ty[n])
-        # top plates: a met4 strap over the row to its spine
-        sy0, sy1 = Y(r) + off - 0.065, Y(r) + w - off + 0.065
-        if prow:
-            box("met4", spine_l[0], sy0, X(13) + w - off + 0.065, sy1)
+def mim_array(x0, y0, banks, channel_below):
+    """Banks stacked in one array (banks[0] at the bottom) inside one ring of narrow dummy strips
+    at the unit gap, with a strip between two banks of other units or columns. Columns start at
+    one x. In an A row the top plate is top_a and the bottoms top_b (fixed) or bits_a; in a B row
+    top_b over top_a or bits_b. Bottom plates reach met2 tracks under their row, which leave on
+    the bank's side for met1 collectors; top plates join met4 row straps, A rows to a spine on
+    the left, B rows on the right, the nearer bank's spines inside the farther one's. Returns the
+    ends for the channel, {net: [(kind, x, y_end)]}, and the frame."""
+    assert len(banks) <= 2
+    near = 0 if channel_below else len(banks) - 1
+    places = [cc_bank(b.fixed) for b in banks]
+    xs = x0 + MARGIN + STRIP + COLGAP                   # first column's capm
+    X = lambda i, c: xs + c * (banks[i].w + COLGAP)
+    x_end = [X(i, places[i][1] - 1) + b.w for i, b in enumerate(banks)]
+    # rows, bottom up, and the strips between banks
+    y = y0 + MARGIN + STRIP + ROWGAP
+    rows, dividers = [], []
+    for i, b in enumerate(banks):
+        if i and (b.w, b.fixed) != (banks[i - 1].w, banks[i - 1].fixed):
+            dividers.append((i, y))
+            y += STRIP + ROWGAP
+        rows.append([])
+        for r in range(4):
+            rows[i].append(y)
+            y += b.w + ROWGAP
+    y_ts = y                                            # top strip's capm
+    y1 = y_ts + STRIP + MARGIN
+    # ring: left strip, bottom and top strips, one right strip a bank, dividers; one met3 frame
+    x_lp = x0 + MARGIN + STRIP + MARGIN                 # left plate's right edge, as a unit's margin
+    strip(x0 + MARGIN, y0 + MARGIN, x0 + MARGIN + STRIP, y_ts + STRIP, "l")
+    box("met3", x0, y0, x_lp, y1)
+    right = []
+    for i, b in enumerate(banks):
+        xr = x_end[i] + COLGAP
+        ya = y0 + MARGIN if i == 0 else rows[i][0]
+        yb = y_ts + STRIP if i == len(banks) - 1 else rows[i][-1] + b.w
+        if right and right[-1][0] == xr and not any(d == i for d, _ in dividers):
+            right[-1][2] = yb
         else:
-            box("met4", X(1) + off - 0.065, sy0, spine_r[1], sy1)
+            right.append([xr, ya, yb])
+    for xr, ya, yb in right:
+        strip(xr, ya, xr + STRIP, yb, "r")
+        box("met3", xr - 0.14, y0 if ya < rows[0][0] else ya - 0.14, xr + STRIP + MARGIN,
+            y1 if yb > y_ts else yb + 0.14)
+    strip(xs, y0 + MARGIN, x_end[0], y0 + MARGIN + STRIP, "b")
+    box("met3", x0, y0, x_end[0] + COLGAP + STRIP + MARGIN, y0 + MARGIN + STRIP + 0.14)
+    strip(xs, y_ts, x_end[-1], y_ts + STRIP, "t")
+    box("met3", x0, y_ts - 0.14, x_end[-1] + COLGAP + STRIP + MARGIN, y1)
+    for i, yd in dividers:
+        # tied by met4 to the right strip of the narrower bank, which ends over it
+        narrow = i if x_end[i] < x_end[i - 1] else i - 1
+        xn = x_end[narrow] + COLGAP
+        strip(xs, yd, max(x_end[i], x_end[i - 1]), yd + STRIP, None)
+        box("met3", x0, yd - 0.14, max(x_end[i], x_end[i - 1]) + 0.14, yd + STRIP + 0.14)
+        ya, yb = (yd + STRIP - INSET, rows[i][0] + INSET) if narrow == i else \
+            (rows[i - 1][-1] + banks[i - 1].w - INSET, yd + INSET)
+        box("met4", xn + INSET, ya, xn + STRIP - INSET, yb)
+    # spines 0.4 wide in the unit gap, 0.4 from the wide straps (met4.5a), the nearer bank's
+    # inside the farther one's
+    spine = {}
+    for i in range(len(banks)):
+        k = 0 if i == near else 1
+        spine[(i, "l")] = (snap(xs - 0.95 - 0.8 * k), snap(xs - 0.55 - 0.8 * k))
+        spine[(i, "r")] = (snap(x_end[i] + 0.45 + 0.8 * k), snap(x_end[i] + 0.85 + 0.8 * k))
+    # collectors, nearer bank first on each side
+    outer = {"l": x0, "r": 0.0}
+    order = sorted(range(len(banks)), key=lambda i: i != near)
+    xcol = {}
+    for i in order:
+        b = banks[i]
+        nets = [top if k is None else f"{pre}{k}" for top, pre in ((b.top_b, b.bits_a),
+                (b.top_a, b.bits_b)) for k in TRACKS]
+        side = "l" if b.side == "left" else "r"
+        if side == "r":
+            between = range(min(i, near), max(i, near) + 1)
+            outer["r"] = max([outer["r"]] + [x_end[j] + COLGAP + STRIP + MARGIN for j in between])
+        for n in nets:
+            step = 0.7 if side == "r" else -0.7
+            outer[side] = snap(outer[side] + step)
+            xcol[n] = (side, outer[side])
+    # units, tracks and straps
+    track_ys = {}
+    spine_rows = {}
+    for i, b in enumerate(banks):
+        g, cols = places[i]
+        unit, off = mim_unit(b.w)
+        for r in range(4):
+            y = rows[i][r]
+            a_row = r % 2 == 0
+            nets = []
+            for c in range(cols):
+                name = g[(r, c)]
+                if name == "F":
+                    nets.append(b.top_b if a_row else b.top_a)
+                else:
+                    nets.append(f"{b.bits_a if a_row else b.bits_b}{name[1]}")
+            present = sorted(set(nets), key=lambda n: abs(xcol[n][1] - xs))
+            ty = {n: snap(y + 0.5 + k * TRACK) for k, n in enumerate(present)}
+            for c in range(cols):
+                cell.add(gdstk.Reference(unit, (snap(X(i, c)), snap(y))))
+                via2(X(i, c) + b.w + 0.25, ty[nets[c]])
+            for n in present:
+                side, xc = xcol[n]
+                xv = [X(i, c) + b.w + 0.25 for c in range(cols) if nets[c] == n]
+                if side == "l":
+                    rail(ty[n], xc - 0.16, max(xv) + 0.19)
+                else:
+                    rail(ty[n], min(xv) - 0.19, xc + 0.16)
+                via1(xc, ty[n])
+                track_ys.setdefault(n, []).append(ty[n])
+            sy0, sy1 = y + off - 0.065, y + b.w - off + 0.065
+            side = "l" if a_row else "r"
+            sp = spine[(i, side)]
+            if side == "l":
+                box("met4", sp[0], sy0, X(i, cols - 1) + b.w - off + 0.065, sy1)
+            else:
+                box("met4", X(i, 0) + off - 0.065, sy0, sp[1], sy1)
+            spine_rows.setdefault((i, side), []).append((sy0, sy1))
     # collectors and spines run to the channel side
-    y_top, y_bot = Y(11) + w + 0.14, Y(0) - 0.14
-    edge = y_bot if channel_below else y_top
-    for i, n in enumerate(collect_left):
+    edge = y0 if channel_below else y1
+    ends = {}
+    for n, (side, xc) in xcol.items():
         ys = track_ys[n]
         far = max(ys) if channel_below else min(ys)
-        box("met1", xl[i] - 0.13, far, xl[i] + 0.13, edge)
-        ends.setdefault(n, []).append(("m1", xl[i], edge))
-    for i, n in enumerate(collect_right):
-        ys = track_ys[n]
-        far = max(ys) if channel_below else min(ys)
-        box("met1", xr[i] - 0.13, far, xr[i] + 0.13, edge)
-        ends.setdefault(n, []).append(("m1", xr[i], edge))
-    top_row = Y(10) + w - off + 0.065 if channel_below else Y(1) + off - 0.065
-    box("met4", spine_l[0], top_row, spine_l[1], edge)
-    box("met4", spine_r[0], top_row, spine_r[1], edge)
-    ends.setdefault(top_p, []).append(("m4", snap(sum(spine_l) / 2), edge))
-    ends.setdefault(top_n, []).append(("m4", snap(sum(spine_r) / 2), edge))
-    outline = (xl[-1] - 0.2, y_bot, xr[-1] + 0.2, y_top)
-    frame = (X(0) - 0.14, y_bot, X(14) + w + MARGIN, y_top)
-    return ends, outline, frame
+        box("met1", xc - 0.13, far, xc + 0.13, edge)
+        ends.setdefault(n, []).append(("m1", xc, edge))
+    for (i, side), (sa, sb) in spine.items():
+        spans = spine_rows[(i, side)]
+        far = max(s[1] for s in spans) if channel_below else min(s[0] for s in spans)
+        box("met4", sa, far, sb, edge)
+        net = banks[i].top_a if side == "l" else banks[i].top_b
+        ends.setdefault(net, []).append(("m4", snap((sa + sb) / 2), edge))
+    return ends, (x0, y0, max(x_end) + COLGAP + STRIP + MARGIN, y1)
 
 
 def keepout(x0, y0, x1, y1):
@@ -602,7 +664,7 @@ CC = 18.0       # side of node 1's compensation capacitors
 def compensation(cx, y0, x_g1, near, middle):
     """XCC1 (outp) and XCC2 (outn) stacked on one g1 bottom plate, XCC1 below. Their top plates
     reach the channel under them (near) on met4, outp on the left and outn on the right; g1 rises
-    on met3 from its track in the middle channel into the plate."""
+    on met3 from its track in the middle channel into the plate. Returns the x of the three."""
     cy0, cy1 = y0 + 0.14, y0 + 0.14 + CC + 1.2
     x_p, x_n = cx + 1.0, cx + CC + 0.74
     plate = (cx - 0.14, y0, cx + CC + 0.14, cy1 + CC + 0.14)
@@ -620,6 +682,7 @@ def compensation(cx, y0, x_g1, near, middle):
     # outn leaves the upper plate to the right and runs down beside the lower one
     box("met4", cx + CC - 1.5, cy1 + 0.6, x_n + 0.3, cy1 + 1.4)
     near.m4(x_n, cy1 + 1.4, "outn")
+    return [x_p, x_g1, x_n]
 
 
 class Channel:
@@ -649,7 +712,7 @@ class Channel:
 
     def m4(self, x, y, net):
         ty = self.y[net]
-        box("met4", x - 0.3, min(y, ty - 0.25), x + 0.3, max(y, ty + 0.25))
+        box("met4", x - 0.2, min(y, ty - 0.25), x + 0.2, max(y, ty + 0.25))
         via3(x, ty)
         via2(x, ty)
         keepout(x - 0.25, ty - 0.25, x + 0.25, ty + 0.25)
@@ -675,11 +738,6 @@ def feed(x, net, upper, lower):
 
 CODES = [f"c{k}" for k in range(5)]
 CODES_B = [f"c{k}b" for k in range(5)]
-W_CX, W_C1, W_C2 = 5.23, 5.91, 4.88     # unit sides, as galtone_notch1.spice
-
-
-def frame_size(w):
-    return 14 * (w + COLGAP) + w + 0.14 + MARGIN, 11 * (w + ROWGAP) + w + 0.28
 
 
 def bits(prefix):
@@ -696,51 +754,54 @@ def clear(x, avoid):
     return snap(x)
 
 
+# banks of galtone_notch1.spice: unit sides, nets, fixed units a half. The n-side Cx bank names
+# its outn half A, so that only outp and outn, not an input, cross channel A.
+N1 = {
+    "cxp": Bank(5.23, "inp", "outp", "xpa", "xpb", 27, "left"),
+    "cxn": Bank(5.23, "outn", "inn", "xnb", "xna", 27, "right"),
+    "c1": Bank(5.91, "outp", "outn", "c1a", "c1b", 27, "left"),
+    "c2": Bank(4.88, "n2p", "n2n", "c2a", "c2b", 27, "right"),
+}
+
+
 def build_notch1():
     start("galtone_notch1")
-    x_vss, x_arr = 0.0, 6.4
-    wcx, hcx = frame_size(W_CX)
-    wc1, hc1 = frame_size(W_C1)
-    wc2, hc2 = frame_size(W_C2)
-    x_c2 = x_arr + wc1 + 9.4 + 0.8
-    x_cc = x_arr + wcx + 5.0                # node 1's compensation between the Cx banks
-    x_cxn = x_cc + CC + 5.9
-    right = max(x_c2 + wc2, x_cxn + wcx) + 4.4
+    x_vss, x_row = 0.0, 6.4
+    x_arr = x_row + 4.2                     # twelve collectors left of each array
 
-    # bottom arrays, tops aligned under channel B
-    top_b = hc1
-    ends_c1, _, frame_c1 = mim_array(x_arr, 0, W_C1, "outp", "outn", bits("c1a"), bits("c1b"),
-                                     SPARE, False)
-    ends_c2, _, frame_c2 = mim_array(x_c2, top_b - hc2, W_C2, "n2p", "n2n", bits("c2a"), bits("c2b"),
-                                     SPARE, False)
-    slots_b = [("outp", "n2p"), ("outn", "n2n")] + [(f"c1a{k}", f"c2a{k}") for k in range(5)] \
-        + [(f"c1b{k}", f"c2b{k}") for k in range(5)]
-    channel_b = Channel(top_b + 1.8 + (len(slots_b) - 1) * TRACK, slots_b)
-    y_row2 = channel_b.y["outp"] + 1.9
+    # C1 and C2 below, the narrower C2 next to channel B so that C1's spines pass outside it
+    ends_b, frame_b = mim_array(x_arr, 0, [N1["c1"], N1["c2"]], False)
+    # outn and n2p cross the channel; the bits between them keep node 1 from node 2
+    slots_b = [("outn",), ("outp", "n2n")] + [(f"c1b{k}", f"c2b{k}") for k in range(5)] \
+        + [(f"c1a{k}", f"c2a{k}") for k in range(5)] + [("n2p",)]
+    channel_b = Channel(frame_b[3] + 1.8 + (len(slots_b) - 1) * TRACK, slots_b)
+    y_row2 = channel_b.y["outn"] + 1.9
     nets_m = ["inp", "inn", "outp", "outn", "n2p", "n2n", "g1", "fb1", "g2", "fb2", "vcm", "vbn"] \
         + CODES + CODES_B
     channel_m = Channel(y_row2 + 21.2 + (len(nets_m) - 1) * TRACK, [(n,) for n in nets_m])
     y_row1 = channel_m.y["inp"] + 1.9
-    slots_a = [("inp", "inn"), ("outp", "outn")] + [(f"xpa{k}", f"xna{k}") for k in range(5)] \
-        + [(f"xpb{k}", f"xnb{k}") for k in range(5)]
+    # outp and outn cross the channel away from the inputs, past the bits that join them
+    slots_a = [("inp", "inn")] + [(f"xpb{k}", f"xnb{k}") for k in range(5)] \
+        + [(f"xpa{k}", f"xna{k}") for k in range(5)] + [("outp",), ("outn",)]
     channel_a = Channel(y_row1 + 21.2 + (len(slots_a) - 1) * TRACK, slots_a)
     y_top = channel_a.y["inp"] + 1.8
-    ends_xp, _, frame_xp = mim_array(x_arr, y_top, W_CX, "inp", "outp", bits("xpa"), bits("xpb"),
-                                     SPARE, True)
-    ends_xn, _, frame_xn = mim_array(x_cxn, y_top, W_CX, "inn", "outn", bits("xna"), bits("xnb"),
-                                     SPARE, True)
-    for f in (frame_xp, frame_xn, frame_c1, frame_c2):
+    # both Cx banks above, the p side next to channel A
+    ends_t, frame_t = mim_array(x_arr, y_top, [N1["cxp"], N1["cxn"]], True)
+    for f in (frame_t, frame_b):
         keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
     spines = []
-    for ends, ch in ((ends_xp, channel_a), (ends_xn, channel_a), (ends_c1, channel_b), (ends_c2, channel_b)):
+    for ends, ch in ((ends_t, channel_a), (ends_b, channel_b)):
         for net, items in ends.items():
             for kind, x, y in items:
                 (ch.m1 if kind == "m1" else ch.m4)(x, y, net)
                 if kind == "m4":
                     spines.append(x)
+    # node 1's compensation right of the Cx array; the switches below keep clear of its landings
+    x_cc = frame_t[2] + 8.4 + 1.5
+    spines += compensation(x_cc, y_top + 0.36, x_cc + CC / 2, channel_a, channel_m)
+    right = max(x_cc + CC + 1.0, frame_b[2] + 8.4 + 1.0)
 
     # row 1: Cx switches, XA, X12, CM2;  row 2: C1 switches, XQ, X21, CM1, inverters, C2 switches
-    x_row = x_arr
     pins1, pins2 = [], []
 
     def switches(x, y0, p, n, a, b, up):
@@ -768,8 +829,6 @@ def build_notch1():
     x_cm = x + 0.6
     p, x = cmfb(x_cm, y_row1, {"outp": "n2p", "outn": "n2n", "vcm": "vcm", "vcmfb": "fb2", "vbn": "vbn"})
     pins1 += p
-    # g1 rises past row 1 between X12's capacitors and CM2's first pin
-    compensation(x_cc, y_top + 0.36, x_cm + 3.0, channel_a, channel_m)
     # row 2 sits 1 um right of row 1, so that the two rows' stubs never share a column
     p, x = ota(x_cells + 1.0, y_row2, {"inp": "outp", "inn": "outn", "outp": "outn", "outn": "outp", "vcmfb": "g1", "vbn": "vbn"}, "above")
     pins2 += p
@@ -812,23 +871,19 @@ def build_notch1():
             via1(xv, r[net])
             via2(xv, r[net])
         rails[y0] = r
-    box("met3", x_vss, 0, x_vss + 1.0, frame_xp[3])
+    box("met3", x_vss, 0, x_vss + 1.0, frame_t[3])
     box("met3", x_vdd, y_row2, x_vdd + 1.0, y_row1 + H)
-    # array frames to vss
-    for f in (frame_c1, frame_xp):
+    # ring frames to vss
+    for f in (frame_b, frame_t):
         yc = (f[1] + f[3]) / 2
         box("met3", x_vss, yc - 0.5, f[0] + 0.2, yc + 0.5)
-    yb = max(frame_c1[1], frame_c2[1]) + 0.2
-    box("met3", frame_c1[2] - 0.2, yb, frame_c2[0] + 0.2, yb + 1.0)
-    yb = min(frame_xp[3], frame_xn[3]) - 1.2      # over the compensation capacitors
-    box("met3", frame_xp[2] - 0.2, yb, frame_xn[0] + 0.2, yb + 1.0)
     r1 = rails[y_row1]
     label("met1", "vss", x_vss + 1.2, r1["vss"] - 0.3, x_vss + 2.2, r1["vss"] + 0.3)
     label("met1", "vdd", x_vss + 1.2, r1["vdd"] - 0.3, x_vss + 2.2, r1["vdd"] + 0.3)
     for net in ["inp", "inn", "outp", "outn", "vcm", "vbn", "fb1", "g1", "fb2", "g2"] + CODES:
         xa = min(channel_m.xs[net])
         label("met2", net, xa - 0.15, channel_m.y[net] - 0.15, xa + 0.15, channel_m.y[net] + 0.15)
-    return (right + 2.0, frame_xp[3])
+    return (right + 2.0, frame_t[3])
 
 
 SECTIONS = {"galtone_notch1": build_notch1}

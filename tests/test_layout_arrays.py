@@ -1,0 +1,50 @@
+import pytest
+
+from layout.filter import N1, TRACKS, cc_bank
+
+
+def centroid(places):
+    return (sum(r for r, _ in places) / len(places), sum(c for _, c in places) / len(places))
+
+
+@pytest.mark.parametrize("fixed", [23, 27, 31])
+def test_bank_fills_its_grid(fixed):
+    g, cols = cc_bank(fixed)
+    assert len(g) == 4 * cols == 2 * (fixed + 31)
+    assert all(g[(r, c)] for r in range(4) for c in range(cols))
+
+
+def test_every_bit_and_the_fixed_part_centre_on_the_bank():
+    g, cols = cc_bank(27)
+    centre = (1.5, (cols - 1) / 2)
+    for k in range(5):
+        places = [p for p, name in g.items() if name in (f"A{k}", f"B{k}")]
+        assert len(places) == 2 ** (k + 1)
+        assert centroid(places) == pytest.approx(centre)
+    assert centroid([p for p, name in g.items() if name == "F"]) == pytest.approx(centre)
+
+
+def test_halves_alternate_by_row():
+    g, cols = cc_bank(27)
+    for (r, c), name in g.items():
+        if name != "F":
+            assert name[0] == ("A" if r % 2 == 0 else "B")
+    fixed_a = sum(1 for (r, _), name in g.items() if name == "F" and r % 2 == 0)
+    assert fixed_a == 27
+
+
+@pytest.mark.parametrize("fixed", [25, 26])
+def test_fixed_part_without_an_odd_column_count_fails(fixed):
+    with pytest.raises(AssertionError):
+        cc_bank(fixed)
+
+
+def test_track_order_holds_each_bit_once():
+    assert sorted(k for k in TRACKS if k is not None) == [0, 1, 2, 3, 4]
+    assert TRACKS.count(None) == 1
+
+
+def test_n1_banks_match_the_schematic():
+    schematic = open("circuits/galtone_notch1.spice").read()
+    for bank in N1.values():
+        assert f"w={bank.w} l={bank.w} m={bank.fixed} mf={bank.fixed}" in schematic
