@@ -88,26 +88,29 @@ The plots come from the filter bench at tt with the code held from 27 C (made by
 ## Drawn notch section
 
 `galtone_notch1` (the filter's first notch, N1, with its four unit-MIM banks) is drawn by
-`layout/filter.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 251.6 x 239.6 um
-(60,289 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
+`layout/filter.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 251.8 x 193.6 um
+(48,734 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
 Magic's capacitance extraction, and its row, notch_cmfb_pm (45 deg on the extracted cell, each CMFB
-loop opened at its pins by the notchloop bench), is met: node 1's loop gives 64.3 deg at tt, 67.7 at
-slow and 61.5 at fast, node 2's 76.3-79.9 (CI's sign-off run).
+loop opened at its pins by the notchloop bench), is met: node 1's loop gives 63.5 deg at tt, 66.7 at slow and 60.7 at fast, node 2's 76.2-79.9.
 
-![galtone_notch1: Cx banks above with node 1's compensation capacitors between them, C1 and C2 below, the OTA and CMFB rows between](doc/notch1_layout.png)
+![galtone_notch1: the two Cx banks in one array above with node 1's compensation capacitors at its right, C1 and C2 in one array below, the OTA and CMFB rows between](doc/notch1_layout.png)
 
-Each bank is a 10 x 13 common-centroid array in a ring of dummy units: rows alternate between the two
-antiparallel halves, and every bit and the fixed part are placed by 180-degree symmetry about the
-array's centre. The fixed part holds 29 units a half in the Cx banks, 28 in C1 and 27 in C2, so the
-arrays use 120, 118 and 116 of their 130 places; the 10, 12 and 14 places left hold dummy units, tied
-to their row's top plate and placed so that each half's fixed part keeps its centroid. Each OTA's
-input pair and load pair are ABBA, and both CMFB cells are drawn alike, in the same orientation. Each
-OTA's common-mode Miller capacitors (XC1 and XC2, 9 x 9 um) clear the wells, taps, rails and devices
-under them, as the kit's rule capm.10 asks: XC1 sits beside the input pair, between the vss rail and
-the n-well, and XC2 in the middle channel, under XC1 for the upper row's OTAs and left of it, over
-the channel's met2 tracks, for the lower row's. Node 1's compensation capacitors XCC1 (outp) and XCC2
-(outn), 18 x 18 um each, are stacked on one g1 bottom plate between the Cx banks, where outp and outn
-reach the channel below from either side and g1 rises from the middle channel. The picture is made by `make layout-png` (KLayout's Python module).
+The banks on each side of the device rows share one array and one ring: the two Cx banks above
+(8 x 29 units of 5.23 um), C1 (4 x 29 of 5.91 um) and C2 (4 x 29 of 4.88 um) below, with a 1 um
+strip between the two unit sizes. Each bank fills its 4 x 29 grid with no spare place. Its two
+antiparallel halves alternate by row, and every bit and the fixed part (27 units a half) are placed
+by 180-degree symmetry about the bank's centre. The ring is ten 1 um strips at the unit gap, shorted
+and tied to vss, so that every edge unit has a like neighbour for 2.95 pF of MIM. The order of the
+met2 tracks under each row (bits 2, 1, the fixed part, 0, 4, 3) keeps the coupling between a bank's
+nodes that the older 10 x 13 grids had, so the extracted notch and pole sit within 0.32% of that
+cell's at codes 2, 16 and 29. Each OTA's input pair and load pair are ABBA, and both CMFB cells are
+drawn alike, in the same orientation. Each OTA's common-mode Miller capacitors (XC1 and XC2,
+9 x 9 um) clear the wells, taps, rails and devices under them, as the kit's rule capm.10 asks: XC1
+sits beside the input pair, between the vss rail and the n-well, and XC2 in the middle channel,
+under XC1 for the upper row's OTAs and left of it, over the channel's met2 tracks, for the lower
+row's. Node 1's compensation capacitors XCC1 (outp) and XCC2 (outn), 18 x 18 um each, are stacked
+on one g1 bottom plate right of the Cx array. The picture is made by `make layout-png` (KLayout's
+Python module).
 
 ## Routed control registers
 

@@ -82,7 +82,7 @@ Every row of the specification, with the project's own rows below them. The wors
 over every corner, temperature and mismatch sample that the row runs at. The source column says what
 was simulated: N1, the filter's first notch section, is its extracted layout in every bench that
 holds the filter, and the other analog blocks are schematics with junction areas and estimated wire
-loads.
+loads. The other four filter sections carry wire loads on their banks scaled from N1's extraction.
 
 <!-- characteristics: begin -->
 | row | condition | limit | worst | where | source |
@@ -131,7 +131,7 @@ datasheet-plots`) from the run folders of the sign-off run named under the chara
 ![Filter response at the three corners](filter_corners.png)
 
 The filter response is taken from the filter's input to its output, driven by the preamp's output
-impedance and loaded by the limiter, at each corner's code trimmed at 27 C (14 at tt, 5 at slow and
+impedance and loaded by the limiter, at each corner's code trimmed at 27 C (14 at tt, 6 at slow and
 26 at fast). The three curves of each corner are 0, 27 and 70 C with that code held.
 
 ![Input-referred noise against frequency](noise_spectrum.png)
@@ -174,8 +174,8 @@ level (119 uV peak) Eb/N0 is about 27 dB.
 
 ![galtone_notch1](notch1_layout.png)
 
-`galtone_notch1` (N1 with its four OTAs, two CMFB cells and four unit-MIM banks) measures
-251.6 x 239.6 um. `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS, and
+`galtone_notch1` (N1 with its four OTAs, two CMFB cells and four unit-MIM banks, the banks on each
+side of its device rows in one array with a ring of 1 um dummy strips) measures 251.8 x 193.6 um. `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS, and
 the section's own row on the extracted cell. The other analog blocks are not drawn.
 
 ![galtone_ctrl routed on sky130hd](ctrl_routed.png)

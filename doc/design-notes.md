@@ -261,9 +261,36 @@ Redrawn with the 0.024-step bank (unit sides 5.23, 5.91 and 4.88 um, 27 fixed un
 dummies in each half's spare places), galtone_notch1 again matches its schematic (signoff run of
 signoff/notch.toml: DRC, LVS, notchloop and fault_layout pass), but the mim bench with N1 extracted
 counts 206.9 pF at tt against 200 (the schematic, 191.5 pF). The cause is the dummy ring: each of
-N1's four arrays is ringed by 50 dummies of a full unit, about 11 pF in all. Not fixed yet: the ring's
-dummies are to become narrow strips at the unit gap, and a section's banks on one side of its rows
-are to share one array and one ring, which also makes room for the tuning replica.
+N1's four arrays is ringed by 50 dummies of a full unit, about 11 pF in all, and each 10 x 13 grid
+held seven spare dummies a half beyond its 116 units (12% of a bank).
+
+N1 now has one array on each side of its device rows. Above, the two Cx banks share an array of
+8 x 29 units; below, C1 (5.91 um) and C2 (4.88 um) share one ring, each bank 4 x 29 with a 1 um
+strip between the two unit sizes. Each bank fills its 4 x 29 grid with no spare place: its A half
+takes rows 0 and 2 and its B half rows 1 and 3 as their 180-degree image, so every bit and the
+fixed part centre on the bank. The ring is ten strips of 1 um (capm.1's minimum) at the unit gap,
+shorted and tied to vss as the old dummies were, so that each edge unit keeps a like neighbour:
+2.95 pF against 15.35 pF for the 256 dummy units before. The cell shrank from 251.6 x 239.6 um to
+251.8 x 193.6 um.
+
+The first cut moved N1's notch by +1.0% at code 2 (an ac run of the extracted N1 alone), outside
+the 0.5% that keeps the trim codes where they are. Two causes were found. Tracks that ran the whole
+channel coupled across the section (inn to outp 40 fF, 9 before), which renaming the n-side Cx
+halves and reordering the channel slots cured, and each bank lost about 35 fF of direct coupling
+between its nodes with the shorter row boundaries. The order of the met2 tracks under each row
+(bits 2, 1, the fixed part, 0, 4, 3) restores it: the notch and the pole now sit within 0.32% of the
+old cell at codes 2, 16 and 29, and the filter bench at tt trims to the same code. One fixed unit a
+half moves f0 by 0.75% at code 2, too coarse to correct with. The mim bench then counts 194.5 pF
+with the old sections and, with their wire loads and N2's smaller compensation, 183.9 pF at tt.
+
+Budget for what is still to be drawn, against 200 pF: 16.1 pF are left. The tuning replica takes
+about 5 pF, which leaves 11.1 pF for the dummy rings of BP1, BP2, the LP and N2. N1's strips hold
+2.3 fF per um of length. With each section's arrays 250 um wide, as N1's are, and no spare places,
+the four rings come to about 11.3 pF (BP1 2.9, BP2 2.5, the LP 2.6, N2 3.3 with the strip between
+its two unit sizes), 0.2 pF over. The strips between two unit sizes, 0.5 pF in N1 and about 0.6 pF
+in N2, are the margin: without them each bank's edge row still faces capm at the unit gap. These
+figures are estimates from N1's drawing and must be recounted by the mim bench as each section is
+drawn.
 
 ## Trim codes centred on the schematic
 
