@@ -2,12 +2,15 @@ Design review
 =============
 
 The plan was reviewed before design work against the requirements and the plan alone. Concrete
-cases were worked through it by reading and arithmetic, with no simulation. A second round took the revised plan after the
-first whole channel. Each finding that held is listed with its fix and the test or run that covers
-it. Figures are from ``signoff sim`` runs of the benches of ``signoff/galtone.toml`` and
-``signoff/notch.toml`` at the three corners (tt; slow: ss, 1.62 V, 0 C, res and cap high; fast:
-ff, 1.98 V, 70 C, res and cap low), with N1 extracted from its layout and every other block as
-its schematic.
+cases were worked through it by reading and arithmetic, with no simulation. A second round took the
+revised plan after the first whole channel, and a fourth round the bank widening and N1's redraw,
+by reading and by rerunning the filter bench. The third round's findings concern the tuning loop
+and the sections not drawn yet, and are listed once that work is built. Each finding that held is
+listed with its fix and the test or run that covers it. Figures are from the benches of
+``signoff/galtone.toml`` and ``signoff/notch.toml`` in CI's run of commit 8312d36 at the three
+corners (tt; slow: ss, 1.62 V, 0 C, res and cap high; fast: ff, 1.98 V, 70 C, res and cap low),
+with N1 extracted from its layout and every other block as its schematic, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -31,13 +34,13 @@ its schematic.
        their offsets fight.
      - high
      - One ``galtone_cmfb`` on each integrating node drives the loads of every OTA on it.
-     - cmfb bench, row cmfb_pm: each OTA kind's lightest and heaviest node and a notch's node 1.
-       54.8 deg at fast, met.
+     - cmfb bench, row cmfb_pm: each OTA kind's lightest and heaviest node, a notch's node 1 and
+       the LP's output. 50.1 deg at fast (N2's node 1), met.
    * - DR3
      - A 4-bit bank cannot span +-30% in steps of 4%.
      - medium
      - cap[4:0], fixed 0.68 and 31 units of 0.02 of nominal.
-     - filter, sens and blocker benches print trim_code and trim_end_code. Codes 14 (tt), 5
+     - filter, sens and blocker benches print trim_code and trim_end_code. Codes 14 (tt), 6
        (slow), 26 (fast), no end code.
    * - DR4
      - An interferer at three times the tone can be tested at a benign phase.
@@ -55,9 +58,9 @@ its schematic.
      - medium
      - Filter rows at 0, 27 and 70 C at every corner, with the code trimmed at 27 C and held;
        crossings outside CI.
-     - CI run of .ci/run on a clean clone, N1 extracted on the 0.024-step bank: row rejection
-       75.6 dB worst, met; row passband 3.03 dB at slow, 70 C, missed (listed in
-       ``signoff/pending``). ``doc/crossings.md`` holds the crossing run made before that bank.
+     - CI run of .ci/run on a clean clone: row rejection 77.4 dB worst, row passband 2.48 dB
+       worst (slow, 0 C), both met. ``doc/crossings.md``: 76.3 dB and 2.81 dB at worst over the
+       crossings (ff with passives high, 70 C).
    * - DR7
      - A gain-code change steps the preamp's output common mode.
      - high
@@ -74,20 +77,19 @@ its schematic.
      - The filter's noise share does not hold with 0 dB in the filter.
      - high
      - The gain sits in BP2 (RV1), the preamp runs at 44 uA a side.
-     - Row noise: 13.2 nV/rtHz at 27 C and 15.2 at 70 C (tt), met; the noise bench prints each
-       block's share (preamp 7.9, N1 6.0, BP1 5.5 at 70 C).
+     - Row noise: 13.1 nV/rtHz at 27 C and 15.1 at 70 C (tt), met; the noise bench prints each
+       block's share (preamp 7.9, N1 5.8, BP1 5.5 at 70 C).
    * - DR10
      - Gains drift with corners and the sensitivity tone may reach the comparator unlimited.
      - medium
      - Levels budgeted at the worst corner; limiter gain 42.7-52.5 dB.
-     - sens bench prints comparator_in_mv: 409 (tt), 434 (slow), 357 (fast), each over twice the
+     - sens bench prints comparator_in_mv: 409 (tt), 434 (slow), 356 (fast), each over twice the
        largest half-window.
    * - DR11
      - MIM does not fit in 200 pF as split.
      - medium
      - Filter with banks and compensation, couplings at 2 pF in the limiter.
-     - Row mim_total: 206.9 pF at tt with N1 extracted on the 0.024-step bank and its four
-       full-size dummy rings, missed (listed in ``signoff/pending``); 191.5 pF on the schematic.
+     - Row mim_total: 183.9 pF at tt with N1 extracted, met (see R4-4 and R4-10).
    * - R2-1
      - An interferer above 1 MHz could add edges while every row passes.
      - high
@@ -106,16 +108,16 @@ its schematic.
      - BP2 carries the gain with ``galtone_ota_in`` at its input; every OTA that reads BP1's
        output, BP2's nodes or the LP's first node is ``galtone_ota_wide`` (2.3 times the linear
        range); the LP and notches keep a DC gain of 1.
-     - Rows ota_headroom and ota_headroom_hf (0.77): 0.64 worst, at slow, met. The ota bench
+     - Rows ota_headroom and ota_headroom_hf (0.77): 0.60 worst, at slow, met. The ota bench
        and the blocker benches print each kind's range at each corner.
    * - RV2
      - With Gm set by a resistor the bank no longer reaches the fast corner.
      - high
-     - Nominal Gm 8% low (12.6 uS at tt against 13.7).
-     - filter, sens and blocker benches: codes 5 to 26, trim_end_code 0 at every corner; the
-       crossings give 4 to 28. Met with the nominal models. With mismatch, both samples at ss
-       with passives low trim to 31, the bank's end, while the rows still hold: listed in
-       ``doc/crossings.md``, no wider bank built.
+     - A bank of 0.64 + 0.024 code of nominal (C from 0.64 to 1.38), and the filter's Gm set
+       by R3 so that the codes centre on the extracted filter (R4-1).
+     - filter, sens and blocker benches: codes 6 to 26, trim_end_code 0 at every corner; the
+       crossings give 5 to 28, and their mismatch samples 6 to 29, inside the 2 to 29 that the
+       bank keeps clear of its ends (``doc/crossings.md``). Met.
    * - RV3
      - The blocker's worst phase is taken where the crossings are not decided.
      - high
@@ -128,13 +130,87 @@ its schematic.
      - high
      - Gain in BP2 only; the LP and notches at a DC gain of 1.
      - Rows blocker_mismatch and ota_linear_mismatch, 3 samples at tt: 0 edge errors, ratio
-       0.48-0.52 (0.77 allowed), met. Rows rejection_mismatch and passband_mismatch, 5 samples at
-       27 and 70 C (CI run of .ci/run, N1 extracted on the 0.024-step bank): 76.3 dB, met, and
-       3.18 dB at tt, 70 C, sample 4, missed (listed in ``signoff/pending``).
+       0.46-0.53 (0.77 allowed), met. Rows rejection_mismatch and passband_mismatch, 5 samples at
+       27 and 70 C (CI run of .ci/run): 77.9 dB and 2.58 dB at worst, met.
    * - RV5
      - A replica servo driven by iref sets a chord Gm, not the small-signal Gm.
      - medium
      - No servo: a constant-gm cell whose reference device is the OTA pair's finger at its
-       current density sets Gm against 37 kOhm.
+       current density sets Gm against 35 kOhm.
      - ota bench: Gm within +0.6/-1.4% from 0 to 70 C at tt; row fbias_startup (0.02% at worst),
        met.
+   * - R4-1
+     - The trim codes were centred on the schematic, where N1 sits 11% under its drawn value, so
+       the extracted filter trimmed slow to code 2 and missed passband at 70 C.
+     - high
+     - R3 from 40.4 to 34.0 um, centring the codes on the filter that signoff simulates, N1
+       extracted.
+     - Filter bench (CI): codes 14, 6 and 26 at tt, slow and fast, 13-15 on the five tt samples;
+       rows passband and passband_mismatch met (2.48 dB and 2.58 dB at worst). ``make crossings``: 5-28, its
+       mismatch samples 6-29 (``doc/crossings.md``). Model bench at slow: 0.091 dB, met.
+   * - R4-2
+     - The undrawn sections had no wiring on their banks, so drawing each would move the codes
+       again.
+     - high
+     - Each undrawn bank carries wire loads scaled from N1's extraction, its fixed part reduced to
+       match; the loads go when the section is drawn.
+     - Filter bench at tt: code 9 without the loads, 8 with them (R3 at 40.4 um). That a drawn
+       section moves the codes by one at most is checked as each section is drawn; none is yet.
+   * - R4-3
+     - Rows met before N1's redraw were listed as pending, so CI was green on a regression.
+     - high
+     - The four rows are mended (R4-1, R4-4); no row of ``signoff/galtone.toml`` is in
+       ``signoff/pending``.
+     - CI run of .ci/run on a clean clone: ``signoff run signoff/galtone.toml`` ends SIGNOFF PASS.
+   * - R4-4
+     - Full-size dummy rings put the MIM at 206.9 pF; N2's compensation took 6.6 pF.
+     - high
+     - N1's banks share one array a side in a ring of 1 um strips; N2's compensation squares at
+       34 um (2.4 pF a side) against the cmfb and notch2loop margins.
+     - Row mim_total: 183.9 pF at tt, met. Row cmfb_pm: 50.1 deg, N2's node 1 at fast, met;
+       notch2loop on the schematic: 76.5 deg or more at every corner. ``signoff run
+       signoff/notch.toml``: SIGNOFF PASS, notch_cmfb_pm 60.7 deg at fast, fault_layout caught.
+   * - R4-5
+     - Five sections drawn as five floorplans is most of the layout effort.
+     - medium
+     - Two floorplans (notch, biquad), each a build function taking a bank table and an OTA list;
+       the array function already takes a bank table (N1's shared arrays).
+     - Covered by ``make layout`` writing all five cells, which is not done yet.
+   * - R4-6
+     - Capacitor groups written with m= share one mismatch draw.
+     - medium
+     - Every kit MIM with m=N also takes mf=N.
+     - ``signoff extract signoff/notch.toml galtone_notch1`` matches with mf; rows
+       rejection_mismatch and passband_mismatch met in CI after the change (77.9 dB, 2.58 dB; blocker samples 0 edge errors).
+   * - R4-7
+     - Wire loads to ground cannot stand for a bank's wiring and would load node 1's common mode
+       with several pF.
+     - high
+     - A load across each bank and a share to vss on each side; the cmfb bench opens the LP's
+       output loop with its loads and N1 after it.
+     - cmfb bench (CI): the LP's output loop 58.6 deg at worst. The lploop bench on the
+       schematic had shown 43.5 deg at fast on that loop, mended by 0.3 pF split capacitors.
+   * - R4-8
+     - N1's wiring fraction does not carry to other unit sizes.
+     - medium
+     - Each estimate is scaled by the bank's unit side: 0.65 um / side across, 0.31 um / side to
+       vss a side, of the bank at code 16.
+     - The wire loads in each section cell; checked against each section's extraction when drawn.
+   * - R4-9
+     - Shrinking the units to place a bank for extraction narrows its range.
+     - medium
+     - Fixed units removed, never the unit shrunk: 24 to 17 fixed units a half.
+     - The crossing run trims from 5 to 28 with every pairing of res and cap, 6-29 with mismatch.
+   * - R4-10
+     - The MIM budget left out the spare places inside each grid.
+     - medium
+     - N1's grids hold their units and no spare place; the budget note counts every dummy.
+     - Row mim_total (183.9 pF); the budget left for the four undrawn sections' rings and the
+       tuning replica is in the design notes ("MIM over its row with N1 on the wider bank").
+   * - R4-11
+     - Grouped MOSFETs share one mismatch draw as grouped MIMs do.
+     - medium
+     - Every kit MOSFET with m=N also takes mult=N (constant-gm core, tail diode, OTA pairs and
+       loads, mirrors, switches).
+     - LVS of N1 matches with mult; the mismatch rows of the filter and blocker benches run after
+       the change (77.9 dB, 2.58 dB; blocker samples 0 edge errors).

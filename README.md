@@ -30,12 +30,14 @@ transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 ## Results
 
 `signoff run signoff/galtone.toml` ends SIGNOFF PASS, with every row met and the three planted
-faults of its configuration caught. Every figure below is from that run, made by CI on commit 20eddfd, at the corners
-tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V, 70 C, low res
-and cap). The filter's first notch section, N1, is simulated from its extracted layout in every bench
-that holds the filter; every other block is its schematic, with junction areas and estimated wire
-loads. The worst value over the corners is shown. The datasheet (`doc/datasheet.md`) gives the same
-rows with the conditions, the source of each figure and the run that made it.
+faults of its configuration caught. Every figure below is from that run, made by `.ci/run` on a clean
+clone of commit 8312d36 (2026-12-22); the commits after it change only documents and plots. The
+corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V,
+70 C, low res and cap). The filter's first notch section, N1, is simulated from its extracted layout
+in every bench that holds the filter. Every other block is its schematic, with junction areas and
+estimated wire loads, and the four undrawn filter sections carry wire loads on their banks scaled
+from N1's extraction. The worst value over the corners is shown. The datasheet (`doc/datasheet.md`)
+gives the same rows with the conditions, the source of each figure and the run that made it.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -43,21 +45,22 @@ rows with the conditions, the source of each figure and the run that made it.
 | function: the same at every corner | 0 | 0 | all | met |
 | sensitivity: 119 uV, gain 11, hyst 00, after trim | 0 | 0 | all | met |
 | blocker: plus 3.77 mV at 300 kHz, worst phase | 0 | 0 | all | met |
-| ota_linear: OTA peak input over linear range | 1.0 | 0.64 | slow | met |
-| rejection, 300 kHz-3 MHz after trim (0, 27, 70 C) | 40 dB | 75.8 dB | slow, 0 C | met (stretch 46 dB met) |
-| passband spread, 60-140 kHz, code trimmed at 27 C and held (0, 27, 70 C) | 3 dB | 2.49 dB | tt, 70 C | met |
-| noise, input-referred at 100 kHz | 20 nV/rtHz | 13.2 (27 C), 15.2 (70 C) | tt | met |
-| hysteresis width, 45 / 75 / 100 mV settings, 20 mismatch samples | 72-108 / 120-180 / 160-240 mV | 82.0-100.1 / 136.0-167.0 / 182.1-224.1 | all | met |
-| supply current with iref | 440 uA | 256.8 uA | tt | met |
-| cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind and a notch's node 1 | 45 deg | 54.8 deg | fast | met |
-| model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.093 dB | slow | met |
+| ota_linear: OTA peak input over linear range | 1.0 | 0.60 | slow | met |
+| rejection, 300 kHz-3 MHz after trim (0, 27, 70 C) | 40 dB | 77.4 dB | slow, 0 C | met (stretch 46 dB met) |
+| passband spread, 60-140 kHz, code trimmed at 27 C and held (0, 27, 70 C) | 3 dB | 2.48 dB | slow, 0 C | met |
+| noise, input-referred at 100 kHz | 20 nV/rtHz | 13.1 (27 C), 15.1 (70 C) | tt | met |
+| hysteresis width, 45 / 75 / 100 mV settings, 20 mismatch samples | 72-108 / 120-180 / 160-240 mV | 82.0-100.1 / 136.0-167.0 / 181.2-224.1 | all | met |
+| supply current with iref | 440 uA | 265.5 uA | tt | met |
+| cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind, a notch's node 1 and the LP's output | 45 deg | 50.1 deg | fast | met |
+| model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.091 dB | slow | met |
 | logic_bench: RTL bench, mismatches against its reference model | 0 | 0 of 8,014 cycles | Icarus, no corner | met |
 | logic_reset: output bits unknown after reset | 0 | 0 of 204 bits | Icarus, no corner | met |
 | flow_routed: violations left after detailed routing (stock OpenROAD flow) | 0 | 0 | one flow run | met |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | 0.402 / 0.195 ns | slow / fast Liberty | met |
 
-The model row gives 0.011 dB at tt, 0.093 dB at slow and 0.044 dB at fast. The logic rows come from
-the RTL in Icarus, and the flow rows from the routed block with extracted parasitics.
+The trim codes at 27 C are 14 at tt, 6 at slow and 26 at fast, and the five tt mismatch samples trim
+to 13-15. The model row gives 0.006 dB at tt, 0.091 dB at slow and 0.040 dB at fast. The logic rows
+come from the RTL in Icarus, and the flow rows from the routed block with extracted parasitics.
 
 The project's own rows, all met:
 
@@ -66,24 +69,43 @@ The project's own rows, all met:
 | gain_step: gain code 01 to 11 mid-run, written through galtone_ctrl, edge errors after 100 us | 0 | 0 | tt |
 | blocker_hf: interferer at the loudest odd harmonic from 1 to 3 MHz (1.1 MHz) | 0 | 0 | all |
 | preamp_cm: preamp output common mode over the gain codes | 50 mV | under 0.01 mV | all |
-| mim_total: the IP's MIM, N1's dummy units included | 200 pF | 192.8 pF | tt |
-| fbias_startup: filter bias current after 10 us and 1 ms supply ramps | 5% | 0.023% | slow |
-| ota_headroom, ota_headroom_hf: OTA peak input over its linear range | 0.77 | 0.64 | slow |
-| rejection_mismatch, passband_mismatch: 5 mismatch samples, 27 and 70 C | 40 dB, 3 dB | 76.4 dB, 2.71 dB | tt |
-| blocker_mismatch, ota_linear_mismatch: 3 mismatch samples | 0, 0.77 | 0, 0.52 | tt |
+| mim_total: the IP's MIM, N1's dummy strips included | 200 pF | 183.9 pF | tt |
+| fbias_startup: filter bias current after 10 us and 1 ms supply ramps | 5% | 0.020% | slow |
+| ota_headroom, ota_headroom_hf: OTA peak input over its linear range | 0.77 | 0.60 | slow |
+| rejection_mismatch, passband_mismatch: 5 mismatch samples, 27 and 70 C | 40 dB, 3 dB | 77.9 dB, 2.58 dB | tt |
+| blocker_mismatch, ota_linear_mismatch: 3 mismatch samples | 0, 0.77 | 0, 0.53 | tt |
 
 `signoff run signoff/notch.toml` signs off the drawn N1 alone: zero DRC errors in Magic and KLayout,
-an LVS match, and notch_cmfb_pm (45 deg) at 63.5 deg at tt, 66.8 at slow and 60.8 at fast on the
-extracted cell; it ends SIGNOFF PASS. With the bank of 0.64 + 0.024 code, the filter bench on the
-schematic trims at 27 C to 13 at tt, 5 at slow and 24 at fast, 25 at ss with passives low and 4 at ff
-with passives high, and its mismatch samples to 6-29; `doc/crossings.md` still holds the crossing
-run made before that bank. Open items are listed in `signoff/pending`.
+an LVS match, and notch_cmfb_pm (45 deg) at 63.5 deg at tt, 67.1 at slow and 60.7 at fast on the
+extracted cell; it ends SIGNOFF PASS in the same CI run. The configurations of the four undrawn
+sections (`bp1`, `bp2`, `lp`, `notch2`) end SIGNOFF OPEN, their items listed in `signoff/pending`.
+The crossing run (`make crossings`, `doc/crossings.md`) trims from 5 to 28 with the nominal models
+and from 6 to 29 on its mismatch samples, inside the bank's 2 to 29.
+
+### CI time
+
+`.ci/run` on a clean clone of commit 8312d36, with an empty HOME, took 22 min 47 s on this machine's
+8 cores and 127.8 CPU-minutes (7,521 s user and 150 s system, `/usr/bin/time`), within the
+150 CPU-minutes that let a 2-core machine finish inside CI's 120 minutes. The benches that take the
+most run time, summed over their corners and samples and read from their run folders:
+
+| bench | runs | run time | longest run |
+|---|---|---|---|
+| filter | 19 | 31.6 min | 2.2 min |
+| blocker | 6 | 27.8 min | 5.1 min (fast) |
+| blocker_hf | 3 | 16.7 min | 5.8 min (tt) |
+| sens | 3 | 14.1 min | 4.9 min (fast) |
+| chain | 3 | 9.7 min | 3.3 min (tt) |
+
+The transient decks run with `.option klu`. On the limiter, startup, hyst and chain benches at tt
+it took their run time from 217 to 173 s; every printed figure stayed the same but for the last digit
+of the chain's supply current (246.70 against 246.69 uA).
 
 ![Filter response at tt](doc/filter_tt.png)
 
-The plots come from the filter bench at tt with the code held from 27 C (made by
-`tools/plot_filter.py` from the bench's run folders at 0, 27 and 70 C) and the chain bench at tt
-(made by `make demo`, `tools/demo.py`), with N1 extracted and the other blocks as schematics.
+The plots come from CI's run of commit 8312d36: the filter bench at tt with the code held from 27 C
+(made by `tools/plot_filter.py` from the bench's run folders at 0, 27 and 70 C) and the chain bench
+at tt (made by `make demo`, `tools/demo.py`), with N1 extracted and the other blocks as schematics.
 
 ## Drawn notch section
 
@@ -91,7 +113,8 @@ The plots come from the filter bench at tt with the code held from 27 C (made by
 `layout/filter.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 251.8 x 193.6 um
 (48,734 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
 Magic's capacitance extraction, and its row, notch_cmfb_pm (45 deg on the extracted cell, each CMFB
-loop opened at its pins by the notchloop bench), is met: node 1's loop gives 63.5 deg at tt, 66.7 at slow and 60.7 at fast, node 2's 76.2-79.9.
+loop opened at its pins by the notchloop bench), is met: node 1's loop gives 63.5 deg at tt, 67.1 at slow and 60.7 at fast, node 2's 76.7-80.1
+(CI's sign-off run of commit 8312d36).
 
 ![galtone_notch1: the two Cx banks in one array above with node 1's compensation capacitors at its right, C1 and C2 in one array below, the OTA and CMFB rows between](doc/notch1_layout.png)
 
@@ -265,9 +288,9 @@ edge_errors = 0 of 19 periods.
 | bias | circuits/galtone_bias.spice | NMOS diode on iref, PMOS mirrors of 5 uA to each block | 25 uA with its four outputs |
 | preamp | circuits/galtone_preamp.spice | LVT NMOS pair (W 400 / L 1, 44 uA a side), 26 kOhm res_high_po loads with PMOS bleed, gain by switched source degeneration | 90 uA |
 | coupling | circuits/galtone_couple.spice | series MIM and 5 MOhm to the next stage's bias: 4.4 pF (7.2 kHz) into the filter, 2.0 pF (16 kHz) in the limiter | 0 |
-| filter bias | circuits/galtone_fbias.spice | constant-gm cell started from iref: Gm of the OTA pair set against 37 kOhm of res_high_po, so f0 holds against temperature | 16 uA |
-| filter | circuits/galtone_filter.spice and its sections | 20 OTAs, one CMFB loop on each of 10 integrating nodes, 5-bit MIM banks; N1 drawn (galtone_notch1) | 71 uA |
-| OTA | circuits/galtone_ota.spice, galtone_ota_wide.spice, galtone_ota_in.spice | NMOS pair with PMOS loads on the CMFB line: W/L 0.5 at 1.8 uA; W/L 0.21 at 3.6 uA with 2.3 times the linear range; W/L 0.625 at 11 uA at BP1's and BP2's inputs | 1.8, 3.6, 11 uA |
+| filter bias | circuits/galtone_fbias.spice | constant-gm cell started from iref: Gm of the OTA pair set against 35 kOhm of res_high_po, so f0 holds against temperature | 17 uA with its 5 uA reference |
+| filter | circuits/galtone_filter.spice and its sections | 20 OTAs, one CMFB loop on each of 10 integrating nodes, 5-bit MIM banks; N1 drawn (galtone_notch1) | 81 uA |
+| OTA | circuits/galtone_ota.spice, galtone_ota_wide.spice, galtone_ota_in.spice | NMOS pair with PMOS loads on the CMFB line: W/L 0.5 at 1.9 uA; W/L 0.21 at 3.9 uA with 2.7 times the linear range; W/L 0.625 at 12.7 uA at BP1's and BP2's inputs | 1.9, 3.9, 12.7 uA |
 | limiter | circuits/galtone_limiter.spice, galtone_limstage.spice | four AC-coupled resistively loaded NMOS pairs | 41 uA |
 | comparator | circuits/galtone_comp.spice | resistor-ratio window (R2/R1 = 40, 24, 18), two stages, inverter buffer | 10-15 uA |
 

@@ -91,17 +91,17 @@ loads. The other four filter sections carry wire loads on their banks scaled fro
 | function | the function_typical run at every corner | at most 0 cycles | 0 | every run | transistors, N1 extracted |
 | sensitivity | 119 uV peak tone, maximum gain, +-45 mV hysteresis, after cap-code trim: missed or extra edges | at most 0 cycles | 0 | every run | transistors, N1 extracted |
 | blocker | the sensitivity tone plus a 3.77 mV peak interferer at 300 kHz, same settings and trim: missed or extra edges | at most 0 cycles | 0 | every run | transistors, N1 extracted |
-| ota_linear | invariant: largest peak differential input of any filter OTA during the blocker run, over that OTA's linear range | at most 1 | 0.641 | slow | transistors, N1 extracted |
-| rejection | filter gain at 100 kHz over the largest gain from 300 kHz to 3 MHz, after trim | at least 40 dB | 75.83 | slow temp=0 | transistors, N1 extracted |
-| rejection_stretch | stretch: 46 dB rejection | at least 46 dB (stretch) | 75.83 | slow temp=0 | transistors, N1 extracted |
-| passband | largest minus smallest filter gain from 60 to 140 kHz, after trim | at most 3 dB | 2.49 | tt temp=70 | transistors, N1 extracted |
-| noise | input-referred noise at 100 kHz with the 2 kOhm source, maximum gain, from .noise | at most 20 nV/rtHz | 15.23 | tt temp=70 | transistors, N1 extracted |
+| ota_linear | invariant: largest peak differential input of any filter OTA during the blocker run, over that OTA's linear range | at most 1 | 0.602 | slow | transistors, N1 extracted |
+| rejection | filter gain at 100 kHz over the largest gain from 300 kHz to 3 MHz, after trim | at least 40 dB | 77.39 | slow temp=0 | transistors, N1 extracted |
+| rejection_stretch | stretch: 46 dB rejection | at least 46 dB (stretch) | 77.39 | slow temp=0 | transistors, N1 extracted |
+| passband | largest minus smallest filter gain from 60 to 140 kHz, after trim | at most 3 dB | 2.48 | slow temp=0 | transistors, N1 extracted |
+| noise | input-referred noise at 100 kHz with the 2 kOhm source, maximum gain, from .noise | at most 20 nV/rtHz | 15.07 | tt temp=70 | transistors, N1 extracted |
 | hyst45 | hysteresis window width, +-45 mV setting (90 mV nominal), untrimmed, mismatch included | 72 to 108 mV | 81.95 to 100.1 | all | schematic |
 | hyst75 | hysteresis window width, +-75 mV setting (150 mV nominal), untrimmed, mismatch included | 120 to 180 mV | 136 to 167 | all | schematic |
-| hyst100 | hysteresis window width, +-100 mV setting (200 mV nominal), untrimmed, mismatch included | 160 to 240 mV | 182.1 to 224.1 | all | schematic |
-| supply | average supply current of the whole IP, reference current included, over the last 50 us of the chain run | at most 440 uA | 256.8 | tt | transistors, N1 extracted |
-| model | system model against transistors: 100 kHz small-signal gain from input to filter output, absolute difference | at most 1 dB | 0.09266 | slow | model against transistors, N1 extracted |
-| cmfb_pm | lowest phase margin of every common-mode feedback loop, each with its lightest and heaviest load in the IP | at least 45 deg | 54.8 | fast | schematic |
+| hyst100 | hysteresis window width, +-100 mV setting (200 mV nominal), untrimmed, mismatch included | 160 to 240 mV | 181.2 to 224.1 | all | schematic |
+| supply | average supply current of the whole IP, reference current included, over the last 50 us of the chain run | at most 440 uA | 265.5 | tt | transistors, N1 extracted |
+| model | system model against transistors: 100 kHz small-signal gain from input to filter output, absolute difference | at most 1 dB | 0.09093 | slow | model against transistors, N1 extracted |
+| cmfb_pm | lowest phase margin of every common-mode feedback loop, each with its lightest and heaviest load in the IP | at least 45 deg | 50.09 | fast | schematic |
 | logic_bench | self-checking RTL bench in Icarus: mismatches against the reference model | at most 0 | 0 | one run, no corner | RTL in Icarus |
 | logic_reset | reset test in Icarus: output bits that are X or Z after reset | at most 0 | 0 | one run, no corner | RTL in Icarus |
 | flow_routed | stock OpenROAD flow on sky130hd: violations left after detailed routing | at most 0 | 0 | one run, slow and fast Liberty | routed layout (OpenROAD) |
@@ -110,17 +110,17 @@ loads. The other four filter sections carry wire loads on their banks scaled fro
 | gain_step | gain code 01 to 11 at 150 us, written through galtone_ctrl in d_cosim, 1 mV tone: missed or extra edges from 250 to 450 us (output common mode step of the preamp) | at most 0 cycles | 0 | tt | transistors, N1 extracted, galtone_ctrl in Icarus |
 | blocker_hf | the blocker run with the interferer at the odd harmonic from 1 to 3 MHz that the filter passes most, at the worst phase | at most 0 cycles | 0 | every run | transistors, N1 extracted |
 | preamp_cm | preamp output common mode, largest minus smallest over the four gain codes, so that a code change does not step the filter's input | at most 50 mV | 0 | every run | schematic |
-| mim_total | MIM of the whole IP from the expanded netlist (filter with its banks, couplings, CMFB compensation) | at most 200 pF | 192.8 | tt | netlist, N1 extracted |
-| fbias_startup | filter bias output current after supply and reference ramps of 10 us and 1 ms, read 90 us and 100 us after each ramp ends, against its value on a steady supply (the larger deviation) | at most 5 % | 0.02322 | slow | schematic |
-| ota_headroom | largest peak of any filter OTA's input in the blocker run over that OTA kind's linear range at the corner: the margin that the resistor-set Gm and mismatch need | at most 0.77 | 0.641 | slow | transistors, N1 extracted |
-| ota_headroom_hf | the same margin in the blocker_hf run | at most 0.77 | 0.638 | slow | transistors, N1 extracted |
-| rejection_mismatch | rejection after trim with device mismatch: the notch zeros follow the Cx, C1 and C2 unit ratios and the OTAs' Gm | at least 40 dB | 76.35 | tt temp=27 sample 2 | transistors, N1 extracted |
-| passband_mismatch | passband spread after trim with device mismatch | at most 3 dB | 2.71 | tt temp=70 sample 1 | transistors, N1 extracted |
+| mim_total | MIM of the whole IP from the expanded netlist (filter with its banks, couplings, CMFB compensation) | at most 200 pF | 183.9 | tt | netlist, N1 extracted |
+| fbias_startup | filter bias output current after supply and reference ramps of 10 us and 1 ms, read 90 us and 100 us after each ramp ends, against its value on a steady supply (the larger deviation) | at most 5 % | 0.02033 | slow | schematic |
+| ota_headroom | largest peak of any filter OTA's input in the blocker run over that OTA kind's linear range at the corner: the margin that the resistor-set Gm and mismatch need | at most 0.77 | 0.602 | slow | transistors, N1 extracted |
+| ota_headroom_hf | the same margin in the blocker_hf run | at most 0.77 | 0.599 | slow | transistors, N1 extracted |
+| rejection_mismatch | rejection after trim with device mismatch: the notch zeros follow the Cx, C1 and C2 unit ratios and the OTAs' Gm | at least 40 dB | 77.88 | tt temp=27 sample 3 | transistors, N1 extracted |
+| passband_mismatch | passband spread after trim with device mismatch | at most 3 dB | 2.58 | tt temp=70 sample 4 | transistors, N1 extracted |
 | blocker_mismatch | the blocker run with device mismatch: comparator offset against its window, OTA offsets through the filter's DC path | at most 0 cycles | 0 | every run | transistors, N1 extracted |
-| ota_linear_mismatch | largest OTA input peak over its linear range in the blocker run with device mismatch, DC offsets of the filter's nodes included | at most 0.77 | 0.515 | tt sample 2 | transistors, N1 extracted |
-| notch_cmfb_pm | lowest phase margin of the drawn notch section's two CMFB loops, extracted, each opened at its pins for double injection, the section loaded as in the filter | at least 45 deg | 61.54 | fast | extracted layout |
+| ota_linear_mismatch | largest OTA input peak over its linear range in the blocker run with device mismatch, DC offsets of the filter's nodes included | at most 0.77 | 0.526 | tt sample 3 | transistors, N1 extracted |
+| notch_cmfb_pm | lowest phase margin of the drawn notch section's two CMFB loops, extracted, each opened at its pins for double injection, the section loaded as in the filter | at least 45 deg | 60.67 | fast | extracted layout |
 
-Generated by `tools/datasheet_table.py` from the signoff runs of CI on commit 20eddfd (`signoff run signoff/galtone.toml`, SIGNOFF PASS, and `signoff run signoff/notch.toml`, SIGNOFF PASS), 2026-12-22.
+Generated by `tools/datasheet_table.py` from the signoff runs of CI on commit 8312d36 (`signoff run signoff/galtone.toml`, SIGNOFF PASS, and `signoff run signoff/notch.toml`, SIGNOFF PASS), 2026-12-22.
 <!-- characteristics: end -->
 
 ## Typical curves

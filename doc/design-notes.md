@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and
-corner that gave them; all are schematic simulations.
+corner that gave them. Early entries are schematic runs; since N1 was drawn, a bench that holds the
+filter simulates N1 extracted unless the entry says schematic.
 
 ## Preamp pair without tail headroom
 
@@ -306,10 +307,16 @@ The codes are now centred on the filter as signoff/galtone.toml simulates it, wi
 and the other sections carrying their wiring estimates (next note). R3 went from 40.4 to 34.0 um:
 the filter's Gm rises, each corner needs more capacitance, and the codes at 27 C move to 14, 6 and
 26 (filter bench, tt, slow and fast). 35.0 um gave 13, 5 and 25. The crossings trim 12 above and
-9 below tt, so 34.0 um puts the whole span, 5 to 26, in the middle of 2 to 29. The filter bench
-then gives a worst passband spread of 2.79 dB (slow, 70 C), rejection of 76.3 dB or more, and its
-five mismatch samples trim to 13-16 with 2.68 dB of spread at worst (tt, 70 C). The model bench
-gives 0.005, 0.095 and 0.041 dB at tt, slow and fast.
+9 below tt, so 34.0 um puts the whole span, 5 to 28, in the middle of 2 to 29. With N1's redrawn
+arrays and the LP's split capacitors (below), CI's run gives a worst passband spread of 2.48 dB
+(slow, 0 C; 2.43 dB at slow, 70 C), rejection of 77.4 dB or more, and the five tt mismatch samples
+trim to 13-15 with 2.58 dB of spread at worst (70 C). The model bench gives 0.006, 0.091 and 0.040
+dB at tt, slow and fast.
+
+The shorter R3 raises every filter tail by about 8% (galtone_ota from 1.8 to 1.95 uA, ota bench at
+tt). The chain bench's supply current rose from 246.7 to 265.5 uA at tt, still far under 440 uA,
+and the input noise fell from 13.89 to 13.08 nV/rtHz at 27 C and from 16.11 to 15.07 at 70 C (noise
+bench, tt), since the filter's OTAs gain Gm and their noise referred to the input falls with it.
 
 ## Undrawn sections without their wiring
 
@@ -325,7 +332,7 @@ would have narrowed the bank's range, because the wiring hardly moves with the c
 instead holds fewer fixed units: 27 a half less round(0.805 um / side x C(16) / 2 units), from 24
 in BP1's C1 to 17 in N2's C2. With the loads in, the filter bench trims tt to 8 where it gave 9,
 and slow and fast stay at 2 and 19 (R3 at 40.4 um). The cmfb bench gained a section node, the LP's
-output with its loads and N1 after it (next note but one).
+output with its loads and N1 after it (see "LP output loop under 45 degrees").
 
 ## Mismatch drawn for one unit's area
 
@@ -335,8 +342,9 @@ by the area of one instance times mf (MIM) or mult (MOSFET) and m= copies one dr
 samples therefore spread the banks and the constant-gm core by about the square root of the count
 too much. Every kit MIM with m=N now also takes mf=N, and every kit MOSFET with m=N takes mult=N.
 netgen accepts both parameters (`signoff extract signoff/notch.toml galtone_notch1` matches). The
-five tt samples of the filter bench then trim to 13-16 at R3 = 34.0 um (8-10 at 40.4 um before the
-change, with a sigma of 0.84 codes against 1.1 after; five samples do not resolve the change).
+five tt samples of the filter bench then trim to 13-15 at R3 = 34.0 um in CI's run (8-10 at 40.4 um
+before the change, with a sigma of 0.84 codes against 0.89 after; five samples do not resolve the
+change).
 
 ## N2's compensation capacitors
 
