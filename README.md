@@ -200,7 +200,7 @@ signed off; while rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 Two commands do everything on a fresh machine:
 
 ```
-make demo    # whole-channel transient at tt: prints edge_errors, writes build/demo/chain_tt.png
+make demo    # N1's layout, then the whole-channel transient at tt: prints edge_errors, writes build/demo/chain_tt.png
 make test    # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
@@ -210,14 +210,14 @@ first use. Other targets:
 | target | does |
 |---|---|
 | `make gmid` | the gm/ID tables that the block files cite, into `build/gmid/` |
-| `make layout`, `make layout-png` | the drawn notch section's GDS (`make test` builds it first), and its picture |
+| `make layout`, `make layout-png` | the drawn notch section's GDS (`make demo` and `make test` build it first), and its picture |
 | `make flow`, `make flow-png` | galtone_ctrl through the stock OpenROAD flow into `build/flow`, and its picture |
 | `make crossings` | each block's shortest bench at the crossing corners (`doc/crossings.md`) |
 | `make blocker-table` | the model's blocker table over interferer level and offset (`doc/records.md`) |
 | `make ber` | the model's BER sweep at 75 kbps (`doc/records.md`) |
 | `make datasheet-plots` | the datasheet's filter, noise and hysteresis curves from a signoff run's folders |
 
-CI runs only `make test`.
+CI (`.ci/run`) runs `make demo` and then `make test`, each as a new user would on a fresh clone.
 While designing, one bench at one corner runs with
 `signoff sim signoff/galtone.toml BENCH --corner tt` (or `slow`, `fast`).
 
