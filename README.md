@@ -217,7 +217,7 @@ first use. Other targets:
 | `make ber` | the model's BER sweep at 75 kbps (`doc/records.md`) |
 | `make datasheet-plots` | the datasheet's filter, noise and hysteresis curves from a signoff run's folders |
 
-CI (`.ci/run`) runs `make demo` and then `make test`, each as a new user would on a fresh clone.
+CI (`.ci/run`) runs `make demo` and then `make test` on a fresh clone.
 While designing, one bench at one corner runs with
 `signoff sim signoff/galtone.toml BENCH --corner tt` (or `slow`, `fast`).
 
