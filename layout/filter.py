@@ -740,10 +740,6 @@ CODES = [f"c{k}" for k in range(5)]
 CODES_B = [f"c{k}b" for k in range(5)]
 
 
-def bits(prefix):
-    return [f"{prefix}{k}" for k in range(5)]
-
-
 SWITCH_PINS = (-0.35, 0.585, 1.47, 2.355, 3.3, 3.45)
 
 
