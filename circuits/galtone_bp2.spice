@@ -23,14 +23,14 @@ XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 * parasitic. The step lets every corner, crossing and mismatch sample trim to a code from 2 to 29
 * (filter bench, trim_margin). Each group is one kit MIM with m for its units and mf for their
 * mismatch, since m= alone copies one unit's draw to every unit.
-* Drawing adds wiring to each bank. Until the section is drawn the wire loads at the end stand
-* for it, scaled from N1's extracted banks by the unit side: 0.65 um / side of the bank at code
-* 16 across its nodes and 0.31 um / side from each node to vss. Each fixed part is 27 units a
-* half less the units those loads add, so the unit, the step and the range hold.
+* Each group is one array of the drawn cell (layout/filter.py), one instance a unit there. The
+* drawn wiring and bottom plates add about 11% to each bank at code 16, as in N1, so this file
+* sits under its drawn capacitance and the codes are centred on the extracted cell. Fixed part 27
+* units a half, as N1's.
 
 * C1 across node 1, unit 103.3 fF
-XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08 m=22 mf=22
-XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08 m=22 mf=22
+XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08 m=23 mf=23
+XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08 m=23 mf=23
 XC1A0 outp c1a0 sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08 m=1
 XC1B0 outn c1b0 sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08 m=1
 XC1A1 outp c1a1 sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08 m=2 mf=2
@@ -48,8 +48,8 @@ XSC13 outp outn c1a3 c1b3 c3 c3b vdd vss galtone_capswitch
 XSC14 outp outn c1a4 c1b4 c4 c4b vdd vss galtone_capswitch
 
 * C2 across node 2, unit 52.2 fF
-XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=5.03 l=5.03 m=20 mf=20
-XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=5.03 l=5.03 m=20 mf=20
+XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=5.03 l=5.03 m=23 mf=23
+XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=5.03 l=5.03 m=23 mf=23
 XC2A0 n2p c2a0 sky130_fd_pr__cap_mim_m3_1 w=5.03 l=5.03 m=1
 XC2B0 n2n c2b0 sky130_fd_pr__cap_mim_m3_1 w=5.03 l=5.03 m=1
 XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=5.03 l=5.03 m=2 mf=2
@@ -78,13 +78,4 @@ XI3p c3b c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XI4n c4b c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI4p c4b c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* WIRING ESTIMATES
-* C1
-Cw1 outp outn 0.816p
-Cw2 outp vss 0.389p
-Cw3 outn vss 0.389p
-* C2
-Cw4 n2p n2n 0.580p
-Cw5 n2p vss 0.277p
-Cw6 n2n vss 0.277p
 .ends

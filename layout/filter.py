@@ -472,42 +472,77 @@ def landing(x, y):
     keepout(x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
-def ota(x0, y0, n, channel):
-    """galtone_ota. n maps its pins to the section's nets. Pair and loads ABBA, one row each.
-    The common-mode Miller capacitors keep clear of wells, diffusion, taps, poly, li and met1
-    (capm.10): C1 (outp) beside the pair, C2 (outn) in the middle channel, under C1 when that
-    channel is below the row, left of it above the loads when it is above. Returns its pins
-    (x, y, net)."""
+# finger plans of the three filter OTAs: pair finger W and fingers a side (L 8), load fingers a
+# side (W 5.35, L 4), tail fingers (W 4, L 4) and the tail's offset, 9 x 9 Miller squares a side.
+# With more than two tail fingers the tail sits where its second tail strip meets the pair's,
+# so that no two vias on the tail rail come closer than a strip apart.
+Ota = namedtuple("Ota", "pair_w pair_k load_k tail_k tail_x squares")
+OTAS = {
+    "galtone_ota": Ota(2, 2, 2, 2, 12.29, 1),
+    "galtone_ota_wide": Ota(0.95, 2, 4, 4, 12.0, 1),
+    "galtone_ota_in": Ota(1.48, 4, 12, 12, 12.0, 2),
+}
+
+
+def ota(x0, y0, n, channel, kind="galtone_ota"):
+    """galtone_ota, galtone_ota_wide or galtone_ota_in (OTAS). n maps its pins to the section's
+    nets. Pair and loads ABBA, one row each. The common-mode Miller capacitors keep clear of
+    wells, diffusion, taps, poly, li and met1 (capm.10): C1 (outp) beside the pair, C2 (outn) in
+    the middle channel, under C1 when that channel is below the row, left of it above the loads
+    when it is above. Returns its pins (x, y, net) and its right edge."""
+    size = OTAS[kind]
     pins = []
-    # input pair: M1 (inp, drain outn) outer fingers, M2 (inn, drain outp) inner fingers
-    pair = mos("n", x0, y0 + 7.4, 2, 8, ["outn", "tail", "outp", "tail", "outn"],
-               [("inp", "t"), ("inn", "b"), ("inn", "b"), ("inp", "t")])
+    # input pair: M1 (inp, drain outn) outer fingers of each ABBA group, M2 (inn, drain outp) inner
+    k = size.pair_k
+    drains = ["outn" if j % 2 == 0 else "outp" for j in range(k + 1)]
+    strips = []
+    for j in range(k + 1):
+        strips.append(drains[j])
+        if j < k:
+            strips.append("tail")
+    gates = [("inp", "t"), ("inn", "b"), ("inn", "b"), ("inp", "t")] * (k // 2)
+    pair = mos("n", x0, y0 + 7.4, size.pair_w, 8, strips, gates)
     # loads: M3 (drain outn) outer, M4 (drain outp) inner
-    load = mos("p", x0 + 8.0, y0 + YN, 5.35, 4, ["outn", "vdd", "outp", "vdd", "outn"],
-               [("vcmfb", "b")] * 4)
+    q = size.load_k
+    strips = []
+    for j in range(q + 1):
+        strips.append("outn" if j % 2 == 0 else "outp")
+        if j < q:
+            strips.append("vdd")
+    load = mos("p", x0 + 8.0, y0 + YN, 5.35, 4, strips, [("vcmfb", "b")] * (2 * q))
     # tail
-    tail = mos("n", x0 + 12.29, y0 + 1.6, 4, 4, ["vss", "tail", "vss"], [("vbn", "t")] * 2)
+    t = size.tail_k
+    strips = ["vss", "tail"] * (t // 2) + ["vss"]
+    tail = mos("n", x0 + size.tail_x, y0 + 1.6, 4, 4, strips, [("vbn", "t")] * t)
     y_tail, y_outp, y_outn = y0 + 6.15, y0 + 10.6, y0 + 11.2
-    for i in (0, 2):
+    for i in range(0, t + 1, 2):
         strip_m1(tail, i, y0 + 0.5, y0 + 1.7)
-    strip_m1(tail, 1, y0 + 5.5, y_tail + 0.16)
-    via1(tail["strip_x"][1], y_tail)
-    for i in (1, 3):
+    for i in range(1, t, 2):
+        strip_m1(tail, i, y0 + 5.5, y_tail + 0.16)
+        via1(tail["strip_x"][i], y_tail)
+    for i in range(1, 2 * k, 2):
         strip_m1(pair, i, y_tail - 0.16, y0 + 7.5)
         via1(pair["strip_x"][i], y_tail)
-    rail(y_tail, pair["strip_x"][1] - 0.16, pair["strip_x"][3] + 0.16)
-    for i, y in ((0, y_outn), (2, y_outp), (4, y_outn)):
-        strip_m1(pair, i, y0 + 9.3, y + 0.16)
-        via1(pair["strip_x"][i], y)
-        strip_m1(load, i, y - 0.16, y0 + YN + 0.3)
-        via1(load["strip_x"][i], y)
-    for i in (1, 3):
+    xt = [pair["strip_x"][i] for i in range(1, 2 * k, 2)] + [tail["strip_x"][i] for i in range(1, t, 2)]
+    rail(y_tail, min(xt) - 0.16, max(xt) + 0.16)
+    for dev, m in ((pair, k), (load, q)):
+        for i in range(0, 2 * m + 1, 2):
+            y = y_outn if (i // 2) % 2 == 0 else y_outp
+            if dev is pair:
+                strip_m1(pair, i, y0 + 7.4 + size.pair_w - 0.1, y + 0.16)
+            else:
+                strip_m1(load, i, y - 0.16, y0 + YN + 0.3)
+            via1(dev["strip_x"][i], y)
+    for i in range(1, 2 * q, 2):
         strip_m1(load, i, y0 + YN + 5.0, y0 + H - 0.5)
-    cx = x0 + 36.0                      # capacitors' left capm edge
+    right = max(pair["x1"], load["x1"], tail["x1"])
+    cx = snap(right + 2.55)             # capacitors' left capm edge
     land_p = cx - 1.8                   # top plate landings on the output rails
     land_n = cx - 2.6 if channel == "below" else x0 + 24.0
-    rail(y_outn, pair["strip_x"][0] - 0.16, cx - 2.6 + 0.19)
-    rail(y_outp, load["strip_x"][2] - 0.16, land_p + 0.19)
+    xo = [dev["strip_x"][i] for dev, m in ((pair, k), (load, q)) for i in range(0, 2 * m + 1, 4)]
+    rail(y_outn, min(xo) - 0.16, max(max(xo) + 0.16, cx - 2.6 + 0.19))
+    xo = [dev["strip_x"][i] for dev, m in ((pair, k), (load, q)) for i in range(2, 2 * m + 1, 4)]
+    rail(y_outp, min(xo) - 0.16, max(max(xo) + 0.16, land_p + 0.19))
     # gate pins; vbn's left of the tail rail
     bar_extend(tail, "vbn", "t", x0 + 7.2, x0 + 13.0)
     for net, side, x in (("inp", "t", x0 + 4.29), ("inn", "b", x0 + 12.58),
@@ -519,38 +554,45 @@ def ota(x0, y0, n, channel):
     # output pins left of the channel capacitors
     pins.append((x0 + 20.0, y_outp, n["outp"]))
     pins.append((x0 + 18.0, y_outn, n["outn"]))
-    # common-mode Miller capacitors, 9 x 9, bottom plates on vcmfb
+    # common-mode Miller capacitors, 9 x 9 squares side by side, bottom plates on vcmfb
+    sq = size.squares
+    span = 9 + (sq - 1) * 10.2          # capm 1.2 apart on one plate
     yv = load["bars"][("vcmfb", "b")][2]
     box("met2", x0 + 10.29, yv - 0.2, cx - 0.25 + 0.2, yv + 0.2)
     y1 = y0 + 1.0                       # C1 between the vss rail and the nwell
     box("met2", cx - 0.25 - 0.15, y1 + 4.35, cx - 0.25 + 0.15, yv + 0.2)
     via2(cx - 0.25, y1 + 4.5)
-    miller(cx, y1)
-    box("met4", land_p - 0.15, y1 + 7.8, cx + 0.2, y1 + 8.2)
+    for j in range(sq):
+        miller(cx + j * 10.2, y1)
+    box("met4", land_p - 0.15, y1 + 7.8, cx + span - 8.8, y1 + 8.2)
     box("met4", land_p - 0.15, y1 + 7.8, land_p + 0.15, y_outp + 0.25)
     landing(land_p, y_outp)
     if channel == "below":
         # C2 under C1 on one plate, past the vss rail
         y2 = y0 - 8.95
-        box("met3", cx - MARGIN, y2 - 0.14, cx + 9.14, y1 + 9.14)
-        keepout(cx - 1.1, y2 - 1.1, cx + 10.1, y1 + 10.1)
-        miller(cx, y2)
-        box("met4", land_n - 0.15, y2 + 7.8, cx + 0.2, y2 + 8.2)
+        box("met3", cx - MARGIN, y2 - 0.14, cx + span + 0.14, y1 + 9.14)
+        keepout(cx - 1.1, y2 - 1.1, cx + span + 1.1, y1 + 10.1)
+        for j in range(sq):
+            miller(cx + j * 10.2, y2)
+        box("met4", land_n - 0.15, y2 + 7.8, cx + span - 8.8, y2 + 8.2)
         box("met4", land_n - 0.15, y2 + 7.8, land_n + 0.15, y_outn + 0.25)
     else:
         # C2 above the vdd rail, its plate down to vcmfb at x2 + 7.0
-        box("met3", cx - MARGIN, y1 - 0.14, cx + 9.14, y1 + 9.14)
-        keepout(cx - 1.1, y1 - 1.1, cx + 10.1, y1 + 10.1)
+        box("met3", cx - MARGIN, y1 - 0.14, cx + span + 0.14, y1 + 9.14)
+        keepout(cx - 1.1, y1 - 1.1, cx + span + 1.1, y1 + 10.1)
         x2, y2 = x0 + 22.0, y0 + 19.6
-        box("met3", x2 - 0.14, y2 - 0.14, x2 + 9.14, y2 + 9.14)
+        box("met3", x2 - 0.14, y2 - 0.14, x2 + span + 0.14, y2 + 9.14)
         box("met3", x2 + 6.8, yv - 0.2, x2 + 7.2, y2)
         via2(x2 + 7.0, yv)
-        keepout(x2 - 1.1, y2 - 1.1, x2 + 10.1, y2 + 10.1)
+        keepout(x2 - 1.1, y2 - 1.1, x2 + span + 1.1, y2 + 10.1)
         keepout(x2 + 6.8, yv - 0.2, x2 + 7.2, y2)
-        miller(x2, y2)
+        for j in range(sq):
+            miller(x2 + j * 10.2, y2)
+        if sq > 1:
+            box("met4", x2 + 0.2, y2 + 0.6, x2 + span - 0.2, y2 + 1.0)
         box("met4", land_n - 0.15, y_outn - 0.25, land_n + 0.15, y2 + 1.0)
     landing(land_n, y_outn)
-    return pins, x0 + 45.4
+    return pins, snap(cx + span + 0.4)
 
 
 def cmfb(x0, y0, n):
@@ -882,7 +924,197 @@ def build_notch1():
     return (right + 2.0, frame_t[3])
 
 
-SECTIONS = {"galtone_notch1": build_notch1}
+def switches(x, y0, p, n, a, b, up, spines):
+    """The five bit switches of one bank, left to right, clear of the spine landings."""
+    pins = []
+    for k in range(5):
+        x = clear(x, spines)
+        pk, x = switch(x, y0, {"p": p, "n": n, "a": f"{a}{k}", "b": f"{b}{k}",
+                               "on": f"c{k}", "off": f"c{k}b"}, up)
+        pins += pk
+    return pins, x
+
+
+def square_pair(x, y0, nets, g, middle):
+    """Two split capacitors side by side in a row's band past its cells, between its supply
+    rails: top plates to the middle channel's tracks of nets on met4, the shared bottom plate
+    to g's track on met3."""
+    side = SPLIT
+    y = y0 + 1.4
+    xs = (x, x + side + 1.6)
+    plate = (x - 0.14, y - 0.14, xs[1] + side + 0.14, y + side + 0.14)
+    box("met3", *plate)
+    stubs.append((snap(plate[0] - 0.96), snap(plate[1] - 0.96), snap(plate[2] + 0.96),
+                  snap(plate[3] + 0.96), g))
+    for xc, net in zip(xs, nets):
+        box("capm", xc, y, xc + side, y + side)
+        cuts("via3", xc + 0.2, y + 0.2, xc + side - 0.2, y + side - 0.2, 0.2, 0.4)
+        box("met4", xc + 0.135, y + 0.135, xc + side - 0.135, y + side - 0.135)
+        middle.m4(xc + side / 2, y + side - 1.0, net)
+    xg = xs[1] - 0.8                    # between the squares, on the plate
+    claim(xg - M3W / 2, y + side, xg + M3W / 2, middle.y[g] + 0.2, g)
+    via2(xg, middle.y[g])
+    middle.take(g, xg)
+    return xs[1] + side + 1.0
+
+
+SPLIT = 12.0    # side of the LP's output split capacitors
+
+
+def build_biquad(name, top, bottom, row1, row2, inverters, split=None):
+    """A two-integrator section: node 1's bank (top) in the array above the rows, node 2's
+    (bottom) in the array below. Row 1 holds node 1's switches, OTAs and CMFB cell, row 2 node 2's
+    with the code inverters. row1: (kind, pin map) of each OTA or CMFB cell in order; row2 the same
+    with the index of the row 1 cell each sits under; inverters: (index, offset) of their place
+    under row 1. split: (nets, g) of node 2's split capacitors, drawn in row 2's band past its
+    cells."""
+    start(name)
+    x_vss, x_row = 0.0, 6.4
+    x_arr = x_row + 4.2                     # twelve collectors left of each array
+    n1 = (top.top_a, top.top_b)
+    n2 = (bottom.top_a, bottom.top_b)
+
+    ends_b, frame_b = mim_array(x_arr, 0, [bottom], False)
+    slots_b = [(n2[1],), (n2[0],)] + [(f"{bottom.bits_b}{k}",) for k in range(5)] \
+        + [(f"{bottom.bits_a}{k}",) for k in range(5)]
+    channel_b = Channel(frame_b[3] + 1.8 + (len(slots_b) - 1) * TRACK, slots_b)
+    y_row2 = channel_b.y[n2[1]] + 1.9
+    nets_m = ["inp", "inn"] + [n for n in n1 + n2 if n not in ("inp", "inn")] \
+        + ["g1", "fb1", "g2", "fb2", "vcm", "vbn"] + CODES + CODES_B
+    nets_m = list(dict.fromkeys(nets_m))
+    channel_m = Channel(y_row2 + 21.2 + (len(nets_m) - 1) * TRACK, [(n,) for n in nets_m])
+    y_row1 = channel_m.y["inp"] + 1.9
+    slots_a = [(n1[0],)] + [(f"{top.bits_b}{k}",) for k in range(5)] \
+        + [(f"{top.bits_a}{k}",) for k in range(5)] + [(n1[1],)]
+    channel_a = Channel(y_row1 + 21.2 + (len(slots_a) - 1) * TRACK, slots_a)
+    y_top = channel_a.y[n1[0]] + 1.8
+    ends_t, frame_t = mim_array(x_arr, y_top, [top], True)
+    for f in (frame_t, frame_b):
+        keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
+    spines = []
+    for ends, ch in ((ends_t, channel_a), (ends_b, channel_b)):
+        for net, items in ends.items():
+            for kind, x, y in items:
+                (ch.m1 if kind == "m1" else ch.m4)(x, y, net)
+                if kind == "m4":
+                    spines.append(x)
+    right = max(frame_t[2], frame_b[2])
+
+    pins1, x1 = switches(x_row + 1.0, y_row1, n1[0], n1[1], top.bits_a, top.bits_b, True, spines)
+    pins2, x2 = switches(x_row + 1.0, y_row2, n2[0], n2[1], bottom.bits_a, bottom.bits_b, False,
+                         spines)
+    feed(x1 + 0.4, n1[0], channel_a, channel_m)
+    feed(x1 + 1.2, n1[1], channel_a, channel_m)
+    feed(x2 + 2.0, n2[0], channel_m, channel_b)
+    feed(x2 + 2.8, n2[1], channel_m, channel_b)
+    x_cells = max(x1, x2) + 4.0
+    # row 2's cells sit 1 um right of the row 1 cell they are placed under (the index given with
+    # each), so that the two rows' stubs never share a column and no row 2 pin rises under a row 1
+    # OTA's Miller capacitor in the middle channel
+    starts, x = [], x_cells
+    for kind, n in row1:
+        starts.append(x)
+        if kind == "galtone_cmfb":
+            p, x = cmfb(x + 0.6, y_row1, n)
+        else:
+            p, x = ota(x, y_row1, n, "below", kind)
+        pins1 += p
+    end1, x = x, x_cells
+    for kind, n, under in row2:
+        x = max(x, starts[under] + 1.0)
+        if kind == "galtone_cmfb":
+            p, x = cmfb(x + 0.6, y_row2, n)
+        else:
+            p, x = ota(x, y_row2, n, "above", kind)
+        pins2 += p
+    # the inverters under the middle of a row 1 OTA, between its pins and its capacitors
+    x = max(x + 1.6, starts[inverters[0]] + inverters[1])
+    for k in range(5):
+        p, x = inverter(x, y_row2, {"in": f"c{k}", "out": f"c{k}b"})
+        pins2 += p
+    row_end = max(end1, x) + 0.4
+    if split:
+        x_split = row_end + 2.0
+        row_end2 = square_pair(x_split, y_row2, split[0], split[1], channel_m)
+        right = max(right, row_end2)
+    right = max(right, row_end)
+
+    for pins, ch in ((pins1, channel_a), (pins2, channel_b)):
+        for x, y, net, *far in pins:
+            (ch if far else channel_m).pin(x, y, net)
+    for ch in (channel_a, channel_m, channel_b):
+        ch.draw()
+    draw_bars()
+
+    # rows, supplies and ports
+    x_vdd = right + 1.0
+    rails = {}
+    for y0 in (y_row1, y_row2):
+        r = row(x_row, row_end, y0)
+        box("met1", x_vss, r["vss"] - 0.35, x_vdd + 1.0, r["vss"] + 0.35)
+        box("met1", x_vss, r["vdd"] - 0.35, x_vdd + 1.0, r["vdd"] + 0.35)
+        for net, xv in (("vss", x_vss + 0.5), ("vdd", x_vdd + 0.5)):
+            via1(xv, r[net])
+            via2(xv, r[net])
+        rails[y0] = r
+    box("met3", x_vss, 0, x_vss + 1.0, frame_t[3])
+    box("met3", x_vdd, y_row2, x_vdd + 1.0, y_row1 + H)
+    for f in (frame_b, frame_t):
+        yc = (f[1] + f[3]) / 2
+        box("met3", x_vss, yc - 0.5, f[0] + 0.2, yc + 0.5)
+    r1 = rails[y_row1]
+    label("met1", "vss", x_vss + 1.2, r1["vss"] - 0.3, x_vss + 2.2, r1["vss"] + 0.3)
+    label("met1", "vdd", x_vss + 1.2, r1["vdd"] - 0.3, x_vss + 2.2, r1["vdd"] + 0.3)
+    for net in ["inp", "inn", "outp", "outn", "vcm", "vbn", "fb1", "g1", "fb2", "g2"] + CODES:
+        xa = min(channel_m.xs[net])
+        label("met2", net, xa - 0.15, channel_m.y[net] - 0.15, xa + 0.15, channel_m.y[net] + 0.15)
+    return (right + 2.0, frame_t[3])
+
+
+def pins(inp, inn, outp, outn, g):
+    return {"inp": inp, "inn": inn, "outp": outp, "outn": outn, "vcmfb": g, "vbn": "vbn"}
+
+
+def sense(p, n, fb):
+    return {"outp": p, "outn": n, "vcm": "vcm", "vcmfb": fb, "vbn": "vbn"}
+
+
+# banks of the biquads, as galtone_bp1.spice, galtone_bp2.spice and galtone_lp.spice
+BP1 = {"c1": Bank(12.49, "outp", "outn", "c1a", "c1b", 23, "left"),
+       "c2": Bank(8.37, "n2p", "n2n", "c2a", "c2b", 23, "left")}
+BP2 = {"c1": Bank(7.08, "outp", "outn", "c1a", "c1b", 23, "left"),
+       "c2": Bank(5.03, "n2p", "n2n", "c2a", "c2b", 23, "left")}
+LP = {"c1": Bank(5.34, "n1p", "n1n", "c1a", "c1b", 23, "left"),
+      "c2": Bank(8.32, "outp", "outn", "c2a", "c2b", 23, "left")}
+
+
+def build_bp(name, banks, x21):
+    """BP1 and BP2: input OTA and Q OTA into node 1, X21 from node 2, X12 from node 1 to node 2."""
+    row1 = [("galtone_ota_wide", pins("outp", "outn", "outn", "outp", "g1")),
+            (x21, pins("n2p", "n2n", "outn", "outp", "g1")),
+            ("galtone_cmfb", sense("outp", "outn", "fb1")),
+            ("galtone_ota_in", pins("inp", "inn", "outp", "outn", "g1"))]
+    row2 = [("galtone_ota_wide", pins("outp", "outn", "n2p", "n2n", "g2"), 0),
+            ("galtone_cmfb", sense("n2p", "n2n", "fb2"), 2)]
+    return build_biquad(name, banks["c1"], banks["c2"], row1, row2, (3, 30.0))
+
+
+def build_lp():
+    row1 = [("galtone_ota_wide", pins("inp", "inn", "n1p", "n1n", "g1")),
+            ("galtone_ota_wide", pins("n1p", "n1n", "n1n", "n1p", "g1")),
+            ("galtone_ota", pins("outp", "outn", "n1n", "n1p", "g1")),
+            ("galtone_cmfb", sense("n1p", "n1n", "fb1"))]
+    row2 = [("galtone_ota_wide", pins("n1p", "n1n", "outp", "outn", "g2"), 0),
+            ("galtone_cmfb", sense("outp", "outn", "fb2"), 3)]
+    return build_biquad("galtone_lp", LP["c1"], LP["c2"], row1, row2, (3, 63.0),
+                        (("outp", "outn"), "g2"))
+
+
+SECTIONS = {"galtone_notch1": build_notch1,
+            "galtone_bp1": lambda: build_bp("galtone_bp1", BP1, "galtone_ota"),
+            "galtone_bp2": lambda: build_bp("galtone_bp2", BP2, "galtone_ota_wide"),
+            "galtone_lp": build_lp}
+
 
 
 def main(folder, names):
