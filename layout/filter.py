@@ -658,16 +658,14 @@ def inverter(x0, y0, n):
     return pins, x0 + 2.4
 
 
-CC = 18.0       # side of node 1's compensation capacitors
-
-
-def compensation(cx, y0, x_g1, near, middle):
-    """XCC1 (outp) and XCC2 (outn) stacked on one g1 bottom plate, XCC1 below. Their top plates
-    reach the channel under them (near) on met4, outp on the left and outn on the right; g1 rises
-    on met3 from its track in the middle channel into the plate. Returns the x of the three."""
-    cy0, cy1 = y0 + 0.14, y0 + 0.14 + CC + 1.2
-    x_p, x_n = cx + 1.0, cx + CC + 0.74
-    plate = (cx - 0.14, y0, cx + CC + 0.14, cy1 + CC + 0.14)
+def compensation(cx, y0, x_g1, near, middle, cc):
+    """XCC1 (outp) and XCC2 (outn), squares of side cc, stacked on one g1 bottom plate, XCC1
+    below. Their top plates reach the channel under them (near) on met4, outp on the left and
+    outn on the right; g1 rises on met3 from its track in the middle channel into the plate.
+    Returns the x of the three."""
+    cy0, cy1 = y0 + 0.14, y0 + 0.14 + cc + 1.2
+    x_p, x_n = cx + 1.0, cx + cc + 0.74
+    plate = (cx - 0.14, y0, cx + cc + 0.14, cy1 + cc + 0.14)
     assert plate[0] + 0.2 <= x_g1 <= plate[2] - 0.2 and x_n - x_g1 > 0.75, x_g1
     claim(x_g1 - M3W / 2, middle.y["g1"] - 0.2, x_g1 + M3W / 2, y0 + 0.3, "g1")
     via2(x_g1, middle.y["g1"])
@@ -675,12 +673,12 @@ def compensation(cx, y0, x_g1, near, middle):
     box("met3", *plate)
     keepout(plate[0] - 0.96, plate[1] - 0.96, plate[2] + 0.96, plate[3] + 0.96)
     for cy in (cy0, cy1):
-        box("capm", cx, cy, cx + CC, cy + CC)
-        cuts("via3", cx + 0.2, cy + 0.2, cx + CC - 0.2, cy + CC - 0.2, 0.2, 0.4)
-        box("met4", cx + 0.135, cy + 0.135, cx + CC - 0.135, cy + CC - 0.135)
+        box("capm", cx, cy, cx + cc, cy + cc)
+        cuts("via3", cx + 0.2, cy + 0.2, cx + cc - 0.2, cy + cc - 0.2, 0.2, 0.4)
+        box("met4", cx + 0.135, cy + 0.135, cx + cc - 0.135, cy + cc - 0.135)
     near.m4(x_p, cy0 + 1.0, "outp")
     # outn leaves the upper plate to the right and runs down beside the lower one
-    box("met4", cx + CC - 1.5, cy1 + 0.6, x_n + 0.3, cy1 + 1.4)
+    box("met4", cx + cc - 1.5, cy1 + 0.6, x_n + 0.3, cy1 + 1.4)
     near.m4(x_n, cy1 + 1.4, "outn")
     return [x_p, x_g1, x_n]
 
@@ -760,13 +758,14 @@ N1 = {
 }
 
 
-def build_notch1():
-    start("galtone_notch1")
+def build_notch(name, banks, cc):
+    """A notch section: name, its bank table and the side of node 1's compensation squares."""
+    start(name)
     x_vss, x_row = 0.0, 6.4
     x_arr = x_row + 4.2                     # twelve collectors left of each array
 
     # C1 and C2 below, the narrower C2 next to channel B so that C1's spines pass outside it
-    ends_b, frame_b = mim_array(x_arr, 0, [N1["c1"], N1["c2"]], False)
+    ends_b, frame_b = mim_array(x_arr, 0, [banks["c1"], banks["c2"]], False)
     # outn and n2p cross the channel; the bits between them keep node 1 from node 2
     slots_b = [("outn",), ("outp", "n2n")] + [(f"c1b{k}", f"c2b{k}") for k in range(5)] \
         + [(f"c1a{k}", f"c2a{k}") for k in range(5)] + [("n2p",)]
@@ -782,7 +781,7 @@ def build_notch1():
     channel_a = Channel(y_row1 + 21.2 + (len(slots_a) - 1) * TRACK, slots_a)
     y_top = channel_a.y["inp"] + 1.8
     # both Cx banks above, the p side next to channel A
-    ends_t, frame_t = mim_array(x_arr, y_top, [N1["cxp"], N1["cxn"]], True)
+    ends_t, frame_t = mim_array(x_arr, y_top, [banks["cxp"], banks["cxn"]], True)
     for f in (frame_t, frame_b):
         keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
     spines = []
@@ -794,8 +793,8 @@ def build_notch1():
                     spines.append(x)
     # node 1's compensation right of the Cx array; the switches below keep clear of its landings
     x_cc = frame_t[2] + 8.4 + 1.5
-    spines += compensation(x_cc, y_top + 0.36, x_cc + CC / 2, channel_a, channel_m)
-    right = max(x_cc + CC + 1.0, frame_b[2] + 8.4 + 1.0)
+    spines += compensation(x_cc, y_top + 0.36, x_cc + cc / 2, channel_a, channel_m, cc)
+    right = max(x_cc + cc + 1.0, frame_b[2] + 8.4 + 1.0)
 
     # row 1: Cx switches, XA, X12, CM2;  row 2: C1 switches, XQ, X21, CM1, inverters, C2 switches
     pins1, pins2 = [], []
@@ -882,7 +881,9 @@ def build_notch1():
     return (right + 2.0, frame_t[3])
 
 
-SECTIONS = {"galtone_notch1": build_notch1}
+SECTIONS = {
+    "galtone_notch1": lambda: build_notch("galtone_notch1", N1, 18.0),
+}
 
 
 def main(folder, names):
