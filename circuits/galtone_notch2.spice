@@ -1,5 +1,5 @@
-* Second notch section N2: low-pass notch biquad, input fed to node 1 through Cx and to node 2
-* through an inverting OTA
+* Second notch section N2, drawn on N1's floorplan: low-pass notch biquad, input fed to node 1
+* through Cx and to node 2 through an inverting OTA, with fixed capacitors built from unit MIMs
 * V1 / Vin = (s2 Cx C2 + K2) / (s2 C1' C2 + s K C2 + K2), C1' = C1 + Cx; Cx 7.48p, C1 2.76p, C2 2.19p
 * wz = K / sqrt(Cx C2), wp = K / sqrt(C1' C2), HF gain Cx / C1'. Cx is trimmed with C1 and C2 so that
 * the notch keeps its place relative to the poles across the code.
@@ -13,8 +13,8 @@ XCM1 outp outn vcm fb1 vbn vdd vss galtone_cmfb
 * The Cx banks load node 1's common mode, which brings the loop's output pole under its crossover;
 * 2.4 pF from each output to the load gates splits it off, as the OTAs' Miller capacitors do. The
 * cmfb bench holds N2's input at vcm, the heaviest case: 50 degrees at fast with 34 um squares,
-* 49 with 32 and 43 with 25 (83 on notch2loop, driven by N1). To the differential signal it counts
-* as 1.2 pF of C1.
+* 49 with 32 and 43 with 25 (83 on notch2loop, driven by N1, extracted). To the differential
+* signal it counts as 1.2 pF of C1.
 XCC1 outp g1 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 XCC2 outn g1 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
@@ -28,15 +28,21 @@ XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 * each side and a fixed part, each half antiparallel so that p and n see the same bottom-plate
 * parasitic. The step lets every corner, crossing and mismatch sample trim to a code from 2 to 29
 * (filter bench, trim_margin). Each group is one kit MIM with m for its units and mf for their
-* mismatch, since m= alone copies one unit's draw to every unit.
-* Drawing adds wiring to each bank. Until the section is drawn the wire loads at the end stand
-* for it, scaled from N1's extracted banks by the unit side: 0.65 um / side of the bank at code
-* 16 across its nodes and 0.31 um / side from each node to vss. Each fixed part is 27 units a
-* half less the units those loads add, so the unit, the step and the range hold.
+* mismatch, as the drawn cell holds one instance a unit.
+* Drawn, the wiring, bottom plates and switch nodes take the place of the wire loads that stood
+* for them on 22, 24 and 17 fixed units a half (Cx 0.76 pF across and 0.36 pF a side to vss, C1
+* 0.54 and 0.26, C2 0.41 and 0.20), so each fixed part is counted on the extracted cell: 23, 27 and
+* 19 units a half bring Cx, C1 and C2, each with half its nodes' load to vss, within 0.6 unit a
+* half of the wire-loaded values on the mean of codes 2, 16 and 29, and fill a 4-row grid with an
+* odd column count; the next such counts, 4 units away, miss by 3.4 units or more. The section
+* alone then puts its notch and its peak within 2.0% of the wire-loaded schematic's at those codes
+* and its peak height within 0.05 dB (ac run, tt): the drawn banks hold 0.9-1.4 units a half more
+* than their switched units between codes 8 and 21, from the coupling between bit tracks, as N1's
+* do, where the wire loads were flat.
 
 * Cx on the p side, inp to outp, unit 89.8 fF
-XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=22 mf=22
-XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=22 mf=22
+XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=23 mf=23
+XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=23 mf=23
 XXPA0 inp xpa0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXPB0 outp xpb0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXPA1 inp xpa1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2 mf=2
@@ -54,8 +60,8 @@ XSXP3 inp outp xpa3 xpb3 c3 c3b vdd vss galtone_capswitch
 XSXP4 inp outp xpa4 xpb4 c4 c4b vdd vss galtone_capswitch
 
 * Cx on the n side, inn to outn
-XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=22 mf=22
-XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=22 mf=22
+XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=23 mf=23
+XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=23 mf=23
 XXNA0 inn xna0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXNB0 outn xnb0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXNA1 inn xna1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2 mf=2
@@ -74,9 +80,9 @@ XSXN4 inn outn xna4 xnb4 c4 c4b vdd vss galtone_capswitch
 
 * C1 across node 1, unit 33.1 fF
 * Its fixed part also holds the 0.46 pF of C1 that 34 um compensation squares give up against the
-* 40 um ones that the filter was fitted with: 34 units a half before the wire loads.
-XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=24 mf=24
-XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=24 mf=24
+* 40 um ones that the filter was fitted with, seven units a half.
+XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=27 mf=27
+XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=27 mf=27
 XC1A0 outp c1a0 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=1
 XC1B0 outn c1b0 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=1
 XC1A1 outp c1a1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mf=2
@@ -94,8 +100,8 @@ XSC13 outp outn c1a3 c1b3 c3 c3b vdd vss galtone_capswitch
 XSC14 outp outn c1a4 c1b4 c4 c4b vdd vss galtone_capswitch
 
 * C2 across node 2, unit 26.3 fF
-XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=17 mf=17
-XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=17 mf=17
+XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=19 mf=19
+XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=19 mf=19
 XC2A0 n2p c2a0 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=1
 XC2B0 n2n c2b0 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=1
 XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=2 mf=2
@@ -112,7 +118,7 @@ XSC22 n2p n2n c2a2 c2b2 c2 c2b vdd vss galtone_capswitch
 XSC23 n2p n2n c2a3 c2b3 c3 c3b vdd vss galtone_capswitch
 XSC24 n2p n2n c2a4 c2b4 c4 c4b vdd vss galtone_capswitch
 
-* code complements, one inverter a bit for all banks
+* code complements, one inverter a bit for all four banks
 XI0n c0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI0p c0b c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI1n c1b c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -123,22 +129,4 @@ XI3n c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XI3p c3b c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI4n c4b c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI4p c4b c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* WIRING ESTIMATES
-* Cx, p side
-Cw1 inp outp 0.761p
-Cw2 inp vss 0.363p
-Cw3 outp vss 0.363p
-* Cx, n side
-Cw4 inn outn 0.761p
-Cw5 inn vss 0.363p
-Cw6 outn vss 0.363p
-* C1
-Cw7 outp outn 0.537p
-Cw8 outp vss 0.256p
-Cw9 outn vss 0.256p
-* C2
-Cw10 n2p n2n 0.412p
-Cw11 n2p vss 0.196p
-Cw12 n2n vss 0.196p
 .ends

@@ -757,6 +757,17 @@ N1 = {
     "c2": Bank(4.88, "n2p", "n2n", "c2a", "c2b", 27, "right"),
 }
 
+# banks of galtone_notch2.spice, on N1's nets. The fixed parts are counted on the extracted cell:
+# 23, 27 and 19 units a half bring each bank with its wiring within 0.6 unit a half of the
+# schematic's wire-loaded value (22, 24 and 17 units and their wire loads) on the mean of codes 2,
+# 16 and 29; the next counts that cc_bank's grid takes, 4 units away, miss by 3.4 or more.
+N2 = {
+    "cxp": Bank(6.60, "inp", "outp", "xpa", "xpb", 23, "left"),
+    "cxn": Bank(6.60, "outn", "inn", "xnb", "xna", 23, "right"),
+    "c1": Bank(4.01, "outp", "outn", "c1a", "c1b", 27, "left"),
+    "c2": Bank(3.57, "n2p", "n2n", "c2a", "c2b", 19, "right"),
+}
+
 
 def build_notch(name, banks, cc):
     """A notch section: name, its bank table and the side of node 1's compensation squares."""
@@ -883,6 +894,7 @@ def build_notch(name, banks, cc):
 
 SECTIONS = {
     "galtone_notch1": lambda: build_notch("galtone_notch1", N1, 18.0),
+    "galtone_notch2": lambda: build_notch("galtone_notch2", N2, 34.0),
 }
 
 
