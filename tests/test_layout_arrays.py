@@ -1,21 +1,22 @@
 import pytest
 
-from layout.filter import N1, TRACKS, cc_bank
+from layout.filter import N1, N2, TRACKS, cc_bank
 
 
 def centroid(places):
     return (sum(r for r, _ in places) / len(places), sum(c for _, c in places) / len(places))
 
 
-@pytest.mark.parametrize("fixed", [23, 27, 31])
+@pytest.mark.parametrize("fixed", [19, 23, 27, 31])
 def test_bank_fills_its_grid(fixed):
     g, cols = cc_bank(fixed)
     assert len(g) == 4 * cols == 2 * (fixed + 31)
     assert all(g[(r, c)] for r in range(4) for c in range(cols))
 
 
-def test_every_bit_and_the_fixed_part_centre_on_the_bank():
-    g, cols = cc_bank(27)
+@pytest.mark.parametrize("fixed", sorted({bank.fixed for bank in (*N1.values(), *N2.values())}))
+def test_every_bit_and_the_fixed_part_centre_on_the_bank(fixed):
+    g, cols = cc_bank(fixed)
     centre = (1.5, (cols - 1) / 2)
     for k in range(5):
         places = [p for p, name in g.items() if name in (f"A{k}", f"B{k}")]
@@ -48,3 +49,19 @@ def test_n1_banks_match_the_schematic():
     schematic = open("circuits/galtone_notch1.spice").read()
     for bank in N1.values():
         assert f"w={bank.w} l={bank.w} m={bank.fixed} mf={bank.fixed}" in schematic
+
+
+def test_n2_banks_match_the_schematic():
+    schematic = open("circuits/galtone_notch2.spice").read()
+    for bank in N2.values():
+        assert f"w={bank.w:.2f} l={bank.w:.2f} m={bank.fixed} mf={bank.fixed}" in schematic
+
+
+def test_n2_is_drawn_on_n1s_nets():
+    for name, bank in N2.items():
+        assert bank._replace(w=0, fixed=0) == N1[name]._replace(w=0, fixed=0)
+
+
+def test_n2_schematic_has_no_wire_loads():
+    schematic = open("circuits/galtone_notch2.spice").read()
+    assert not [line for line in schematic.splitlines() if line.startswith("C")]
