@@ -436,3 +436,33 @@ One deck with every section and its loads took 30 s, most of it in operating poi
 that swept the OTAs, the preamp and a limiter stage solved all three at every point (37 s). The
 small-signal runs are now three decks (front end, limiter stage, BP1 and BP2; LP; N1 and N2) and
 each sweep has its own deck, so the model bench takes 20-26 s a corner.
+
+## Drawn N2 with the fixed parts it had before its wire loads
+
+The first drawing of galtone_notch2 took its fixed parts back to the counts it had before the wire
+loads (27, 35 and 27 units a half for Cx, C1 and C2). The extracted section then put its peak 17%
+and its notch 16% under the wire-loaded schematic's at code 2 (211.7 against 255.3 kHz and 412.2
+against 489.9 kHz; an ac run of N2 alone at tt, driven from vcm with both loops closed). The wire
+loads already stood for the wiring that drawing adds, so the drawn fixed parts stay near the
+wire-loaded counts. Each bank's capacitance across its nodes, with half of each node's load to vss
+and the floating bit nodes eliminated, was counted on the extracted netlist: 23, 27 and 19 units a
+half come within 0.6 unit a half of the wire-loaded values (22, 24 and 17 units with their loads)
+on the mean of codes 2, 16 and 29. All three fill cc_bank's four rows with an odd column count; the
+next such counts, 4 units away, miss by 3.4 units or more. C1 at 29 or 33 (an even column count)
+would put the peak at code 2 0.4-1.1% nearer, but raise its height by 0.18-0.37 dB against 0.05.
+
+## N2's notch and peak 2% off at code 2
+
+With 23, 27 and 19 units the extracted N2 puts its notch and peak +1.55% and +1.95% from the wire-
+loaded schematic's at code 2, -1.05% and -0.72% at 16 and +0.33% and +0.73% at 29, with the peak
+height within 0.05 dB; N1 met 0.5% against its earlier cell. The wire loads are flat over the code
+and the drawn banks are not: each extracted bank holds 0.9 to 1.4 units a half more than its
+switched units between codes 8 and 21 (Cx 26.0 units at code 0, 27.1 at 16, 26.2 at 31). Adjacent
+bit tracks under a row couple by up to 60 fF (Cx bits 3 and 4), which adds across the bank while one
+of the two is on and the other off, and an off bit's bottom plate couples by 20-50 fF to the far
+node. N1's extracted banks do the same (1.1 units a half more at code 16 than at 2 and 29), but N1
+was placed against its own earlier extracted cell. Over the ten sets of fixed counts tried, the best
+worst case was 1.55%, and among those that place the notch within 1% on the mean of the three codes
+its spread between codes 2 and 16 stays 2.5-3.1%. Drawing N2 with bits 3 and 4 apart (track order 3,
+1, fixed, 0, 4, 2) narrowed the Cx bank's spread from 1.16 to 1.04 units only. It is left open: a
+flatter bank needs wider or shielded bit tracks in mim_array, which N1 shares.
