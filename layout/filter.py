@@ -269,23 +269,29 @@ def strip(x0, y0, x1, y1, tie):
 
 
 def cc_bank(fixed):
-    """Common-centroid places of one bank in four rows of (fixed + 31) / 2 columns, an odd count,
-    no place spare: the A half in rows 0 and 2, the B half in rows 1 and 3 as its 180-degree
-    image, so the halves alternate by row and each bit and the fixed part of the two halves centre
-    on the bank. In the A rows every group is mirrored about the middle column and spread evenly
-    from it outward; A0 and the fixed part's odd unit take the middle column. Returns {(row,
-    column): name} and the column count."""
+    """Common-centroid places of one bank in four rows of (fixed + 31) / 2 columns, no place
+    spare: the A half in rows 0 and 2, the B half in rows 1 and 3 as its 180-degree image, so the
+    halves alternate by row and each bit and the fixed part of the two halves centre on the bank.
+    In the A rows every group is mirrored about the middle and spread evenly from it outward. With
+    an odd column count (fixed 23, 27, 31 ...) A0 and the fixed part's odd unit take the middle
+    column; with an even one (fixed 21, 25, 29 ...) they take the two middle places of row 2, so A0
+    and B0 sit half a column off the centre and every other group is still centred. Returns
+    {(row, column): name} and the column count."""
     cols = (fixed + 31) // 2
-    assert 2 * cols == fixed + 31 and cols % 2 == 1, fixed     # fixed 23, 27, 31 ...
+    assert 2 * cols == fixed + 31, fixed                        # fixed odd
     m = cols // 2
-    g = {(2, m): "A0", (0, m): "F"}
+    if cols % 2:
+        g = {(2, m): "A0", (0, m): "F"}
+        places = [(r, m - d, m + d) for d in range(1, m + 1) for r in (2, 0)]
+    else:
+        g = {(2, m - 1): "A0", (2, m): "F"}
+        places = [(r, m - 1 - d, m + d) for d in range(m) for r in (2, 0) if (r, d) != (2, 0)]
     pairs = {"F": (fixed - 1) // 2, "A4": 8, "A3": 4, "A2": 2, "A1": 1}
     taken = dict.fromkeys(pairs, 0)
-    for d in range(1, m + 1):
-        for r in (2, 0):
-            name = min(pairs, key=lambda n: (taken[n] + 0.5) / pairs[n])
-            taken[name] += 1
-            g[(r, m - d)] = g[(r, m + d)] = name
+    for r, left, right in places:
+        name = min(pairs, key=lambda n: (taken[n] + 0.5) / pairs[n])
+        taken[name] += 1
+        g[(r, left)] = g[(r, right)] = name
     for (r, c), name in list(g.items()):
         g[(3 - r, cols - 1 - c)] = name if name == "F" else "B" + name[1]
     counts = {}
@@ -1084,7 +1090,7 @@ def sense(p, n, fb):
 BP1 = {"c1": Bank(12.49, "outp", "outn", "c1a", "c1b", 23, "left"),
        "c2": Bank(8.37, "n2p", "n2n", "c2a", "c2b", 23, "left")}
 BP2 = {"c1": Bank(7.08, "outp", "outn", "c1a", "c1b", 23, "left"),
-       "c2": Bank(5.03, "n2p", "n2n", "c2a", "c2b", 23, "left")}
+       "c2": Bank(5.03, "n2p", "n2n", "c2a", "c2b", 21, "left")}
 LP = {"c1": Bank(5.34, "n1p", "n1n", "c1a", "c1b", 23, "left"),
       "c2": Bank(8.32, "outp", "outn", "c2a", "c2b", 23, "left")}
 
