@@ -66,9 +66,14 @@ def run(deck, folder, stem):
     return log
 
 
+def bit_of(value, bit):
+    """Expression, 0 or 1, of one bit of an integer; numparam and the .control vectors both read it."""
+    return f"floor({value}/{2**bit}) - 2*floor({value}/{2**(bit + 1)})"
+
+
 def bit_level(parameter, bit, ramp):
     """Source value of one bit of an integer .param, at vdd, optionally on the 10 us supply ramp."""
-    level = f"{{vdd*(floor({parameter}/{2**bit}) - 2*floor({parameter}/{2**(bit + 1)}))}}"
+    level = f"{{vdd*({bit_of(parameter, bit)})}}"
     return f"pwl(0 0 10u {level})" if ramp else f"dc {level}"
 
 
