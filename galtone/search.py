@@ -22,6 +22,10 @@ def search_control(probe_in, probe_out, temperature=TRIM_TEMPERATURE):
     search's time. The code is held once trimmed, so the search runs at the trim temperature
     whatever the run's own; with no reset, the one option temp holds for every code. Each code
     prints the levels that its sources took, for check().
+
+    noopiter: the IP's operating point never converges by plain Newton (every code of every CI
+    search fell to gmin stepping), and gmin stepping starts again from zero, so going there at
+    once gives the same point and skips 100 failing iterations, over a third of a code's time.
     """
     gain = f"db({probe_out[0]} - {probe_out[1]}) - db({probe_in[0]} - {probe_in[1]})"
     codes = " ".join(str(code) for code in range(LAST_CODE + 1))
@@ -33,6 +37,7 @@ def search_control(probe_in, probe_out, temperature=TRIM_TEMPERATURE):
 .control
 set num_threads=1
 option temp={temperature}
+option noopiter
 echo "trim_supply $&trim_vdd"
 foreach code_value {codes}
   let trim_code = $code_value
