@@ -59,9 +59,11 @@ temperature again after every reset, and a unit test checks the order of the two
 The search has since dropped the reset, which re-built the whole circuit for each code: it sets each
 code by `alter` of the static code sources, after one `option temp=27`, and refuses a deck whose code
 sources ramp. It prints the levels each code's sources took, and `check()` fails the run unless every
-code's bits stand at the supply and every `.ac` ran at 27 C. On the 31 search decks of a CI run
-(filter, sens, blocker, blocker_hf, every corner, temperature and sample) it printed the same gains
-for all 32 codes as the reset search.
+code's bits stand at the supply and every `.ac` ran at 27 C. Every code's operating point failed
+plain Newton and fell to gmin stepping, which starts again from zero, so the search sets `option
+noopiter` and goes there at once. On the 31 search decks of a CI run (filter, sens, blocker,
+blocker_hf, every corner, temperature and sample) it printed the same gains for all 32 codes as the
+reset search.
 
 ## Passband spread at 70 C with the code held
 
