@@ -64,6 +64,11 @@ end
 """
 
 
+# The kit's mode, as its spinit and signoff's runs set it. A .spiceinit beside the deck is read in
+# place of $SPICE_USERINIT_DIR's or $HOME's, so the tables do not follow the user's own start-up file.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
 def library():
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     return pdk_root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -139,6 +144,7 @@ def write_table(device, rows):
 def sweep():
     with tempfile.TemporaryDirectory(prefix="gmid_") as work:
         folder = Path(work)
+        (folder / ".spiceinit").write_text(SPICEINIT)
         runs = {}
         for device in DEVICES:
             deck = write_deck(device, folder)
