@@ -26,10 +26,11 @@ layout: venv
 capm10: layout
 	$(PYTHON) layout/capm10.py build/layout/*.gds
 
-# doc/notch1_layout.png and doc/notch2_layout.png, with the klayout module of the machine's EDA Python
+# doc/notch1_layout.png and doc/filter_layout.png (the five sections), with the klayout module of
+# the machine's EDA Python
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/galtone_notch1.gds doc/notch1_layout.png
-	$(PYTHON_EXE) layout/png.py build/layout/galtone_notch2.gds doc/notch2_layout.png
+	$(PYTHON_EXE) layout/filter_png.py build/layout doc/filter_layout.png
 
 # galtone_ctrl through the stock OpenROAD flow; FLOW_MAX_CORES caps its threads
 flow:

@@ -47,8 +47,8 @@ XSC13 outp outn c1a3 c1b3 c3 c3b vdd vss galtone_capswitch
 XSC14 outp outn c1a4 c1b4 c4 c4b vdd vss galtone_capswitch
 
 * C2 across node 2, unit 144.4 fF
-XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=23 mf=23
-XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=23 mf=23
+XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=25 mf=25
+XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=25 mf=25
 XC2A0 n2p c2a0 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=1
 XC2B0 n2n c2b0 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=1
 XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37 m=2 mf=2

@@ -11,7 +11,7 @@ XM1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.
 * signoff simulates it, N1 extracted: 14, 6 and 26 at tt, slow and fast (filter bench).
 XM2 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3 pg ng rs vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR3 rs vss vss sky130_fd_pr__res_high_po_0p35 l=35.0
+XR3 rs vss vss sky130_fd_pr__res_high_po_0p35 l=34.5
 
 * core mirror, 1:1, 1.5-2.3 uA
 XM4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58

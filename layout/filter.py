@@ -1088,7 +1088,7 @@ def sense(p, n, fb):
 
 # banks of the biquads, as galtone_bp1.spice, galtone_bp2.spice and galtone_lp.spice
 BP1 = {"c1": Bank(12.49, "outp", "outn", "c1a", "c1b", 23, "left"),
-       "c2": Bank(8.37, "n2p", "n2n", "c2a", "c2b", 23, "left")}
+       "c2": Bank(8.37, "n2p", "n2n", "c2a", "c2b", 25, "left")}
 BP2 = {"c1": Bank(7.08, "outp", "outn", "c1a", "c1b", 23, "left"),
        "c2": Bank(5.03, "n2p", "n2n", "c2a", "c2b", 21, "left")}
 LP = {"c1": Bank(5.34, "n1p", "n1n", "c1a", "c1b", 23, "left"),

@@ -1,20 +1,22 @@
 import pytest
 
-from layout.filter import N1, N2, TRACKS, cc_bank
+from layout.filter import BP1, BP2, LP, N1, N2, OTAS, TRACKS, cc_bank
+
+BIQUADS = {"bp1": BP1, "bp2": BP2, "lp": LP}
 
 
 def centroid(places):
     return (sum(r for r, _ in places) / len(places), sum(c for _, c in places) / len(places))
 
 
-@pytest.mark.parametrize("fixed", [19, 23, 27, 31])
+@pytest.mark.parametrize("fixed", [19, 21, 23, 25, 27, 31])
 def test_bank_fills_its_grid(fixed):
     g, cols = cc_bank(fixed)
     assert len(g) == 4 * cols == 2 * (fixed + 31)
     assert all(g[(r, c)] for r in range(4) for c in range(cols))
 
 
-@pytest.mark.parametrize("fixed", sorted({bank.fixed for bank in (*N1.values(), *N2.values())}))
+@pytest.mark.parametrize("fixed", sorted({bank.fixed for table in (N1, N2, BP1, BP2, LP) for bank in table.values()}))
 def test_every_bit_and_the_fixed_part_centre_on_the_bank(fixed):
     g, cols = cc_bank(fixed)
     centre = (1.5, (cols - 1) / 2)
@@ -34,8 +36,8 @@ def test_halves_alternate_by_row():
     assert fixed_a == 27
 
 
-@pytest.mark.parametrize("fixed", [25, 26])
-def test_fixed_part_without_an_odd_column_count_fails(fixed):
+@pytest.mark.parametrize("fixed", [24, 26])
+def test_even_fixed_part_fails(fixed):
     with pytest.raises(AssertionError):
         cc_bank(fixed)
 
@@ -65,3 +67,28 @@ def test_n2_is_drawn_on_n1s_nets():
 def test_n2_schematic_has_no_wire_loads():
     schematic = open("circuits/galtone_notch2.spice").read()
     assert not [line for line in schematic.splitlines() if line.startswith("C")]
+
+
+@pytest.mark.parametrize("section", sorted(BIQUADS))
+def test_biquad_banks_match_the_schematic(section):
+    schematic = open(f"circuits/galtone_{section}.spice").read()
+    for bank in BIQUADS[section].values():
+        assert f"w={bank.w:.2f} l={bank.w:.2f} m={bank.fixed} mf={bank.fixed}" in schematic
+
+
+@pytest.mark.parametrize("section", sorted(BIQUADS) + ["notch1"])
+def test_drawn_schematic_has_no_wire_loads(section):
+    schematic = open(f"circuits/galtone_{section}.spice").read()
+    assert not [line for line in schematic.splitlines() if line.startswith("C")]
+
+
+@pytest.mark.parametrize("kind", sorted(OTAS))
+def test_ota_schematic_is_written_as_its_drawn_fingers(kind):
+    size = OTAS[kind]
+    schematic = open(f"circuits/{kind}.spice").read()
+    k = size.pair_k
+    assert f"w={size.pair_w} l=8 m={k} mult={k} " in schematic
+    assert f"w=5.35 l=4 m={size.load_k} mult={size.load_k} " in schematic
+    assert f"w=4 l=4 m={size.tail_k} mult={size.tail_k} " in schematic
+    squares = "" if size.squares == 1 else f" m={size.squares} mf={size.squares}"
+    assert f"w=9 l=9{squares}\n" in schematic
