@@ -817,6 +817,60 @@ N2 = {
 }
 
 
+def land(ends_t, frame_t, channel_a, ends_b, frame_b, channel_b):
+    """Both arrays' collectors and spines onto their channels, the arrays kept clear of stubs;
+    returns the x of every spine landing."""
+    for f in (frame_t, frame_b):
+        keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
+    spines = []
+    for ends, ch in ((ends_t, channel_a), (ends_b, channel_b)):
+        for net, items in ends.items():
+            for kind, x, y in items:
+                (ch.m1 if kind == "m1" else ch.m4)(x, y, net)
+                if kind == "m4":
+                    spines.append(x)
+    return spines
+
+
+def finish(channels, pins1, pins2, x_row, row_end, right, rows, frames):
+    """Pins to their channels, the channels' tracks and the gate bars, then both rows with their
+    supplies, the vss and vdd straps and the ports. A switch's a, b, p and n go to its array's
+    channel, every other pin to the middle one."""
+    channel_a, channel_m, channel_b = channels
+    y_row1, y_row2 = rows
+    frame_t, frame_b = frames
+    x_vss = 0.0
+    for pins, ch in ((pins1, channel_a), (pins2, channel_b)):
+        for x, y, net, *far in pins:
+            (ch if far else channel_m).pin(x, y, net)
+    for ch in (channel_a, channel_m, channel_b):
+        ch.draw()
+    draw_bars()
+    x_vdd = right + 1.0
+    rails = {}
+    for y0 in (y_row1, y_row2):
+        r = row(x_row, row_end, y0)
+        box("met1", x_vss, r["vss"] - 0.35, x_vdd + 1.0, r["vss"] + 0.35)
+        box("met1", x_vss, r["vdd"] - 0.35, x_vdd + 1.0, r["vdd"] + 0.35)
+        for net, xv in (("vss", x_vss + 0.5), ("vdd", x_vdd + 0.5)):
+            via1(xv, r[net])
+            via2(xv, r[net])
+        rails[y0] = r
+    box("met3", x_vss, 0, x_vss + 1.0, frame_t[3])
+    box("met3", x_vdd, y_row2, x_vdd + 1.0, y_row1 + H)
+    # ring frames to vss
+    for f in (frame_b, frame_t):
+        yc = (f[1] + f[3]) / 2
+        box("met3", x_vss, yc - 0.5, f[0] + 0.2, yc + 0.5)
+    r1 = rails[y_row1]
+    label("met1", "vss", x_vss + 1.2, r1["vss"] - 0.3, x_vss + 2.2, r1["vss"] + 0.3)
+    label("met1", "vdd", x_vss + 1.2, r1["vdd"] - 0.3, x_vss + 2.2, r1["vdd"] + 0.3)
+    for net in ["inp", "inn", "outp", "outn", "vcm", "vbn", "fb1", "g1", "fb2", "g2"] + CODES:
+        xa = min(channel_m.xs[net])
+        label("met2", net, xa - 0.15, channel_m.y[net] - 0.15, xa + 0.15, channel_m.y[net] + 0.15)
+    return (right + 2.0, frame_t[3])
+
+
 def switches(x, y0, p, n, a, b, up, spines):
     """The five bit switches of one bank, left to right, clear of the spine landings."""
     pins = []
@@ -831,7 +885,7 @@ def switches(x, y0, p, n, a, b, up, spines):
 def build_notch(name, banks, cc):
     """A notch section: name, its bank table and the side of node 1's compensation squares."""
     start(name)
-    x_vss, x_row = 0.0, 6.4
+    x_row = 6.4
     x_arr = x_row + 4.2                     # twelve collectors left of each array
 
     # C1 and C2 below, the narrower C2 next to channel B so that C1's spines pass outside it
@@ -852,15 +906,7 @@ def build_notch(name, banks, cc):
     y_top = channel_a.y["inp"] + 1.8
     # both Cx banks above, the p side next to channel A
     ends_t, frame_t = mim_array(x_arr, y_top, [banks["cxp"], banks["cxn"]], True)
-    for f in (frame_t, frame_b):
-        keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
-    spines = []
-    for ends, ch in ((ends_t, channel_a), (ends_b, channel_b)):
-        for net, items in ends.items():
-            for kind, x, y in items:
-                (ch.m1 if kind == "m1" else ch.m4)(x, y, net)
-                if kind == "m4":
-                    spines.append(x)
+    spines = land(ends_t, frame_t, channel_a, ends_b, frame_b, channel_b)
     # node 1's compensation right of the Cx array; the switches below keep clear of its landings
     x_cc = frame_t[2] + 8.4 + 1.5
     spines += compensation(x_cc, y_top + 0.36, x_cc + cc / 2, channel_a, channel_m, cc)
@@ -908,38 +954,8 @@ def build_notch(name, banks, cc):
     row_end = max(x1, x2) + 0.4
     right = max(right, row_end)
 
-    # a switch's a, b, p and n go to its array's channel, every other pin to the middle one
-    for pins, ch in ((pins1, channel_a), (pins2, channel_b)):
-        for x, y, net, *far in pins:
-            (ch if far else channel_m).pin(x, y, net)
-    for ch in (channel_a, channel_m, channel_b):
-        ch.draw()
-    draw_bars()
-
-    # rows, supplies and ports
-    x_vdd = right + 1.0
-    rails = {}
-    for y0 in (y_row1, y_row2):
-        r = row(x_row, row_end, y0)
-        box("met1", x_vss, r["vss"] - 0.35, x_vdd + 1.0, r["vss"] + 0.35)
-        box("met1", x_vss, r["vdd"] - 0.35, x_vdd + 1.0, r["vdd"] + 0.35)
-        for net, xv in (("vss", x_vss + 0.5), ("vdd", x_vdd + 0.5)):
-            via1(xv, r[net])
-            via2(xv, r[net])
-        rails[y0] = r
-    box("met3", x_vss, 0, x_vss + 1.0, frame_t[3])
-    box("met3", x_vdd, y_row2, x_vdd + 1.0, y_row1 + H)
-    # ring frames to vss
-    for f in (frame_b, frame_t):
-        yc = (f[1] + f[3]) / 2
-        box("met3", x_vss, yc - 0.5, f[0] + 0.2, yc + 0.5)
-    r1 = rails[y_row1]
-    label("met1", "vss", x_vss + 1.2, r1["vss"] - 0.3, x_vss + 2.2, r1["vss"] + 0.3)
-    label("met1", "vdd", x_vss + 1.2, r1["vdd"] - 0.3, x_vss + 2.2, r1["vdd"] + 0.3)
-    for net in ["inp", "inn", "outp", "outn", "vcm", "vbn", "fb1", "g1", "fb2", "g2"] + CODES:
-        xa = min(channel_m.xs[net])
-        label("met2", net, xa - 0.15, channel_m.y[net] - 0.15, xa + 0.15, channel_m.y[net] + 0.15)
-    return (right + 2.0, frame_t[3])
+    return finish((channel_a, channel_m, channel_b), pins1, pins2, x_row, row_end, right,
+                  (y_row1, y_row2), (frame_t, frame_b))
 
 
 def square_pair(x, y0, nets, g, middle):
@@ -976,7 +992,7 @@ def build_biquad(name, top, bottom, row1, row2, inverters, split=None):
     under row 1. split: (nets, g) of node 2's split capacitors, drawn in row 2's band past its
     cells."""
     start(name)
-    x_vss, x_row = 0.0, 6.4
+    x_row = 6.4
     x_arr = x_row + 4.2                     # twelve collectors left of each array
     n1 = (top.top_a, top.top_b)
     n2 = (bottom.top_a, bottom.top_b)
@@ -996,15 +1012,7 @@ def build_biquad(name, top, bottom, row1, row2, inverters, split=None):
     channel_a = Channel(y_row1 + 21.2 + (len(slots_a) - 1) * TRACK, slots_a)
     y_top = channel_a.y[n1[0]] + 1.8
     ends_t, frame_t = mim_array(x_arr, y_top, [top], True)
-    for f in (frame_t, frame_b):
-        keepout(f[0] - 1.1, f[1] - 1.1, f[2] + 1.1, f[3] + 1.1)
-    spines = []
-    for ends, ch in ((ends_t, channel_a), (ends_b, channel_b)):
-        for net, items in ends.items():
-            for kind, x, y in items:
-                (ch.m1 if kind == "m1" else ch.m4)(x, y, net)
-                if kind == "m4":
-                    spines.append(x)
+    spines = land(ends_t, frame_t, channel_a, ends_b, frame_b, channel_b)
     right = max(frame_t[2], frame_b[2])
 
     pins1, x1 = switches(x_row + 1.0, y_row1, n1[0], n1[1], top.bits_a, top.bits_b, True, spines)
@@ -1046,36 +1054,8 @@ def build_biquad(name, top, bottom, row1, row2, inverters, split=None):
         right = max(right, row_end2)
     right = max(right, row_end)
 
-    for pins, ch in ((pins1, channel_a), (pins2, channel_b)):
-        for x, y, net, *far in pins:
-            (ch if far else channel_m).pin(x, y, net)
-    for ch in (channel_a, channel_m, channel_b):
-        ch.draw()
-    draw_bars()
-
-    # rows, supplies and ports
-    x_vdd = right + 1.0
-    rails = {}
-    for y0 in (y_row1, y_row2):
-        r = row(x_row, row_end, y0)
-        box("met1", x_vss, r["vss"] - 0.35, x_vdd + 1.0, r["vss"] + 0.35)
-        box("met1", x_vss, r["vdd"] - 0.35, x_vdd + 1.0, r["vdd"] + 0.35)
-        for net, xv in (("vss", x_vss + 0.5), ("vdd", x_vdd + 0.5)):
-            via1(xv, r[net])
-            via2(xv, r[net])
-        rails[y0] = r
-    box("met3", x_vss, 0, x_vss + 1.0, frame_t[3])
-    box("met3", x_vdd, y_row2, x_vdd + 1.0, y_row1 + H)
-    for f in (frame_b, frame_t):
-        yc = (f[1] + f[3]) / 2
-        box("met3", x_vss, yc - 0.5, f[0] + 0.2, yc + 0.5)
-    r1 = rails[y_row1]
-    label("met1", "vss", x_vss + 1.2, r1["vss"] - 0.3, x_vss + 2.2, r1["vss"] + 0.3)
-    label("met1", "vdd", x_vss + 1.2, r1["vdd"] - 0.3, x_vss + 2.2, r1["vdd"] + 0.3)
-    for net in ["inp", "inn", "outp", "outn", "vcm", "vbn", "fb1", "g1", "fb2", "g2"] + CODES:
-        xa = min(channel_m.xs[net])
-        label("met2", net, xa - 0.15, channel_m.y[net] - 0.15, xa + 0.15, channel_m.y[net] + 0.15)
-    return (right + 2.0, frame_t[3])
+    return finish((channel_a, channel_m, channel_b), pins1, pins2, x_row, row_end, right,
+                  (y_row1, y_row2), (frame_t, frame_b))
 
 
 def pins(inp, inn, outp, outn, g):

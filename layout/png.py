@@ -10,17 +10,23 @@ SHOWN = [
     (89, 44, 0xff9900), (71, 20, 0x996633),
 ]
 
-view = lay.LayoutView()
-view.load_layout(sys.argv[1])
-view.clear_layers()
-for layer, datatype, colour in SHOWN:
-    props = lay.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@1"
-    props.fill_color = colour
-    props.frame_color = colour
-    props.dither_pattern = 5
-    view.insert_layer(view.end_layers(), props)
-view.set_config("background-color", "#ffffff")
-view.max_hier()
-view.zoom_fit()
-view.save_image(sys.argv[2], 1000, 1000)
+
+def render(gds, out, width=1000, height=1000):
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.clear_layers()
+    for layer, datatype, colour in SHOWN:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = 5
+        view.insert_layer(view.end_layers(), props)
+    view.set_config("background-color", "#ffffff")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(out, width, height)
+
+
+if __name__ == "__main__":
+    render(sys.argv[1], sys.argv[2])

@@ -29,8 +29,8 @@ def notch(zero_frequency, q, wp=W100K):
     return {"numerator": [scale, 0.0, scale * wz**2], "denominator": [1.0, wp / q, wp**2], "fit_error_db": 0.0}
 
 
-# Every section resonates at 100 kHz, so its gain there is known by hand: bp1 1.5, bp2 3,
-# lp Q = 0.8, n1 (1/9)(9 - 1) = 8/9, n2 (1/4)(4 - 1) = 3/4.
+# Every section resonates at 100 kHz, so its gain there follows from its equations alone:
+# bp1 1.5, bp2 3, lp Q = 0.8, n1 (1/9)(9 - 1) = 8/9, n2 (1/4)(4 - 1) = 3/4.
 EXAMPLE = {
     "corner": {"name": "tt", "vdd": 1.8, "temp": 27.0},
     "preamp": {"response": pole(20.0, 10e6), "dc_gain": 20.0, "linear_range": 0.04, "noise": 9e-9},

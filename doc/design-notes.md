@@ -475,3 +475,67 @@ worst case was 1.55%, and among those that place the notch within 1% on the mean
 its spread between codes 2 and 16 stays 2.5-3.1%. Drawing N2 with bits 3 and 4 apart (track order 3,
 1, fixed, 0, 4, 2) narrowed the Cx bank's spread from 1.16 to 1.04 units only. It is left open: a
 flatter bank needs wider or shielded bit tracks in mim_array, which N1 shares.
+
+## Wide and input OTAs lost 8-10% of their Gm as fingers
+
+galtone_ota_wide and galtone_ota_in were single wide devices (pair W 1.65 and 5, loads W 21.4 and
+64, tails W 16 and 48). Written as the fingers the OTA function draws, at the same total widths
+(pair 2 x 0.825 and 4 x 1.25 a side, loads 4 and 12 x 5.35, tails 4 and 12 x 4), the ota bench at
+tt gave 12.3 uS for the wide OTA against 13.3 and 37.9 uS for the input OTA against 42.0, and the
+input OTA's current fell from 12.7 to 11.5 uA. The kit bins a narrow finger apart from one wide
+device: the tails now match the bias diode's W 4 fingers, so their 16/20 and 48/20 ratios hold
+exactly and the wide device's extra current is gone, and a narrow pair finger has less Gm per um.
+The pair fingers grew to 2 x 0.95 and 4 x 1.48 a side: 13.3 and 41.9 uS at tt (ota bench), the
+linear range 122 and 115 mV at slow against 137 and 130 before, since the tails no longer run high.
+The input OTA's 12.7 um Miller squares would reach the row's nwell (capm.10), so each side is two
+9 um squares (w=9 l=9 m=2, 324 fF against 334).
+
+## Biquad rows: stubs under a Miller square, vias on the tail rail
+
+The first biquad floorplan placed row 2's cells one after another. Row 2 holds two cells against
+row 1's four, so the code inverters' pins rose into the middle channel under the input OTA's C2
+square, which hangs below row 1 there, and the met3 claim check stopped the script. Row 2's cells
+now sit 1 um right of the row 1 cell they are listed under (the wide X12 under the wide XQ, CM2
+under CM1, the inverters under the middle of the input OTA, between its pins and its squares), as
+N1's two rows were. The drawn cells then failed DRC on via1 spacing (Magic and KLayout): with four
+or twelve tail fingers, the tail's second tail strip came 0.29 um from the pair's on the tail rail.
+The tail of the wider OTAs starts 0.29 um further left, where that strip meets the pair's. The input
+OTA's W 1.475 fingers put their contact columns off the 5 nm grid (licon.2, ct.1); W 1.48 is on it.
+
+## Biquads drawn with N1's fixed parts ran 8-11% low
+
+The first drawing of BP1, BP2 and the LP took each fixed part back to N1's 27 units a half, as if the
+wire loads had been extra. An ac run of each section alone at tt (driven from vcm, both loops closed,
+peak frequency and Q against the wire-loaded schematic) put the extracted BP1 8%, BP2 11% under
+their peak frequencies at code 16. As for N2, the wire loads stood for the drawn wiring, so the
+fixed parts stay near the wire-loaded counts, and cc_bank's odd column counts (fixed 19, 23, 27)
+step the peak by about 5%. cc_bank now also takes an even column count (fixed 21, 25, 29 ...), with
+A0 and the fixed part's odd unit in the two middle places of row 2: every bit's A and B halves and
+the fixed part still centre on the bank. The counts chosen, with the extracted peak frequency and Q
+against the wire-loaded schematic at codes 2, 16 and 29:
+
+| section | C1, C2 fixed | peak frequency | Q |
+|---|---|---|---|
+| BP1 | 23, 25 | +1.2%, -1.7%, -0.6% | -3% |
+| BP2 | 23, 21 | +2.3%, -0.6%, +1.2% | +1.7% |
+| LP | 23, 23 | 0%, -1.7%, -0.6% (90 degree point) | gain there +0.3, +0.16, +0.10 dB |
+
+BP1 at 23, 23 was +4.1%, +0.6% and +1.2% with its Q on target; the filter bench with it gave 3.00 dB
+of passband spread at slow, 70 C (below).
+
+## Passband at slow, 70 C at the limit with every section extracted
+
+With all five sections extracted and R3 at 35.0 um (codes 13, 6 and 26 at tt, slow and fast) the
+filter bench gave 3.00 dB of passband spread at slow, 70 C, against 2.43 dB with N1 alone extracted.
+At code 6 a step is about 3% of C, and the drawn banks sit 1.5-4% off their wire-loaded values at
+low codes (above), so the sections part from each other more at slow than at tt. BP1's C2 at 25
+units took it to 2.93 dB; R3 at 34.5 um (every filter Gm about 1.5% higher, slow's code at 6 but
+nearer 7) to 2.62 dB at 70 C and 2.44 at 0 C (filter bench, slow and fast, nominal models), with
+fast at code 26 and 1.80 dB.
+
+## MIM with every section drawn
+
+Counted on the extracted netlists, every dummy strip included, the IP holds 195.4 pF of MIM at tt
+(mim bench): 171.1 pF in the filter and 24.3 pF of coupling capacitors, against 183.9 pF with the
+four undrawn sections' schematics and wire loads. 4.6 pF are left for the tuning replica, whose bank
+of about 2.5 pF and its ring fit.
