@@ -12,23 +12,27 @@ END = "<!-- characteristics: end -->"
 
 # what each bench simulates
 SOURCES = {
-    "chain": "transistors, N1 extracted",
-    "sens": "transistors, N1 extracted",
-    "blocker": "transistors, N1 extracted",
-    "blocker_hf": "transistors, N1 extracted",
-    "filter": "transistors, N1 extracted",
-    "noise": "transistors, N1 extracted",
-    "gainstep": "transistors, N1 extracted, galtone_ctrl in Icarus",
-    "mim": "netlist, N1 extracted",
+    "chain": "transistors, filter sections extracted",
+    "sens": "transistors, filter sections extracted",
+    "blocker": "transistors, filter sections extracted",
+    "blocker_hf": "transistors, filter sections extracted",
+    "filter": "transistors, filter sections extracted",
+    "noise": "transistors, filter sections extracted",
+    "gainstep": "transistors, filter sections extracted, galtone_ctrl in Icarus",
+    "mim": "netlist, filter sections extracted",
     "hyst": "schematic",
     "preamp": "schematic",
-    "cmfb": "schematic",
+    "cmfb": "transistors; N2, the LP and N1 extracted",
     "ota": "schematic",
     "startup": "schematic",
-    "model": "model against transistors, N1 extracted",
+    "model": "model against transistors, filter sections extracted",
     "logic": "RTL in Icarus",
     "flow": "routed layout (OpenROAD)",
     "notchloop": "extracted layout",
+    "notch2loop": "extracted layout",
+    "bp1loop": "extracted layout",
+    "bp2loop": "extracted layout",
+    "lploop": "extracted layout",
 }
 
 # benches that run once, with no transistor corner

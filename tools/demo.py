@@ -34,7 +34,7 @@ def main():
     axes[2].plot(time[shown], wave["v(out)"][shown])
     axes[2].set_ylabel("out (V)")
     axes[2].set_xlabel("time (us)")
-    figure.suptitle("chain bench at tt, N1 extracted, other blocks schematic\n"
+    figure.suptitle("chain bench at tt, filter sections extracted, other blocks schematic\n"
                     "1 mV at 100 kHz, gain 10, hyst 01, cap 10000", fontsize=9)
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
