@@ -15,7 +15,7 @@ venv: .venv/.installed
 gmid: venv
 	$(PYTHON) tools/gmid.py
 
-# the chain bench simulates N1 from its layout, so the demo builds it first
+# the chain bench simulates the filter sections from their layouts, so the demo builds them first
 demo: venv layout
 	$(PYTHON) tools/demo.py
 

@@ -5,12 +5,13 @@ The plan was reviewed before design work against the requirements and the plan a
 cases were worked through it by reading and arithmetic, with no simulation. A second round took the
 revised plan after the first whole channel, and a fourth round the bank widening and N1's redraw,
 by reading and by rerunning the filter bench. The third round's findings concern the tuning loop
-and the sections not drawn yet, and are listed once that work is built. Each finding that held is
+and the sections not drawn before; R3-3 is listed now that every section is drawn, and the others
+once the tuning loop is built. Each finding that held is
 listed with its fix and the test or run that covers it. Figures are from the benches of
 ``signoff/galtone.toml`` and ``signoff/notch.toml`` in CI's run of commit 8312d36 at the three
 corners (tt; slow: ss, 1.62 V, 0 C, res and cap high; fast: ff, 1.98 V, 70 C, res and cap low),
 with N1 extracted from its layout and every other block as its schematic, unless a row names
-another run.
+another run (commit 11c614b: all five sections extracted).
 
 .. list-table::
    :header-rows: 1
@@ -116,8 +117,8 @@ another run.
      - A bank of 0.64 + 0.024 code of nominal (C from 0.64 to 1.38), and the filter's Gm set
        by R3 so that the codes centre on the extracted filter (R4-1).
      - filter, sens and blocker benches: codes 6 to 26, trim_end_code 0 at every corner; the
-       crossings give 5 to 28, and their mismatch samples 6 to 29, inside the 2 to 29 that the
-       bank keeps clear of its ends (``doc/crossings.md``). Met.
+       crossings give 5 to 27, and their mismatch samples 6 to 28, inside the 2 to 29 that the
+       bank keeps clear of its ends (``doc/crossings.md``, all five sections extracted). Met.
    * - RV3
      - The blocker's worst phase is taken where the crossings are not decided.
      - high
@@ -139,23 +140,35 @@ another run.
        current density sets Gm against 35 kOhm.
      - ota bench: Gm within +0.6/-1.4% from 0 to 70 C at tt; row fbias_startup (0.02% at worst),
        met.
+   * - R3-3
+     - A ring of full-size dummy units around each of the four new sections' banks, with the wider
+       bank, would put the MIM at 226-256 pF.
+     - high
+     - Each section's banks share one array and one ring of 1 um strips, each grid holds no spare
+       place, the fixed parts are counted on the extracted cells, and the LP and N1 are not scaled
+       up.
+     - Row mim_total with all five sections extracted, every strip counted: 196.1 pF against
+       200 pF, met (CI, commit 11c614b).
    * - R4-1
      - The trim codes were centred on the schematic, where N1 sits 11% under its drawn value, so
        the extracted filter trimmed slow to code 2 and missed passband at 70 C.
      - high
      - R3 from 40.4 to 34.0 um, centring the codes on the filter that signoff simulates, N1
-       extracted.
-     - Filter bench (CI): codes 14, 6 and 26 at tt, slow and fast, 13-15 on the five tt samples;
-       rows passband and passband_mismatch met (2.48 dB and 2.58 dB at worst). ``make crossings``: 5-28, its
-       mismatch samples 6-29 (``doc/crossings.md``). Model bench at slow: 0.091 dB, met.
+       extracted; 34.5 um once all five sections are drawn.
+     - Filter bench (CI, commit 11c614b, every section extracted): codes 14, 6 and 26 at tt, slow
+       and fast, 13-15 on the five tt samples; rows passband and passband_mismatch met (2.62 dB and
+       2.57 dB at worst). ``make crossings``: 5-27, its mismatch samples 6-28
+       (``doc/crossings.md``). Model bench at slow: 0.104 dB, met.
    * - R4-2
      - The undrawn sections had no wiring on their banks, so drawing each would move the codes
        again.
      - high
      - Each undrawn bank carries wire loads scaled from N1's extraction, its fixed part reduced to
        match; the loads go when the section is drawn.
-     - Filter bench at tt: code 9 without the loads, 8 with them (R3 at 40.4 um). That a drawn
-       section moves the codes by one at most is checked as each section is drawn; none is yet.
+     - Filter bench at tt: code 9 without the loads, 8 with them (R3 at 40.4 um). With all five
+       sections drawn and extracted, their wire loads gone: codes 13, 6 and 26 at tt, slow and
+       fast at R3 35.0 um (filter bench, 2026-12-23) against 13, 5 and 25 at 35.0 um with N1 alone
+       drawn, so one code at most; CI at 34.5 um: 14, 6 and 26, tt samples 13-15 (commit 11c614b).
    * - R4-3
      - Rows met before N1's redraw were listed as pending, so CI was green on a regression.
      - high
@@ -175,7 +188,9 @@ another run.
      - medium
      - Two floorplans (notch, biquad), each a build function taking a bank table and an OTA list;
        the array function already takes a bank table (N1's shared arrays).
-     - Covered by ``make layout`` writing all five cells, which is not done yet.
+     - ``make layout`` writes all five cells from ``build_notch`` (N1, N2) and ``build_biquad``
+       (BP1, BP2, LP), which share the array, row, OTA and CMFB functions; N1's shapes stayed the
+       same polygon by polygon. The five configurations end SIGNOFF PASS in CI (commit 11c614b).
    * - R4-6
      - Capacitor groups written with m= share one mismatch draw.
      - medium
@@ -195,18 +210,22 @@ another run.
      - medium
      - Each estimate is scaled by the bank's unit side: 0.65 um / side across, 0.31 um / side to
        vss a side, of the bank at code 16.
-     - The wire loads in each section cell; checked against each section's extraction when drawn.
+     - The wire loads in each section cell; against the extraction the drawn banks came out 1-2
+       units a half lighter at codes 2 and 29 and heavier at mid codes (N2, BP1, BP2, LP, design
+       notes), so each fixed part was recounted on its extracted cell.
    * - R4-9
      - Shrinking the units to place a bank for extraction narrows its range.
      - medium
      - Fixed units removed, never the unit shrunk: 24 to 17 fixed units a half.
-     - The crossing run trims from 5 to 28 with every pairing of res and cap, 6-29 with mismatch.
+     - The crossing run trims from 5 to 27 with every pairing of res and cap, 6-28 with mismatch,
+       all five sections extracted (``doc/crossings.md``, 2026-12-23).
    * - R4-10
      - The MIM budget left out the spare places inside each grid.
      - medium
      - N1's grids hold their units and no spare place; the budget note counts every dummy.
-     - Row mim_total (183.9 pF); the budget left for the four undrawn sections' rings and the
-       tuning replica is in the design notes ("MIM over its row with N1 on the wider bank").
+     - Row mim_total with every section drawn and every dummy strip counted: 196.1 pF (CI, commit
+       11c614b); 3.9 pF left for the tuning replica (design notes, "MIM with every section
+       drawn").
    * - R4-11
      - Grouped MOSFETs share one mismatch draw as grouped MIMs do.
      - medium

@@ -11,7 +11,7 @@ interferer (30 dB stronger) at 300 kHz.
           gain[1:0]                cap[4:0]                                   hyst[1:0]
  inp ─┐  ┌────────┐      ┌───────────────────────────────────────┐      ┌──────────┐   ┌───────────┐
  2k   ├──┤ preamp ├─C||R─┤ BP1 → BP2(gain) → LP → N1 → N2        ├─C||R─┤ limiter  ├───┤ hysteresis├── out
- inn ─┘  └────────┘      │ composite gm-C filter, N1 drawn       │      │ 4 stages │   │ comp+buf  │
+ inn ─┘  └────────┘      │ composite gm-C filter, all five drawn │      │ 4 stages │   │ comp+buf  │
                          └───────────────────────────────────────┘      └──────────┘   └───────────┘
  iref ── bias: mirrors from the bench's reference current to every block; in the filter, a
          constant-gm cell started from iref sets every OTA's Gm against a res_high_po resistor
@@ -25,19 +25,22 @@ interferer (30 dB stronger) at 300 kHz.
 The system model (`model/`) is built from block runs at each corner and checked against the
 transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
-![Whole channel at tt: chain bench, N1 extracted](doc/chain_tt.png)
+![Whole channel at tt: chain bench, filter sections extracted](doc/chain_tt.png)
 
 ## Results
 
 `signoff run signoff/galtone.toml` ends SIGNOFF PASS, with every row met and the three planted
 faults of its configuration caught. Every figure below is from that run, made by `.ci/run` on a clean
-clone of commit 8312d36 (2026-12-22); the commits after it change only documents and plots. The
-corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V,
-70 C, low res and cap). The filter's first notch section, N1, is simulated from its extracted layout
-in every bench that holds the filter. Every other block is its schematic, with junction areas and
-estimated wire loads, and the four undrawn filter sections carry wire loads on their banks scaled
-from N1's extraction. The worst value over the corners is shown. The datasheet (`doc/datasheet.md`)
-gives the same rows with the conditions, the source of each figure and the run that made it.
+clone of commit 11c614b (2026-12-23). The commits after it change documents and plots, name the
+extracted sections in the datasheet's sources and the demo's title, and share two pieces of
+layout/filter.py between its floorplans, with every drawn shape the same (polygon by polygon in all
+five cells); `.ci/run` was green again on the last of them. The corners are tt (tt, 1.8 V, 27 C),
+slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V, 70 C, low res and cap). All five
+filter sections (BP1, BP2, the LP, N1 and N2) are simulated from their extracted layouts in every
+bench that holds the filter; the wires between sections are estimated loads in `galtone_filter`, and
+every other block is its schematic, with junction areas and estimated wire loads. The worst value
+over the corners is shown. The datasheet (`doc/datasheet.md`) gives the same rows with the
+conditions, the source of each figure and the run that made it.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -45,21 +48,21 @@ gives the same rows with the conditions, the source of each figure and the run t
 | function: the same at every corner | 0 | 0 | all | met |
 | sensitivity: 119 uV, gain 11, hyst 00, after trim | 0 | 0 | all | met |
 | blocker: plus 3.77 mV at 300 kHz, worst phase | 0 | 0 | all | met |
-| ota_linear: OTA peak input over linear range | 1.0 | 0.60 | slow | met |
-| rejection, 300 kHz-3 MHz after trim (0, 27, 70 C) | 40 dB | 77.4 dB | slow, 0 C | met (stretch 46 dB met) |
-| passband spread, 60-140 kHz, code trimmed at 27 C and held (0, 27, 70 C) | 3 dB | 2.48 dB | slow, 0 C | met |
-| noise, input-referred at 100 kHz | 20 nV/rtHz | 13.1 (27 C), 15.1 (70 C) | tt | met |
+| ota_linear: OTA peak input over linear range | 1.0 | 0.69 | slow | met |
+| rejection, 300 kHz-3 MHz after trim (0, 27, 70 C) | 40 dB | 77.2 dB | fast, 0 C | met (stretch 46 dB met) |
+| passband spread, 60-140 kHz, code trimmed at 27 C and held (0, 27, 70 C) | 3 dB | 2.62 dB | slow, 70 C | met |
+| noise, input-referred at 100 kHz | 20 nV/rtHz | 13.0 (27 C), 14.9 (70 C) | tt | met |
 | hysteresis width, 45 / 75 / 100 mV settings, 20 mismatch samples | 72-108 / 120-180 / 160-240 mV | 82.0-100.1 / 136.0-167.0 / 181.2-224.1 | all | met |
-| supply current with iref | 440 uA | 265.5 uA | tt | met |
-| cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind, a notch's node 1 and the LP's output | 45 deg | 50.1 deg | fast | met |
-| model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.091 dB | slow | met |
+| supply current with iref | 440 uA | 258.6 uA | tt | met |
+| cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind, a notch's node 1 and the LP's output | 45 deg | 49.9 deg | fast | met |
+| model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.104 dB | slow | met |
 | logic_bench: RTL bench, mismatches against its reference model | 0 | 0 of 8,014 cycles | Icarus, no corner | met |
 | logic_reset: output bits unknown after reset | 0 | 0 of 204 bits | Icarus, no corner | met |
 | flow_routed: violations left after detailed routing (stock OpenROAD flow) | 0 | 0 | one flow run | met |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | 0.402 / 0.195 ns | slow / fast Liberty | met |
 
 The trim codes at 27 C are 14 at tt, 6 at slow and 26 at fast, and the five tt mismatch samples trim
-to 13-15. The model row gives 0.006 dB at tt, 0.091 dB at slow and 0.040 dB at fast. The logic rows
+to 13-15, as with N1 alone drawn. The model row gives 0.012 dB at tt and 0.104 dB at slow. The logic rows
 come from the RTL in Icarus, and the flow rows from the routed block with extracted parasitics.
 
 The project's own rows, all met:
@@ -69,71 +72,95 @@ The project's own rows, all met:
 | gain_step: gain code 01 to 11 mid-run, written through galtone_ctrl, edge errors after 100 us | 0 | 0 | tt |
 | blocker_hf: interferer at the loudest odd harmonic from 1 to 3 MHz (1.1 MHz) | 0 | 0 | all |
 | preamp_cm: preamp output common mode over the gain codes | 50 mV | under 0.01 mV | all |
-| mim_total: the IP's MIM, N1's dummy strips included | 200 pF | 183.9 pF | tt |
+| mim_total: the IP's MIM, every section's dummy strips included | 200 pF | 196.1 pF | tt |
 | fbias_startup: filter bias current after 10 us and 1 ms supply ramps | 5% | 0.020% | slow |
-| ota_headroom, ota_headroom_hf: OTA peak input over its linear range | 0.77 | 0.60 | slow |
-| rejection_mismatch, passband_mismatch: 5 mismatch samples, 27 and 70 C | 40 dB, 3 dB | 77.9 dB, 2.58 dB | tt |
-| blocker_mismatch, ota_linear_mismatch: 3 mismatch samples | 0, 0.77 | 0, 0.53 | tt |
+| ota_headroom, ota_headroom_hf: OTA peak input over its linear range | 0.77 | 0.69 | slow |
+| rejection_mismatch, passband_mismatch: 5 mismatch samples, 27 and 70 C | 40 dB, 3 dB | 78.3 dB, 2.57 dB | tt |
+| blocker_mismatch, ota_linear_mismatch: 3 mismatch samples | 0, 0.77 | 0, 0.54 | tt |
 
-`signoff run signoff/notch.toml` signs off the drawn N1 alone: zero DRC errors in Magic and KLayout,
-an LVS match, and notch_cmfb_pm (45 deg) at 63.5 deg at tt, 67.1 at slow and 60.7 at fast on the
-extracted cell; it ends SIGNOFF PASS in the same CI run. The configurations of the four undrawn
-sections (`bp1`, `bp2`, `lp`, `notch2`) end SIGNOFF OPEN, their items listed in `signoff/pending`.
-The crossing run (`make crossings`, `doc/crossings.md`) trims from 5 to 28 with the nominal models
-and from 6 to 29 on its mismatch samples, inside the bank's 2 to 29.
+Each drawn section is signed off alone in its own configuration (`signoff/notch.toml` for N1,
+`bp1.toml`, `bp2.toml`, `lp.toml`, `notch2.toml`): zero DRC errors in Magic and KLayout, an LVS
+match, and its row NAME_cmfb_pm (45 deg, the lower margin of its two CMFB loops on the extracted
+cell) met at every corner; each ends SIGNOFF PASS in the same CI run (figures under "Drawn filter").
+`signoff/pending` holds one row, the 'tool:' row of the kit's rule capm.10, which the project's
+own KLayout check stands in for. The crossing run (`make crossings`,
+`doc/crossings.md`) trims from 5 to 27 with the nominal models and from 6 to 28 on its mismatch
+samples, inside the bank's 2 to 29, with every row that its benches feed met.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 8312d36, with an empty HOME, took 22 min 47 s on this machine's
-8 cores and 127.8 CPU-minutes (7,521 s user and 150 s system, `/usr/bin/time`), within the
-150 CPU-minutes that let a 2-core machine finish inside CI's 120 minutes. The benches that take the
-most run time, summed over their corners and samples and read from their run folders:
+`.ci/run` on a clean clone of commit 11c614b, with an empty HOME, took 34 min 55 s on this machine's
+8 cores and 187.9 CPU-minutes (11,013 s user and 259 s system, `/usr/bin/time`), with all five
+sections extracted. That is over both budgets: 20 minutes on 8 cores, and the 150 CPU-minutes that
+let a 2-core machine finish inside CI's 120 minutes (with N1 alone extracted it took 22 min 47 s and
+127.8 CPU-minutes). It stays open (design notes, "CI time with every section extracted"). The
+benches that take the most run time, summed over their corners and samples and read from their run
+folders:
 
 | bench | runs | run time | longest run |
 |---|---|---|---|
-| filter | 19 | 31.6 min | 2.2 min |
-| blocker | 6 | 27.8 min | 5.1 min (fast) |
-| blocker_hf | 3 | 16.7 min | 5.8 min (tt) |
-| sens | 3 | 14.1 min | 4.9 min (fast) |
-| chain | 3 | 9.7 min | 3.3 min (tt) |
+| blocker | 6 | 42.4 min | 8.9 min (tt) |
+| filter | 19 | 38.9 min | 2.4 min (slow, 27 C) |
+| sens | 3 | 26.3 min | 9.7 min (fast) |
+| blocker_hf | 3 | 23.5 min | 8.1 min (fast) |
+| chain | 3 | 19.2 min | 6.7 min (fast) |
+| gainstep | 1 | 7.7 min | 7.7 min (tt) |
 
-The transient decks run with `.option klu`. On the limiter, startup, hyst and chain benches at tt
-it took their run time from 217 to 173 s; every printed figure stayed the same but for the last digit
-of the chain's supply current (246.70 against 246.69 uA).
+The trim search now sets each code by `alter` of the code sources with no reset, and skips the
+Newton attempt that every code's operating point failed before gmin stepping (`option noopiter`):
+on the 31 searches of the previous CI run every gain printed was the same, and a search took about
+35 s against 61 s at tt on the filter bench. The transient decks run with `.option klu`.
 
 ![Filter response at tt](doc/filter_tt.png)
 
-The plots come from CI's run of commit 8312d36: the filter bench at tt with the code held from 27 C
-(made by `tools/plot_filter.py` from the bench's run folders at 0, 27 and 70 C) and the chain bench
-at tt (made by `make demo`, `tools/demo.py`), with N1 extracted and the other blocks as schematics.
+The plots come from CI's runs: the filter bench at tt with the code held from 27 C (commit 11c614b,
+made by `tools/plot_filter.py` from the bench's run folders at 0, 27 and 70 C) and the chain bench
+at tt (commit f525d83, made by `make demo`, `tools/demo.py`), with all five filter sections
+extracted and the other blocks as schematics.
 
-## Drawn notch section
+## Drawn filter
 
-`galtone_notch1` (the filter's first notch, N1, with its four unit-MIM banks) is drawn by
-`layout/filter.py` (gdstk, `make layout`) into `build/layout/galtone_notch1.gds`, 251.8 x 193.6 um
-(48,734 um2). `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS and
-Magic's capacitance extraction, and its row, notch_cmfb_pm (45 deg on the extracted cell, each CMFB
-loop opened at its pins by the notchloop bench), is met: node 1's loop gives 63.5 deg at tt, 67.1 at slow and 60.7 at fast, node 2's 76.7-80.1
-(CI's sign-off run of commit 8312d36).
+`layout/filter.py` (gdstk, `make layout`) draws the filter's five sections into
+`build/layout/CELL.gds` from two floorplans: a notch floorplan (four banks in two arrays around two
+device rows, node 1's compensation capacitors right of the Cx array) for N1 and N2, and a biquad
+floorplan (C1's bank above the rows, C2's below) for BP1, BP2 and the LP. Each takes its section's
+bank table and its list of OTAs and CMFB cells with their pin maps; one OTA function draws
+`galtone_ota`, `galtone_ota_wide` and `galtone_ota_in` from their finger plans, and their schematics
+are written as those fingers. Sizes, and the row of each section's own configuration in CI's run of
+commit 11c614b (the lower margin of its two CMFB loops, extracted, at tt, slow and fast):
+
+| cell | section | size | area | NAME_cmfb_pm (45 deg) |
+|---|---|---|---|---|
+| galtone_bp1 | BP1 | 404.5 x 176.0 um | 71,213 um2 | 66.3, 70.2, 61.9 deg |
+| galtone_bp2 | BP2 | 344.0 x 141.0 um | 48,514 um2 | 69.4, 72.7, 65.6 deg |
+| galtone_lp | LP | 299.2 x 147.2 um | 44,050 um2 | 61.7, 65.0, 59.2 deg |
+| galtone_notch1 | N1 | 251.8 x 193.6 um | 48,734 um2 | 64.3, 67.8, 61.7 deg |
+| galtone_notch2 | N2 | 290.4 x 191.7 um | 55,716 um2 | 79.3, 81.0, 77.5 deg |
+
+The five take 0.27 mm2. Each configuration passes Magic's and KLayout's DRC, netgen LVS and Magic's
+capacitance extraction, and `layout/capm10.py` finds no capm.10 item in any of them (`make test`).
+
+![The five sections in signal order, BP1 to N2](doc/filter_layout.png)
 
 ![galtone_notch1: the two Cx banks in one array above with node 1's compensation capacitors at its right, C1 and C2 in one array below, the OTA and CMFB rows between](doc/notch1_layout.png)
 
-The banks on each side of the device rows share one array and one ring: the two Cx banks above
-(8 x 29 units of 5.23 um), C1 (4 x 29 of 5.91 um) and C2 (4 x 29 of 4.88 um) below, with a 1 um
-strip between the two unit sizes. Each bank fills its 4 x 29 grid with no spare place. Its two
-antiparallel halves alternate by row, and every bit and the fixed part (27 units a half) are placed
-by 180-degree symmetry about the bank's centre. The ring is ten 1 um strips at the unit gap, shorted
-and tied to vss, so that every edge unit has a like neighbour for 2.95 pF of MIM. The order of the
-met2 tracks under each row (bits 2, 1, the fixed part, 0, 4, 3) keeps the coupling between a bank's
-nodes that the older 10 x 13 grids had, so the extracted notch and pole sit within 0.32% of that
-cell's at codes 2, 16 and 29. Each OTA's input pair and load pair are ABBA, and both CMFB cells are
-drawn alike, in the same orientation. Each OTA's common-mode Miller capacitors (XC1 and XC2,
-9 x 9 um) clear the wells, taps, rails and devices under them, as the kit's rule capm.10 asks: XC1
-sits beside the input pair, between the vss rail and the n-well, and XC2 in the middle channel,
-under XC1 for the upper row's OTAs and left of it, over the channel's met2 tracks, for the lower
-row's. Node 1's compensation capacitors XCC1 (outp) and XCC2 (outn), 18 x 18 um each, are stacked
-on one g1 bottom plate right of the Cx array. The picture is made by `make layout-png` (KLayout's
-Python module).
+Every bank is one common-centroid array of unit MIMs in four rows with no spare place. Its two
+antiparallel halves alternate by row, and every bit and the fixed part are placed by 180-degree
+symmetry about the bank's centre; an odd column count puts A0 and the fixed part's odd unit in the
+middle column, an even one in the two middle places of the second A row. The banks on one side of a
+section's rows share one array and one ring of 1 um dummy strips at the unit gap, shorted and tied
+to vss. The fixed parts are counted against the extracted cell (23 to 27 units a half; design
+notes): the extracted BP1, BP2, LP and N2 put their peaks (and N2 its notch) within 2.3% of the
+wire-loaded schematics the filter was fitted with, at codes 2, 16 and 29. The order of the met2
+tracks under each row (bits 2, 1, the fixed part, 0, 4, 3) keeps the coupling between a bank's nodes
+low. Each OTA's input pair and load pair are ABBA (ABBA ABBA in `galtone_ota_in`), and every CMFB
+cell is drawn alike, in the same orientation. Each OTA's common-mode Miller capacitors clear the
+wells, taps, rails and devices under them, as the kit's rule capm.10 asks: XC1 beside the input
+pair, between the vss rail and the n-well, and XC2 in the middle channel. The second row's cells sit
+1 um right of the first row's cell they are listed under, so that no two stubs share a column and no
+pin rises under a Miller square. N1's and N2's compensation capacitors (18 and 34 um squares) are
+stacked on one g1 plate right of the Cx array; the LP's (12 um) sit side by side past its second
+row. The pictures are made by `make layout-png` (KLayout's Python module).
 
 ## Routed control registers
 
@@ -289,7 +316,7 @@ edge_errors = 0 of 19 periods.
 | preamp | circuits/galtone_preamp.spice | LVT NMOS pair (W 400 / L 1, 44 uA a side), 26 kOhm res_high_po loads with PMOS bleed, gain by switched source degeneration | 90 uA |
 | coupling | circuits/galtone_couple.spice | series MIM and 5 MOhm to the next stage's bias: 4.4 pF (7.2 kHz) into the filter, 2.0 pF (16 kHz) in the limiter | 0 |
 | filter bias | circuits/galtone_fbias.spice | constant-gm cell started from iref: Gm of the OTA pair set against 35 kOhm of res_high_po, so f0 holds against temperature | 17 uA with its 5 uA reference |
-| filter | circuits/galtone_filter.spice and its sections | 20 OTAs, one CMFB loop on each of 10 integrating nodes, 5-bit MIM banks; N1 drawn (galtone_notch1) | 81 uA |
+| filter | circuits/galtone_filter.spice and its sections | 20 OTAs, one CMFB loop on each of 10 integrating nodes, 5-bit MIM banks; all five sections drawn (layout/filter.py) | about 74 uA (81 before the OTAs were written as fingers; the supply row fell by 6.9 uA) |
 | OTA | circuits/galtone_ota.spice, galtone_ota_wide.spice, galtone_ota_in.spice | NMOS pair with PMOS loads on the CMFB line: W/L 0.5 at 1.9 uA; W/L 0.21 at 3.9 uA with 2.7 times the linear range; W/L 0.625 at 12.7 uA at BP1's and BP2's inputs | 1.9, 3.9, 12.7 uA |
 | limiter | circuits/galtone_limiter.spice, galtone_limstage.spice | four AC-coupled resistively loaded NMOS pairs | 41 uA |
 | comparator | circuits/galtone_comp.spice | resistor-ratio window (R2/R1 = 40, 24, 18), two stages, inverter buffer | 10-15 uA |
@@ -313,7 +340,7 @@ Implementation) and "LIMITER".
 | galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
 | model/ | the system model: block runs, section fits, chain equations, time-domain receiver, FSK discriminator, the model bench and the long records |
 | tools/ | gm/ID extraction, filter placement and capacitor fit, the demo, the datasheet's plots and table |
-| layout/ | the gdstk script of the drawn notch section and its picture script |
+| layout/ | the gdstk script of the five drawn filter sections, the capm.10 check and the picture scripts |
 | flow/ | the OpenROAD flow script of galtone_ctrl, its configuration and SDC, and the timing session of the flow bench |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |

@@ -12,7 +12,7 @@ register block that is synthesised and routed by the kit's stock OpenROAD flow.
           gain[1:0]                cap[4:0]                                   hyst[1:0]
  inp ─┐  ┌────────┐      ┌───────────────────────────────────────┐      ┌──────────┐   ┌───────────┐
  2k   ├──┤ preamp ├─C||R─┤ BP1 → BP2(gain) → LP → N1 → N2        ├─C||R─┤ limiter  ├───┤ hysteresis├── out
- inn ─┘  └────────┘      │ composite gm-C filter, N1 drawn       │      │ 4 stages │   │ comp+buf  │
+ inn ─┘  └────────┘      │ composite gm-C filter, all five drawn │      │ 4 stages │   │ comp+buf  │
                          └───────────────────────────────────────┘      └──────────┘   └───────────┘
  iref ── bias: mirrors to every block; a constant-gm cell sets the filter's Gm against res_high_po
           ▲ gain, hyst, cap
@@ -80,47 +80,51 @@ crossings record (doc/crossings.md).
 
 Every row of the specification, with the project's own rows below them. The worst figure is taken
 over every corner, temperature and mismatch sample that the row runs at. The source column says what
-was simulated: N1, the filter's first notch section, is its extracted layout in every bench that
-holds the filter, and the other analog blocks are schematics with junction areas and estimated wire
-loads. The other four filter sections carry wire loads on their banks scaled from N1's extraction.
+was simulated: the five filter sections (BP1, BP2, the LP, N1 and N2) are their extracted layouts
+in every bench that holds the filter, with estimated loads on the wires between them, and the other
+analog blocks are schematics with junction areas and estimated wire loads.
 
 <!-- characteristics: begin -->
 | row | condition | limit | worst | where | source |
 |---|---|---|---|---|---|
-| function_typical | whole IP from a supply ramp, 1 mV peak tone at 100 kHz, gain code 2, hysteresis +-75 mV, mid cap code: cycles without exactly one full-swing edge pair | at most 0 cycles | 0 | tt | transistors, N1 extracted |
-| function | the function_typical run at every corner | at most 0 cycles | 0 | every run | transistors, N1 extracted |
-| sensitivity | 119 uV peak tone, maximum gain, +-45 mV hysteresis, after cap-code trim: missed or extra edges | at most 0 cycles | 0 | every run | transistors, N1 extracted |
-| blocker | the sensitivity tone plus a 3.77 mV peak interferer at 300 kHz, same settings and trim: missed or extra edges | at most 0 cycles | 0 | every run | transistors, N1 extracted |
-| ota_linear | invariant: largest peak differential input of any filter OTA during the blocker run, over that OTA's linear range | at most 1 | 0.602 | slow | transistors, N1 extracted |
-| rejection | filter gain at 100 kHz over the largest gain from 300 kHz to 3 MHz, after trim | at least 40 dB | 77.39 | slow temp=0 | transistors, N1 extracted |
-| rejection_stretch | stretch: 46 dB rejection | at least 46 dB (stretch) | 77.39 | slow temp=0 | transistors, N1 extracted |
-| passband | largest minus smallest filter gain from 60 to 140 kHz, after trim | at most 3 dB | 2.48 | slow temp=0 | transistors, N1 extracted |
-| noise | input-referred noise at 100 kHz with the 2 kOhm source, maximum gain, from .noise | at most 20 nV/rtHz | 15.07 | tt temp=70 | transistors, N1 extracted |
+| function_typical | whole IP from a supply ramp, 1 mV peak tone at 100 kHz, gain code 2, hysteresis +-75 mV, mid cap code: cycles without exactly one full-swing edge pair | at most 0 cycles | 0 | tt | transistors, filter sections extracted |
+| function | the function_typical run at every corner | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
+| sensitivity | 119 uV peak tone, maximum gain, +-45 mV hysteresis, after cap-code trim: missed or extra edges | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
+| blocker | the sensitivity tone plus a 3.77 mV peak interferer at 300 kHz, same settings and trim: missed or extra edges | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
+| ota_linear | invariant: largest peak differential input of any filter OTA during the blocker run, over that OTA's linear range | at most 1 | 0.686 | slow | transistors, filter sections extracted |
+| rejection | filter gain at 100 kHz over the largest gain from 300 kHz to 3 MHz, after trim | at least 40 dB | 77.21 | fast temp=0 | transistors, filter sections extracted |
+| rejection_stretch | stretch: 46 dB rejection | at least 46 dB (stretch) | 77.21 | fast temp=0 | transistors, filter sections extracted |
+| passband | largest minus smallest filter gain from 60 to 140 kHz, after trim | at most 3 dB | 2.62 | slow temp=70 | transistors, filter sections extracted |
+| noise | input-referred noise at 100 kHz with the 2 kOhm source, maximum gain, from .noise | at most 20 nV/rtHz | 14.91 | tt temp=70 | transistors, filter sections extracted |
 | hyst45 | hysteresis window width, +-45 mV setting (90 mV nominal), untrimmed, mismatch included | 72 to 108 mV | 81.95 to 100.1 | all | schematic |
 | hyst75 | hysteresis window width, +-75 mV setting (150 mV nominal), untrimmed, mismatch included | 120 to 180 mV | 136 to 167 | all | schematic |
 | hyst100 | hysteresis window width, +-100 mV setting (200 mV nominal), untrimmed, mismatch included | 160 to 240 mV | 181.2 to 224.1 | all | schematic |
-| supply | average supply current of the whole IP, reference current included, over the last 50 us of the chain run | at most 440 uA | 265.5 | tt | transistors, N1 extracted |
-| model | system model against transistors: 100 kHz small-signal gain from input to filter output, absolute difference | at most 1 dB | 0.09093 | slow | model against transistors, N1 extracted |
-| cmfb_pm | lowest phase margin of every common-mode feedback loop, each with its lightest and heaviest load in the IP | at least 45 deg | 50.09 | fast | schematic |
+| supply | average supply current of the whole IP, reference current included, over the last 50 us of the chain run | at most 440 uA | 258.6 | tt | transistors, filter sections extracted |
+| model | system model against transistors: 100 kHz small-signal gain from input to filter output, absolute difference | at most 1 dB | 0.1036 | slow | model against transistors, filter sections extracted |
+| cmfb_pm | lowest phase margin of every common-mode feedback loop, each with its lightest and heaviest load in the IP | at least 45 deg | 49.94 | fast | transistors; N2, the LP and N1 extracted |
 | logic_bench | self-checking RTL bench in Icarus: mismatches against the reference model | at most 0 | 0 | one run, no corner | RTL in Icarus |
 | logic_reset | reset test in Icarus: output bits that are X or Z after reset | at most 0 | 0 | one run, no corner | RTL in Icarus |
 | flow_routed | stock OpenROAD flow on sky130hd: violations left after detailed routing | at most 0 | 0 | one run, slow and fast Liberty | routed layout (OpenROAD) |
 | flow_slack_slow | worst setup or hold slack at the slow Liberty corner with a 5% derate | at least 0 ns | 0.402 | one run, slow and fast Liberty | routed layout (OpenROAD) |
 | flow_slack_fast | worst setup or hold slack at the fast Liberty corner with a 5% derate | at least 0 ns | 0.195 | one run, slow and fast Liberty | routed layout (OpenROAD) |
-| gain_step | gain code 01 to 11 at 150 us, written through galtone_ctrl in d_cosim, 1 mV tone: missed or extra edges from 250 to 450 us (output common mode step of the preamp) | at most 0 cycles | 0 | tt | transistors, N1 extracted, galtone_ctrl in Icarus |
-| blocker_hf | the blocker run with the interferer at the odd harmonic from 1 to 3 MHz that the filter passes most, at the worst phase | at most 0 cycles | 0 | every run | transistors, N1 extracted |
+| gain_step | gain code 01 to 11 at 150 us, written through galtone_ctrl in d_cosim, 1 mV tone: missed or extra edges from 250 to 450 us (output common mode step of the preamp) | at most 0 cycles | 0 | tt | transistors, filter sections extracted, galtone_ctrl in Icarus |
+| blocker_hf | the blocker run with the interferer at the odd harmonic from 1 to 3 MHz that the filter passes most, at the worst phase | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
 | preamp_cm | preamp output common mode, largest minus smallest over the four gain codes, so that a code change does not step the filter's input | at most 50 mV | 0 | every run | schematic |
-| mim_total | MIM of the whole IP from the expanded netlist (filter with its banks, couplings, CMFB compensation) | at most 200 pF | 183.9 | tt | netlist, N1 extracted |
-| fbias_startup | filter bias output current after supply and reference ramps of 10 us and 1 ms, read 90 us and 100 us after each ramp ends, against its value on a steady supply (the larger deviation) | at most 5 % | 0.02033 | slow | schematic |
-| ota_headroom | largest peak of any filter OTA's input in the blocker run over that OTA kind's linear range at the corner: the margin that the resistor-set Gm and mismatch need | at most 0.77 | 0.602 | slow | transistors, N1 extracted |
-| ota_headroom_hf | the same margin in the blocker_hf run | at most 0.77 | 0.599 | slow | transistors, N1 extracted |
-| rejection_mismatch | rejection after trim with device mismatch: the notch zeros follow the Cx, C1 and C2 unit ratios and the OTAs' Gm | at least 40 dB | 77.88 | tt temp=27 sample 3 | transistors, N1 extracted |
-| passband_mismatch | passband spread after trim with device mismatch | at most 3 dB | 2.58 | tt temp=70 sample 4 | transistors, N1 extracted |
-| blocker_mismatch | the blocker run with device mismatch: comparator offset against its window, OTA offsets through the filter's DC path | at most 0 cycles | 0 | every run | transistors, N1 extracted |
-| ota_linear_mismatch | largest OTA input peak over its linear range in the blocker run with device mismatch, DC offsets of the filter's nodes included | at most 0.77 | 0.526 | tt sample 3 | transistors, N1 extracted |
-| notch_cmfb_pm | lowest phase margin of the drawn notch section's two CMFB loops, extracted, each opened at its pins for double injection, the section loaded as in the filter | at least 45 deg | 60.67 | fast | extracted layout |
+| mim_total | MIM of the whole IP from the expanded netlist (filter with its banks, couplings, CMFB compensation) | at most 200 pF | 196.1 | tt | netlist, filter sections extracted |
+| fbias_startup | filter bias output current after supply and reference ramps of 10 us and 1 ms, read 90 us and 100 us after each ramp ends, against its value on a steady supply (the larger deviation) | at most 5 % | 0.02022 | slow | schematic |
+| ota_headroom | largest peak of any filter OTA's input in the blocker run over that OTA kind's linear range at the corner: the margin that the resistor-set Gm and mismatch need | at most 0.77 | 0.686 | slow | transistors, filter sections extracted |
+| ota_headroom_hf | the same margin in the blocker_hf run | at most 0.77 | 0.682 | slow | transistors, filter sections extracted |
+| rejection_mismatch | rejection after trim with device mismatch: the notch zeros follow the Cx, C1 and C2 unit ratios and the OTAs' Gm | at least 40 dB | 78.33 | tt temp=27 sample 5 | transistors, filter sections extracted |
+| passband_mismatch | passband spread after trim with device mismatch | at most 3 dB | 2.57 | tt temp=70 sample 2 | transistors, filter sections extracted |
+| blocker_mismatch | the blocker run with device mismatch: comparator offset against its window, OTA offsets through the filter's DC path | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
+| ota_linear_mismatch | largest OTA input peak over its linear range in the blocker run with device mismatch, DC offsets of the filter's nodes included | at most 0.77 | 0.541 | tt sample 2 | transistors, filter sections extracted |
+| notch_cmfb_pm | lowest phase margin of the drawn notch section's two CMFB loops, extracted, each opened at its pins for double injection, the section loaded as in the filter | at least 45 deg | 61.69 | fast | extracted layout |
+| bp1_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 61.9 | fast | extracted layout |
+| bp2_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 65.61 | fast | extracted layout |
+| lp_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 59.23 | fast | extracted layout |
+| notch2_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 77.5 | fast | extracted layout |
 
-Generated by `tools/datasheet_table.py` from the signoff runs of CI on commit 8312d36 (`signoff run signoff/galtone.toml`, SIGNOFF PASS, and `signoff run signoff/notch.toml`, SIGNOFF PASS), 2026-12-22.
+Generated by `tools/datasheet_table.py` from the signoff runs of CI on commit 11c614b (`signoff run` of signoff/galtone.toml, notch.toml, bp1.toml, bp2.toml, lp.toml and notch2.toml, each SIGNOFF PASS), 2026-12-23.
 <!-- characteristics: end -->
 
 ## Typical curves
@@ -172,11 +176,16 @@ level (119 uV peak) Eb/N0 is about 27 dB.
 
 ## Layout
 
-![galtone_notch1](notch1_layout.png)
+![The five filter sections, BP1 to N2](filter_layout.png)
 
-`galtone_notch1` (N1 with its four OTAs, two CMFB cells and four unit-MIM banks, the banks on each
-side of its device rows in one array with a ring of 1 um dummy strips) measures 251.8 x 193.6 um. `signoff run signoff/notch.toml` passes Magic's and KLayout's DRC, netgen LVS, and
-the section's own row on the extracted cell. The other analog blocks are not drawn.
+The filter's five sections are drawn by `layout/filter.py`: `galtone_bp1` 404.5 x 176.0 um,
+`galtone_bp2` 344.0 x 141.0 um, `galtone_lp` 299.2 x 147.2 um, `galtone_notch1` 251.8 x 193.6 um and
+`galtone_notch2` 290.4 x 191.7 um, 0.27 mm2 in all. Each holds its OTAs, two CMFB cells and its
+unit-MIM banks, the banks on each side of its device rows in one common-centroid array with a ring
+of 1 um dummy strips. Each section's own configuration (`signoff run signoff/bp1.toml` ...
+`notch2.toml`, `notch.toml` for N1) passes Magic's and KLayout's DRC, netgen LVS, and the section's
+CMFB row on the extracted cell (rows bp1_cmfb_pm to notch2_cmfb_pm above). The other analog blocks
+are not drawn.
 
 ![galtone_ctrl routed on sky130hd](ctrl_routed.png)
 

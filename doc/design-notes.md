@@ -535,7 +535,21 @@ fast at code 26 and 1.80 dB.
 
 ## MIM with every section drawn
 
-Counted on the extracted netlists, every dummy strip included, the IP holds 195.4 pF of MIM at tt
-(mim bench): 171.1 pF in the filter and 24.3 pF of coupling capacitors, against 183.9 pF with the
-four undrawn sections' schematics and wire loads. 4.6 pF are left for the tuning replica, whose bank
-of about 2.5 pF and its ring fit.
+Counted on the extracted netlists, every dummy strip included, the IP holds 196.1 pF of MIM at tt
+(row mim_total, CI's run of commit 11c614b), against 183.9 pF with the four undrawn sections'
+schematics and wire loads. 3.9 pF are left for the tuning replica: its bank of about 2.5 pF and a
+ring of narrow strips fit, a 5 pF replica would not.
+
+## CI time with every section extracted
+
+With N1 alone extracted `.ci/run` took 22 min 47 s and 127.8 CPU-minutes on 8 cores. The trim search
+then lost its reset and its failed Newton attempt (same gains on all 31 searches of that run), which
+took a filter-bench search at tt from 61 to 35 s. With all five sections extracted (1,646 unit MIM
+and dummy instances in the filter bench's netlist, against 632), the clean-clone run of commit
+11c614b took 34 min 55 s and 187.9 CPU-minutes: over the 20 minutes on 8 cores and the 150
+CPU-minutes that a 2-core machine needs to finish within CI's 120 minutes. The transients grew the
+most: a blocker run at tt from 5.1 to 8.9 min, sens at fast to 9.7 min, and the chain at fast to 6.7
+min. It is open. What is left to cut, none of it done: the 31 trim searches of a run are 8 distinct
+ones (3 corners and 5 samples), but benches share no results; `make demo` runs the chain bench once
+more before `make test` (about 5 CPU-minutes now); and the transient benches could run shorter
+windows, which would change what their rows measure.
