@@ -34,7 +34,9 @@ faults of its configuration caught. Every figure below is from that run, made by
 clone of commit 11c614b (2026-12-23). The commits after it change documents and plots, name the
 extracted sections in the datasheet's sources and the demo's title, and share two pieces of
 layout/filter.py between its floorplans, with every drawn shape the same (polygon by polygon in all
-five cells); `.ci/run` was green again on the last of them. The corners are tt (tt, 1.8 V, 27 C),
+five cells). `.ci/run` on a clean clone of commit f525d83, the last of those that touches code,
+was green again with the same figures (the same values file of `signoff run`); after it only
+documents, plots and comments changed. The corners are tt (tt, 1.8 V, 27 C),
 slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V, 70 C, low res and cap). All five
 filter sections (BP1, BP2, the LP, N1 and N2) are simulated from their extracted layouts in every
 bench that holds the filter; the wires between sections are estimated loads in `galtone_filter`, and
