@@ -437,9 +437,10 @@ def mim_array(x0, y0, banks, channel_below):
     return ends, (x0, y0, max(x_end) + COLGAP + STRIP + MARGIN, y1)
 
 
-def keepout(x0, y0, x1, y1):
-    """Met3 that stubs must clear (a capm's 1.34 um counts as met3 here)."""
-    stubs.append((snap(x0), snap(y0), snap(x1), snap(y1), None))
+def keepout(x0, y0, x1, y1, net=None):
+    """Met3 that stubs must clear (a capm's 1.34 um counts as met3 here); a stub of net may enter
+    it."""
+    stubs.append((snap(x0), snap(y0), snap(x1), snap(y1), net))
 
 
 # --- device rows ----------------------------------------------------------------------
@@ -464,11 +465,11 @@ def row(x0, x1, y0):
     return {"vss": y0 + 0.505, "vdd": y0 + H - 0.505}
 
 
-def miller(x, y):
-    """A 9 x 9 capm with its via3 array and met4 top plate; the caller draws the met3 plate."""
-    box("capm", x, y, x + 9, y + 9)
-    cuts("via3", x + 0.2, y + 0.2, x + 8.8, y + 8.8, 0.2, 0.4)
-    box("met4", x + 0.135, y + 0.135, x + 8.865, y + 8.865)
+def miller(x, y, side=9.0):
+    """A square capm with its via3 array and met4 top plate; the caller draws the met3 plate."""
+    box("capm", x, y, x + side, y + side)
+    cuts("via3", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2, 0.2, 0.4)
+    box("met4", x + 0.135, y + 0.135, x + side - 0.135, y + side - 0.135)
 
 
 def landing(x, y):
@@ -490,6 +491,14 @@ OTAS = {
 }
 
 
+def abba_strips(k, source):
+    """Strip nets of 2k fingers in ABBA groups: drains outn, outp, outn ... with source between."""
+    strips = ["outn"]
+    for j in range(1, k + 1):
+        strips += [source, "outp" if j % 2 else "outn"]
+    return strips
+
+
 def ota(x0, y0, n, channel, kind="galtone_ota"):
     """galtone_ota, galtone_ota_wide or galtone_ota_in (OTAS). n maps its pins to the section's
     nets. Pair and loads ABBA, one row each. The common-mode Miller capacitors keep clear of
@@ -500,22 +509,11 @@ def ota(x0, y0, n, channel, kind="galtone_ota"):
     pins = []
     # input pair: M1 (inp, drain outn) outer fingers of each ABBA group, M2 (inn, drain outp) inner
     k = size.pair_k
-    drains = ["outn" if j % 2 == 0 else "outp" for j in range(k + 1)]
-    strips = []
-    for j in range(k + 1):
-        strips.append(drains[j])
-        if j < k:
-            strips.append("tail")
     gates = [("inp", "t"), ("inn", "b"), ("inn", "b"), ("inp", "t")] * (k // 2)
-    pair = mos("n", x0, y0 + 7.4, size.pair_w, 8, strips, gates)
+    pair = mos("n", x0, y0 + 7.4, size.pair_w, 8, abba_strips(k, "tail"), gates)
     # loads: M3 (drain outn) outer, M4 (drain outp) inner
     q = size.load_k
-    strips = []
-    for j in range(q + 1):
-        strips.append("outn" if j % 2 == 0 else "outp")
-        if j < q:
-            strips.append("vdd")
-    load = mos("p", x0 + 8.0, y0 + YN, 5.35, 4, strips, [("vcmfb", "b")] * (2 * q))
+    load = mos("p", x0 + 8.0, y0 + YN, 5.35, 4, abba_strips(q, "vdd"), [("vcmfb", "b")] * (2 * q))
     # tail
     t = size.tail_k
     strips = ["vss", "tail"] * (t // 2) + ["vss"]
@@ -529,7 +527,8 @@ def ota(x0, y0, n, channel, kind="galtone_ota"):
     for i in range(1, 2 * k, 2):
         strip_m1(pair, i, y_tail - 0.16, y0 + 7.5)
         via1(pair["strip_x"][i], y_tail)
-    xt = [pair["strip_x"][i] for i in range(1, 2 * k, 2)] + [tail["strip_x"][i] for i in range(1, t, 2)]
+    xt = [pair["strip_x"][i] for i in range(1, 2 * k, 2)] \
+        + [tail["strip_x"][i] for i in range(1, t, 2)]
     rail(y_tail, min(xt) - 0.16, max(xt) + 0.16)
     for dev, m in ((pair, k), (load, q)):
         for i in range(0, 2 * m + 1, 2):
@@ -721,9 +720,7 @@ def compensation(cx, y0, x_g1, near, middle, cc):
     box("met3", *plate)
     keepout(plate[0] - 0.96, plate[1] - 0.96, plate[2] + 0.96, plate[3] + 0.96)
     for cy in (cy0, cy1):
-        box("capm", cx, cy, cx + cc, cy + cc)
-        cuts("via3", cx + 0.2, cy + 0.2, cx + cc - 0.2, cy + cc - 0.2, 0.2, 0.4)
-        box("met4", cx + 0.135, cy + 0.135, cx + cc - 0.135, cy + cc - 0.135)
+        miller(cx, cy, cc)
     near.m4(x_p, cy0 + 1.0, "outp")
     # outn leaves the upper plate to the right and runs down beside the lower one
     box("met4", cx + cc - 1.5, cy1 + 0.6, x_n + 0.3, cy1 + 1.4)
@@ -958,6 +955,9 @@ def build_notch(name, banks, cc):
                   (y_row1, y_row2), (frame_t, frame_b))
 
 
+SPLIT = 12.0    # side of the LP's output split capacitors
+
+
 def square_pair(x, y0, nets, g, middle):
     """Two split capacitors side by side in a row's band past its cells, between its supply
     rails: top plates to the middle channel's tracks of nets on met4, the shared bottom plate
@@ -967,21 +967,15 @@ def square_pair(x, y0, nets, g, middle):
     xs = (x, x + side + 1.6)
     plate = (x - 0.14, y - 0.14, xs[1] + side + 0.14, y + side + 0.14)
     box("met3", *plate)
-    stubs.append((snap(plate[0] - 0.96), snap(plate[1] - 0.96), snap(plate[2] + 0.96),
-                  snap(plate[3] + 0.96), g))
+    keepout(plate[0] - 0.96, plate[1] - 0.96, plate[2] + 0.96, plate[3] + 0.96, g)
     for xc, net in zip(xs, nets):
-        box("capm", xc, y, xc + side, y + side)
-        cuts("via3", xc + 0.2, y + 0.2, xc + side - 0.2, y + side - 0.2, 0.2, 0.4)
-        box("met4", xc + 0.135, y + 0.135, xc + side - 0.135, y + side - 0.135)
+        miller(xc, y, side)
         middle.m4(xc + side / 2, y + side - 1.0, net)
     xg = xs[1] - 0.8                    # between the squares, on the plate
     claim(xg - M3W / 2, y + side, xg + M3W / 2, middle.y[g] + 0.2, g)
     via2(xg, middle.y[g])
     middle.take(g, xg)
     return xs[1] + side + 1.0
-
-
-SPLIT = 12.0    # side of the LP's output split capacitors
 
 
 def build_biquad(name, top, bottom, row1, row2, inverters, split=None):
@@ -1026,21 +1020,17 @@ def build_biquad(name, top, bottom, row1, row2, inverters, split=None):
     # row 2's cells sit 1 um right of the row 1 cell they are placed under (the index given with
     # each), so that the two rows' stubs never share a column and no row 2 pin rises under a row 1
     # OTA's Miller capacitor in the middle channel
+    def place(kind, x, y0, n, channel):
+        return cmfb(x + 0.6, y0, n) if kind == "galtone_cmfb" else ota(x, y0, n, channel, kind)
+
     starts, x = [], x_cells
     for kind, n in row1:
         starts.append(x)
-        if kind == "galtone_cmfb":
-            p, x = cmfb(x + 0.6, y_row1, n)
-        else:
-            p, x = ota(x, y_row1, n, "below", kind)
+        p, x = place(kind, x, y_row1, n, "below")
         pins1 += p
     end1, x = x, x_cells
     for kind, n, under in row2:
-        x = max(x, starts[under] + 1.0)
-        if kind == "galtone_cmfb":
-            p, x = cmfb(x + 0.6, y_row2, n)
-        else:
-            p, x = ota(x, y_row2, n, "above", kind)
+        p, x = place(kind, max(x, starts[under] + 1.0), y_row2, n, "above")
         pins2 += p
     # the inverters under the middle of a row 1 OTA, between its pins and its capacitors
     x = max(x + 1.6, starts[inverters[0]] + inverters[1])
