@@ -24,9 +24,10 @@ XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 * (filter bench, trim_margin). Each group is one kit MIM with m for its units and mf for their
 * mismatch, since m= alone copies one unit's draw to every unit.
 * Each group is one array of the drawn cell (layout/filter.py), one instance a unit there. The
-* drawn wiring and bottom plates add about 11% to each bank at code 16, as in N1, so this file
-* sits under its drawn capacitance and the codes are centred on the extracted cell. Fixed part 27
-* units a half, as N1's.
+* drawn wiring and bottom plates add to each bank, so this file sits under its drawn capacitance
+* and the codes are centred on the extracted cell. The fixed parts, 23 (C1) and 21 (C2) units
+* a half, are counted on the extracted cell: its peak sits +2.3%, -0.6% and +1.2% from the
+* wire-loaded schematic's at codes 2, 16 and 29, Q 1.7% high (ac run of the section alone, tt).
 
 * C1 across node 1, unit 103.3 fF
 XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08 m=23 mf=23

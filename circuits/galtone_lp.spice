@@ -28,9 +28,10 @@ XCC2 outn g2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * (filter bench, trim_margin). Each group is one kit MIM with m for its units and mf for their
 * mismatch, since m= alone copies one unit's draw to every unit.
 * Each group is one array of the drawn cell (layout/filter.py), one instance a unit there. The
-* drawn wiring and bottom plates add about 11% to each bank at code 16, as in N1, so this file
-* sits under its drawn capacitance and the codes are centred on the extracted cell. Fixed part 27
-* units a half, as N1's.
+* drawn wiring and bottom plates add to each bank, so this file sits under its drawn capacitance
+* and the codes are centred on the extracted cell. The fixed parts, 23 (C1) and 23 (C2) units
+* a half, are counted on the extracted cell: its peak sits 0%, -1.7% and -0.6% from the wire-loaded
+* schematic's at codes 2, 16 and 29, gain at w0 0.1-0.3 dB high (ac run of the section alone, tt).
 
 * C1 across node 1, unit 58.7 fF
 XC1F1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=5.34 l=5.34 m=23 mf=23
