@@ -3,7 +3,7 @@ PYTHON_SYSTEM ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: venv gmid demo layout layout-png capm10 flow flow-png unit signoff test crossings datasheet-plots records-model blocker-table ber clean
+.PHONY: venv gmid demo layout layout-png capm10 flow flow-png unit signoff $(SIGNOFF_RUNS) test crossings datasheet-plots records-model blocker-table ber clean
 
 venv: .venv/.installed
 
@@ -19,7 +19,14 @@ gmid: venv
 demo: venv layout
 	$(PYTHON) tools/demo.py
 
-layout: venv
+# the five drawn sections, rebuilt when their script changes, so that a run that starts while another
+# is simulating them never rewrites them
+LAYOUT_CELLS := galtone_notch1 galtone_bp1 galtone_bp2 galtone_lp galtone_notch2
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/filter.py .venv/.installed
 	$(PYTHON) layout/filter.py build/layout
 
 # the kit's rule capm.10, which signoff's decks leave out, on every drawn cell
@@ -43,10 +50,19 @@ flow-png: flow
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv layout
-	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+# every configuration at once: the five sections' runs are short and mostly single-threaded, so they
+# share the cores with the whole IP's run; each log is printed whole when its run ends
+SIGNOFF_RUNS := $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
 
-test: unit capm10 signoff
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: venv layout
+	@mkdir -p build/logs
+	@status=0; signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1 || status=$$?; \
+	  echo "== signoff run signoff/$*.toml"; cat build/logs/signoff-$*.log; exit $$status
+
+test: unit capm10
+	@$(MAKE) --no-print-directory -j$(words $(SIGNOFF_RUNS)) signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -36,7 +36,7 @@ Cload out 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 400u 0 50n uic
+tran 20n 400u 0 100n uic
 meas tran idd_avg avg i(vdd) from=350u to=400u
 let idd_ua = -idd_avg*1e6 + 5
 echo "idd_ua = $&idd_ua"

@@ -84,7 +84,7 @@ if $built = 0
   quit 1
 end
 
-tran 20n 450u 0 50n uic
+tran 20n 450u 0 100n uic
 let filter_out = v(xdut.fil_p) - v(xdut.fil_n)
 wrdata gainstep_out.txt v(out) filter_out
 

@@ -18,7 +18,7 @@ from galtone.linear import linear_range, ratio
 from galtone.ngspice import Corner, bit_level, code_sources, run
 from galtone.search import search
 from galtone.trim import format_code
-from galtone.wave import read_wrdata, read_wrdata_complex
+from galtone.wave import peak, read_wrdata, read_wrdata_complex
 
 WANTED_PEAK = 119e-6
 WANTED_FREQUENCY = 100e3
@@ -246,7 +246,7 @@ def main():
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n {STOP} 0 50n uic
+tran 20n {STOP} 0 100n uic
 let comparator_in = v(xdut.lim_p) - v(xdut.lim_n)
 wrdata {args.mode}_out.txt v(out) comparator_in
 {chr(10).join(f"let {name} = v(xdut.{p}) - v(xdut.{n})" for name, (p, n, _) in OTA_NODES.items())}
@@ -261,15 +261,16 @@ wrdata {args.mode}_ota.txt {' '.join(OTA_NODES)}
     time = next(iter(wave.values()))
     report = count_edge_errors(time, wave["v(out)"], corner.vdd, WANTED_FREQUENCY, SETTLE, STOP)
     window = time >= SETTLE
-    print(f"comparator_in_mv = {1e3 * np.abs(wave['comparator_in'][window]).max():.1f}")
+    print(f"comparator_in_mv = {1e3 * peak(time[window], wave['comparator_in'][window]):.1f}")
     print(f"edge_periods = {report.periods}")
     print(f"edge_errors = {report.errors}")
 
     if args.mode != "sens":
         ranges = linear_ranges(corner)
         ota = read_wrdata(corner.folder / f"{args.mode}_ota.txt", list(OTA_NODES))
-        window = next(iter(ota.values())) >= SETTLE
-        peaks = {name: np.abs(ota[name][window]).max() for name in OTA_NODES}
+        time = next(iter(ota.values()))
+        window = time >= SETTLE
+        peaks = {name: peak(time[window], ota[name][window]) for name in OTA_NODES}
         limits = {name: ranges[kind] for name, (_, _, kind) in OTA_NODES.items()}
         worst, where = ratio(peaks, limits)
         for name in OTA_NODES:

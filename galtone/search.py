@@ -1,8 +1,20 @@
-"""Trim search: .ac of every capacitor code in one ngspice session, at the trim temperature."""
+"""Trim search: .ac of every capacitor code in one ngspice session, at the trim temperature.
 
+A search is shared by the runs that repeat it. The filter bench runs its corner at 0, 27 and 70 C
+and the sens, blocker and blocker_hf benches each run the same whole IP, but every search runs at
+27 C, so the runs of one corner or one mismatch sample search the same deck. The first run of a
+deck searches and keeps its log under build/trim, named by the deck's key; a later run of the same
+deck waits for that log and reads its gains. The key is the deck as ngspice reads it, each included
+file's text in place of its line, without the title, comment lines and the .temp line: the search
+sets its own temperature, and check() confirms that every analysis ran at it.
+"""
+
+import fcntl
+import hashlib
 import re
+from pathlib import Path
 
-from galtone.ngspice import bit_of, code_sources, run
+from galtone.ngspice import ROOT, bit_of, code_sources, run
 from galtone.trim import CODE_BITS, LAST_CODE, choose_code
 
 TRIM_TEMPERATURE = 27
@@ -12,6 +24,8 @@ LINE = re.compile(r"^trim_gain\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 SUPPLY = re.compile(r"^trim_supply\s+(\S+)\s*$", re.MULTILINE)
 LEVELS = re.compile(r"^trim_levels\s+(\d+)" + r"\s+(\S+)" * CODE_BITS + r"\s*$", re.MULTILINE)
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+SHARED = ROOT / "build" / "trim"
 
 
 def search_control(probe_in, probe_out, temperature=TRIM_TEMPERATURE):
@@ -79,7 +93,57 @@ def check(log, temperature=TRIM_TEMPERATURE):
                          f"not {LAST_CODE + 1} at {temperature} C")
 
 
-def search(circuit, probe_in, probe_out, folder, stem="trim"):
+def _lines(text):
+    """Lines that ngspice reads, without comments and the .temp line."""
+    return [line for line in text.splitlines()
+            if line.strip() and not line.lstrip().startswith("*") and not line.lower().startswith(".temp")]
+
+
+def deck_key(deck, folder):
+    """sha256 of the deck as ngspice reads it (module docstring); relative includes from folder."""
+    digest = hashlib.sha256()
+    for line in _lines(deck.split("\n", 1)[1] if "\n" in deck else ""):
+        found = INCLUDE.match(line.strip())
+        if found:
+            path = Path(folder) / found.group(1)
+            if not path.is_file():
+                raise ValueError(f"the deck includes {path}, which does not exist")
+            line = "\n".join(_lines(path.read_text()))
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def shared_run(deck, folder, stem, shared=SHARED):
+    """Log of the search deck: run here, or read from the first run of the same deck.
+
+    A log is kept only once check() has passed; a run that finds one writes it into its own folder
+    as STEM.log, and says in STEM.shared which run made it.
+    """
+    folder = Path(folder)
+    shared = Path(shared)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = deck_key(deck, folder)
+    kept = shared / f"{key}.log"
+    origin = shared / f"{key}.origin"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file() and origin.is_file():
+            log = kept.read_text()
+            check(log)
+            (folder / f"{stem}.sp").write_text(deck)
+            (folder / f"{stem}.log").write_text(log)
+            (folder / f"{stem}.shared").write_text(
+                f"the log of the same search deck (key {key}), run in {origin.read_text().strip()}\n")
+            return log
+        log = run(deck, folder, stem)
+        check(log)
+        kept.with_suffix(".part").write_text(log)
+        kept.with_suffix(".part").replace(kept)
+        origin.write_text(f"{folder.resolve()}\n")
+        return log
+
+
+def search(circuit, probe_in, probe_out, folder, stem="trim", shared=SHARED):
     """Runs the search on a deck whose circuit sets its codes from .param code; returns TrimResult.
 
     alter reaches a source's dc value only: a deck whose code sources ramp (pwl) or are not
@@ -88,6 +152,5 @@ def search(circuit, probe_in, probe_out, folder, stem="trim"):
     if code_sources(PIN, PARAMETER, CODE_BITS) not in circuit:
         raise ValueError(f"the circuit has no static code sources {PIN}0..{PIN}{CODE_BITS - 1} "
                          f"from .param {PARAMETER}, which the search alters")
-    log = run(circuit + search_control(probe_in, probe_out) + "\n.end\n", folder, stem)
-    check(log)
+    log = shared_run(circuit + search_control(probe_in, probe_out) + "\n.end\n", folder, stem, shared)
     return choose_code(parse(log))

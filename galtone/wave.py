@@ -156,3 +156,31 @@ def read_figures(text):
             raise WaveformError(f"figure {name} printed twice: {figures[name]!r} and {value!r}")
         figures[name] = value
     return figures
+
+
+def peak(time, value):
+    """Largest |value|, each local maximum refined by the parabola through it and its two neighbours.
+
+    A transient's points are spaced by its time step, so the largest point of a tone of period T
+    under-reads its peak by up to 1 - cos(pi dt / T) (0.45% for 300 kHz at 100 ns); the parabola's
+    vertex recovers it to 0.01% at 100 ns. A vertex is taken only between the neighbours.
+    """
+    time = np.asarray(time, dtype=float)
+    size = np.abs(np.asarray(value, dtype=float))
+    if time.shape != size.shape or size.size == 0:
+        raise WaveformError(f"peak of {size.size} values on {time.size} times")
+    best = size.max()
+    if size.size < 3:
+        return float(best)
+    middle = np.flatnonzero((size[1:-1] >= size[:-2]) & (size[1:-1] >= size[2:])) + 1
+    if middle.size == 0:
+        return float(best)
+    x0, x1, x2 = time[middle - 1], time[middle], time[middle + 1]
+    y0, y1, y2 = size[middle - 1], size[middle], size[middle + 1]
+    slope = (y1 - y0) / (x1 - x0)
+    curve = ((y2 - y1) / (x2 - x1) - slope) / (x2 - x0)
+    bent = curve < 0
+    vertex = np.where(bent, 0.5 * (x0 + x1) - slope / np.where(bent, 2 * curve, 1.0), x1)
+    vertex = np.clip(vertex, x0, x2)
+    refined = y0 + slope * (vertex - x0) + curve * (vertex - x0) * (vertex - x1)
+    return float(max(best, refined[bent].max(initial=0.0)))

@@ -1,9 +1,11 @@
+from pathlib import Path
 import subprocess
 
 import pytest
 
 from galtone.ngspice import bit_level, code_sources
-from galtone.search import check, parse, search, search_control
+import galtone.search
+from galtone.search import check, deck_key, parse, search, search_control, shared_run
 from galtone.trim import TrimResult
 
 # A tank whose capacitance the code scales through a Miller source, 1 + code/32, so that code 16
@@ -117,7 +119,7 @@ def test_check_refuses_a_search_that_did_not_set_its_codes(log, message):
 def test_search_refuses_ramped_or_missing_code_sources(tmp_path):
     for circuit in (TANK.format(codes=code_sources("cap", "code", 5, ramp=True)), TANK.format(codes="")):
         with pytest.raises(ValueError, match="static code sources"):
-            search(circuit, *PROBES, tmp_path)
+            search(circuit, *PROBES, tmp_path, shared=tmp_path / "shared")
     assert not (tmp_path / "trim.sp").exists()
 
 
@@ -130,7 +132,7 @@ def test_alter_search_prints_the_gains_of_the_reset_search(tmp_path):
     assert gains == parse(ngspice(circuit + reset_control(27), tmp_path))
     # the deck's own 70 C moves the gains, so equality above shows the search ran at 27 C
     assert gains != parse(ngspice(circuit + reset_control(70), tmp_path))
-    assert search(circuit, *PROBES, tmp_path) == TrimResult(16, False)
+    assert search(circuit, *PROBES, tmp_path, shared=tmp_path / "shared") == TrimResult(16, False)
 
 
 @pytest.mark.parametrize("code, bits", [(16, [0, 0, 0, 0, 1]), (11, [1, 1, 0, 1, 0]), (31, [1] * 5)])
@@ -145,3 +147,71 @@ def test_code_sources_drive_through_1k():
     text = code_sources("cap", "code", 5, ramp=True)
     assert text.count(" 1k") == 5
     assert "pwl(0 0 10u {vdd*" in text
+
+
+# A whole search's log, as check() and parse() take it.
+SEARCH_LOG = log_of_levels() + "\n" + log_of({code: (-1.0 - code, -40.0 + code) for code in range(32)})
+
+
+def runs_counted(monkeypatch, log=SEARCH_LOG):
+    """Replaces ngspice by a counter that returns a fixed log."""
+    decks = []
+
+    def fake_run(deck, folder, stem):
+        decks.append(deck)
+        (Path(folder) / f"{stem}.log").write_text(log)
+        return log
+    monkeypatch.setattr(galtone.search, "run", fake_run)
+    return decks
+
+
+def two_runs(tmp_path, header_a, header_b, title_b="Galtone blocker bench"):
+    """Folders of two runs whose decks include their own header and the same cells."""
+    folders = []
+    for name, header, title in (("a", header_a, "Galtone sens bench"), ("b", header_b, title_b)):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "header.spice").write_text(header)
+        (folder / "cells.spice").write_text(f"* The cells of bench {name}\n.subckt cell a b\nR1 a b 1k\n.ends\n")
+        folders.append((folder, f"{title}\n.include header.spice\n.include cells.spice\nX1 in 0 cell\n.end\n"))
+    return folders
+
+
+def test_a_repeated_search_runs_once(tmp_path, monkeypatch):
+    decks = runs_counted(monkeypatch)
+    (a, deck_a), (b, deck_b) = two_runs(tmp_path, "* tt temp=0\n.option seed=1\n.temp 0\n",
+                                        "* tt temp=70\n.option seed=1\n.temp 70\n")
+    assert deck_key(deck_a, a) == deck_key(deck_b, b)
+    assert shared_run(deck_a, a, "trim", tmp_path / "shared") == SEARCH_LOG
+    assert shared_run(deck_b, b, "trim", tmp_path / "shared") == SEARCH_LOG
+    assert len(decks) == 1
+    assert (b / "trim.log").read_text() == SEARCH_LOG
+    assert str(a.resolve()) in (b / "trim.shared").read_text()
+
+
+@pytest.mark.parametrize("header_b", [".option seed=2\n.temp 27\n", ".option seed=1\n.param MC_MM_SWITCH=1\n"])
+def test_another_sample_or_corner_searches_again(tmp_path, monkeypatch, header_b):
+    decks = runs_counted(monkeypatch)
+    (a, deck_a), (b, deck_b) = two_runs(tmp_path, ".option seed=1\n.temp 27\n", header_b)
+    assert deck_key(deck_a, a) != deck_key(deck_b, b)
+    shared_run(deck_a, a, "trim", tmp_path / "shared")
+    shared_run(deck_b, b, "trim", tmp_path / "shared")
+    assert len(decks) == 2
+    assert not (b / "trim.shared").exists()
+
+
+def test_a_search_that_fails_its_check_is_not_kept(tmp_path, monkeypatch):
+    decks = runs_counted(monkeypatch, log=SEARCH_LOG.replace("TEMP = 27.000000", "TEMP = 70.000000"))
+    (a, deck_a), (b, deck_b) = two_runs(tmp_path, ".temp 27\n", ".temp 27\n")
+    for folder, deck in ((a, deck_a), (b, deck_b)):
+        with pytest.raises(ValueError, match="70.0"):
+            shared_run(deck, folder, "trim", tmp_path / "shared")
+    assert len(decks) == 2
+    assert not list((tmp_path / "shared").glob("*.log"))
+
+
+def test_a_missing_include_is_refused(tmp_path, monkeypatch):
+    decks = runs_counted(monkeypatch)
+    with pytest.raises(ValueError, match="does not exist"):
+        shared_run("title\n.include nothing.spice\n.end\n", tmp_path, "trim", tmp_path / "shared")
+    assert not decks

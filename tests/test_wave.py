@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from galtone.wave import WaveformError, read_figures, read_wrdata, read_wrdata_complex
+from galtone.wave import WaveformError, peak, read_figures, read_wrdata, read_wrdata_complex
 
 CASES = Path(__file__).parent / "cases"
 
@@ -148,3 +148,34 @@ def test_file_without_names_raises(tmp_path):
     path = write(tmp_path, " 0.00000000e+00  1.00000000e+00 \n 1.00000000e-09  1.00000000e+00 \n")
     with pytest.raises(WaveformError, match="wr_vecnames"):
         read_wrdata(path)
+
+
+@pytest.mark.parametrize("step, error", [(50e-9, 1e-5), (100e-9, 1e-4), (200e-9, 1e-3)])
+def test_peak_between_two_points(step, error):
+    # a 300 kHz tone whose crest falls midway between two points reads low by 1 - cos(pi f dt)
+    crest = 1.0e-6
+    time = crest + step * (np.arange(-3, 3) + 0.5)
+    tone = 0.05 * np.cos(2 * np.pi * 3e5 * (time - crest))
+    assert np.abs(tone).max() == pytest.approx(0.05 * np.cos(np.pi * 3e5 * step))
+    assert peak(time, tone) == pytest.approx(0.05, rel=error)
+
+
+@pytest.mark.parametrize("step", [50e-9, 100e-9, 200e-9])
+def test_peak_of_two_tones_on_an_uneven_grid(step):
+    rng = np.random.default_rng(7)
+    time = np.cumsum(rng.uniform(0.5, 1.0, int(20e-6 / (0.75 * step))) * step)
+    tone = lambda t: 0.02 * np.sin(2 * np.pi * 1e5 * t) + 0.05 * np.sin(2 * np.pi * 3e5 * t + 1.0)
+    fine = np.abs(tone(np.arange(0, time[-1], 1e-9))).max()
+    assert np.abs(tone(time)).max() <= peak(time, tone(time)) == pytest.approx(fine, rel=2e-4)
+
+
+def test_peak_is_never_below_the_largest_point():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert peak(time, [0.0, 1.0, 3.0, 5.0]) == 5.0
+    assert peak(time, [1.0, -4.0, 1.0, 0.0]) == 4.0
+    assert peak(time, [0.0, 2.0, 2.0, 0.0]) == pytest.approx(2.25)
+
+
+def test_peak_refuses_mismatched_lengths():
+    with pytest.raises(WaveformError):
+        peak([0.0, 1.0], [1.0])

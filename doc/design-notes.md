@@ -549,7 +549,34 @@ and dummy instances in the filter bench's netlist, against 632), the clean-clone
 11c614b took 34 min 55 s and 187.9 CPU-minutes: over the 20 minutes on 8 cores and the 150
 CPU-minutes that a 2-core machine needs to finish within CI's 120 minutes. The transients grew the
 most: a blocker run at tt from 5.1 to 8.9 min, sens at fast to 9.7 min, and the chain at fast to 6.7
-min. It is open. What is left to cut, none of it done: the 31 trim searches of a run are 8 distinct
-ones (3 corners and 5 samples), but benches share no results; `make demo` runs the chain bench once
-more before `make test` (about 5 CPU-minutes now); and the transient benches could run shorter
-windows, which would change what their rows measure.
+min.
+
+Cause, from `rusage all` on the blocker transient at tt cut to 40 us: the extracted sections hold
+1,127 transistor fingers, 1,646 unit MIMs (the kit's MIM model puts two series resistors and two
+inner nodes in each) and 3,336 parasitic capacitors, 5,956 equations against 3,376 with the
+sections' schematics, and the analysis took 15.2 s against 7.0 s; 73% of it is the load of the
+devices, at 2,795 iterations on 826 time points. The 50 ns maximum step set nearly every point (48
+ns on average). Three more costs repeated work: the filter bench searched the same code at 0, 27 and
+70 C, sens, blocker and blocker_hf each searched the same whole IP at a corner, and the demo and
+the five sections' configurations ran one after another, each on one core.
+
+Fix. The whole-IP transients (sens, blocker, blocker_hf, chain, gainstep) take a 100 ns maximum
+step, and an OTA node's or the comparator's peak is read from the parabola through each local
+maximum and its two neighbours (`galtone.wave.peak`), since a point spaced by the step under-reads a
+300 kHz peak by up to 0.45% at 100 ns. The blocker bench at tt, 50 ns against 100 ns and 200 ns,
+point maxima from the same decks: 0 edge errors of 19 periods in all three, the comparator's input
+peak 409.4 mV in all three, the largest OTA ratio's node (BP1's input) 72.44, 72.44 and 72.43 mV,
+and every other OTA node within 0.5% at 100 ns and 3% at 200 ns; the transient took 84 s at 100 ns
+and 61 s at 200 ns against about 150 s. The chain bench at tt with 100 ns: 258.63 uA of supply
+current (258.6 in CI's run at 50 ns) and 0 edge errors. A trim search is shared by the runs that
+repeat it (`galtone.search`: the first run of a deck keeps its log under build/trim, a later one
+waits for it and reads it); its key leaves out the `.temp` line, which the filter bench at tt shows
+to be safe (the trim lines of its 0, 27 and 70 C runs have the same checksum), so a run's 31
+searches are 14. `make test` runs the six configurations side by side and `.ci/run` the demo beside
+the tests; the drawn cells are file targets, built once before both start. `signoff run
+signoff/galtone.toml` then took 10 min 16 s and 54.5 CPU-minutes on 8 cores (3,101 s user, 130 s
+system, in the working tree, 2026-12-23), with SIGNOFF PASS and the README's results-table
+figures of CI's run of 11c614b to their printed digits (passband 2.62 dB at slow 70 C, rejection
+77.2 dB, ota_linear 0.69, noise 13.0 and 14.9 nV/rtHz, supply 258.6 uA, cmfb_pm 49.9 deg, model
+0.104 dB, passband_mismatch 2.57 dB, rejection_mismatch 78.3 dB, mim_total 196.1 pF). CI's
+whole-run time is in the README.
