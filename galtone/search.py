@@ -113,7 +113,7 @@ def deck_key(deck, folder):
     return digest.hexdigest()
 
 
-def shared_run(deck, folder, stem, shared=SHARED):
+def shared_run(deck, folder, stem, shared=SHARED, temperature=TRIM_TEMPERATURE):
     """Log of the search deck: run here, or read from the first run of the same deck.
 
     A log is kept only once check() has passed; a run that finds one writes it into its own folder
@@ -129,22 +129,25 @@ def shared_run(deck, folder, stem, shared=SHARED):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if kept.is_file() and origin.is_file():
             log = kept.read_text()
-            check(log)
+            check(log, temperature)
             (folder / f"{stem}.sp").write_text(deck)
             (folder / f"{stem}.log").write_text(log)
             (folder / f"{stem}.shared").write_text(
                 f"the log of the same search deck (key {key}), run in {origin.read_text().strip()}\n")
             return log
         log = run(deck, folder, stem)
-        check(log)
+        check(log, temperature)
         kept.with_suffix(".part").write_text(log)
         kept.with_suffix(".part").replace(kept)
         origin.write_text(f"{folder.resolve()}\n")
         return log
 
 
-def search(circuit, probe_in, probe_out, folder, stem="trim", shared=SHARED):
+def search(circuit, probe_in, probe_out, folder, stem="trim", shared=SHARED, temperature=TRIM_TEMPERATURE):
     """Runs the search on a deck whose circuit sets its codes from .param code; returns TrimResult.
+
+    The binding rows trim at 27 C; the tune bench searches at its run's own temperature, the
+    reference that a code tuned there is held to.
 
     alter reaches a source's dc value only: a deck whose code sources ramp (pwl) or are not
     code_sources' own cannot be searched this way, and is refused.
@@ -152,5 +155,6 @@ def search(circuit, probe_in, probe_out, folder, stem="trim", shared=SHARED):
     if code_sources(PIN, PARAMETER, CODE_BITS) not in circuit:
         raise ValueError(f"the circuit has no static code sources {PIN}0..{PIN}{CODE_BITS - 1} "
                          f"from .param {PARAMETER}, which the search alters")
-    log = shared_run(circuit + search_control(probe_in, probe_out) + "\n.end\n", folder, stem, shared)
+    log = shared_run(circuit + search_control(probe_in, probe_out, temperature) + "\n.end\n", folder, stem,
+                     shared, temperature)
     return choose_code(parse(log))

@@ -215,3 +215,17 @@ def test_a_missing_include_is_refused(tmp_path, monkeypatch):
     with pytest.raises(ValueError, match="does not exist"):
         shared_run("title\n.include nothing.spice\n.end\n", tmp_path, "trim", tmp_path / "shared")
     assert not decks
+
+
+def test_search_at_the_runs_own_temperature(tmp_path):
+    """The tune bench's reference: the same search at 70 C gives the gains of the reset search there."""
+    circuit = TANK.format(codes=code_sources("cap", "code", 5))
+    altered = ngspice(circuit + search_control(*PROBES, temperature=70), tmp_path)
+    check(altered, temperature=70)
+    assert parse(altered) == parse(ngspice(circuit + reset_control(70), tmp_path))
+    with pytest.raises(ValueError, match="27"):
+        check(altered)
+    # the two temperatures are two searches, never one shared log
+    search(circuit, *PROBES, tmp_path, shared=tmp_path / "shared", temperature=70)
+    search(circuit, *PROBES, tmp_path, shared=tmp_path / "shared")
+    assert len(list((tmp_path / "shared").glob("*.log"))) == 2
