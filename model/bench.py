@@ -1,11 +1,17 @@
-"""Model bench: the model's 100 kHz gain from the IP input to the filter output against the IP's .ac."""
+"""Model bench: the model's 100 kHz gain from the IP input to the filter output against the IP's .ac.
+
+The block runs and the IP's .ac hold the filter at code 10000, or at the code that signoff sets
+(signoff sim ... model --at code=N), which the parameters name.
+"""
 
 import math
+import os
 import sys
 
 import numpy as np
 
 from galtone.ngspice import Corner, SimulationError
+from galtone.trim import LAST_CODE
 from galtone.wave import WaveformError
 from model import blocks, chain
 from model.fit import FitError, notch_frequency, resonances
@@ -67,10 +73,25 @@ def figures(parameters, frequency, reference):
     return found
 
 
+def run_code(environ):
+    """The filter's code for the block runs: SIGNOFF_CODE (signoff sim ... --at code=N), else code 10000."""
+    value = environ.get("SIGNOFF_CODE")
+    if value is None:
+        return blocks.FIT_CODE
+    try:
+        code = float(value)
+    except ValueError:
+        raise ParameterError(f"SIGNOFF_CODE is {value!r}, not a number") from None
+    if not (code.is_integer() and 0 <= code <= LAST_CODE):
+        raise ParameterError(f"SIGNOFF_CODE is {value}, not a code from 0 to {LAST_CODE}")
+    return int(code)
+
+
 def main():
     try:
         corner = Corner()
-        raw = blocks.simulate(corner)
+        code = run_code(os.environ)
+        raw = blocks.simulate(corner, code)
         parameters = build(raw, corner)
         found = figures(parameters, raw["frequency"], raw["reference"])
         for name, value in found.items():
@@ -83,6 +104,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    print(f"code = {code}")
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -6,6 +6,7 @@ import numpy as np
 
 from galtone.linear import linear_range
 from galtone.ngspice import CIRCUITS, run
+from galtone.trim import CODE_BITS, LAST_CODE, MID_CODE, format_code
 from galtone.wave import read_figures, read_wrdata, read_wrdata_complex
 
 SECTIONS = ["bp1", "bp2", "lp", "n1", "n2"]
@@ -26,6 +27,8 @@ NODE_OTA = {"bp1": "galtone_ota_in", "bp2": "galtone_ota_wide", "lp": "galtone_o
             "n1": "galtone_ota", "n2": "galtone_ota", "out": "galtone_ota"}
 
 AC_POINTS = "dec 40 1k 10meg"
+# the filter's code in the block runs unless a run names another
+FIT_CODE = MID_CODE
 NOISE_FREQUENCY = 100e3
 HYSTERESIS_CODE = 0
 
@@ -117,7 +120,7 @@ def drive(tag, reference, p, n):
     ])
 
 
-def bias_lines():
+def bias_lines(code=FIT_CODE):
     return "\n".join([
         "Vdd vdd 0 {vdd}",
         "Iref 0 iref 5u",
@@ -128,20 +131,21 @@ def bias_lines():
         "XRtop vdd vref 0 sky130_fd_pr__res_high_po_0p35 l=720",
         "XRbot vref 0 0 sky130_fd_pr__res_high_po_0p35 l=1080",
         wires("vbn", "vcm"),
-        "* gain 11, cap 10000",
+        f"* gain 11, cap {format_code(code)}",
         "Rg0 vdd gain0 1k", "Rg1 vdd gain1 1k",
-        "Rc4 vdd c4 1k", "Rc3 c3 0 1k", "Rc2 c2 0 1k", "Rc1 c1 0 1k", "Rc0 c0 0 1k",
+        *[f"Rc{bit} {'vdd' if code >> bit & 1 else '0'} c{bit} 1k" for bit in reversed(range(CODE_BITS))],
     ])
 
 
-def small_signal_deck(corner, parts):
-    """.ac and .noise of the given parts: "front" (preamp and coupling), "stage", or section names."""
+def small_signal_deck(corner, parts, code=FIT_CODE):
+    """.ac and .noise of the given parts: "front" (preamp and coupling), "stage", or section names,
+    with the filter's banks at the code."""
     cells, couple, limiter_couple = filter_instances()
     couple_cell, couple_parameters = couple
     lines = [
         f"Galtone model: small signal of {', '.join(parts)}",
         corner.preamble("filter"),
-        bias_lines(),
+        bias_lines(code),
         "Vcomp ib_comp 0 0.6",
     ]
     vectors, noises = {}, {}
@@ -308,9 +312,12 @@ def comparator_deck(corner):
 
 # REFERENCE DECK
 
-def reference_deck(corner):
+def reference_deck(corner, code=FIT_CODE):
     from benches.receive import circuit
-    return circuit(corner, "model reference", ramp=False) + "\n".join([
+    deck = circuit(corner, "model reference", ramp=False)
+    if ".param code=16" not in deck:
+        raise BlockError("the receive benches' circuit no longer sets .param code=16")
+    return deck.replace(".param code=16", f".param code={code}") + "\n".join([
         ".save v(xdut.fil_p) v(xdut.fil_n)",
         ".control",
         "set num_threads=1",
@@ -402,12 +409,14 @@ def read_reference(folder):
 GROUPS = [["front", "stage", "bp1", "bp2"], ["lp"], ["n1", "n2"]]
 
 
-def simulate(corner):
-    """Every block run at the corner; returns the raw block results."""
+def simulate(corner, code=FIT_CODE):
+    """Every block run at the corner with the filter at the code; returns the raw block results."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= LAST_CODE:
+        raise BlockError(f"code {code!r} is not an integer in 0..{LAST_CODE}")
     folder = corner.folder
     frequency, responses, noise = None, {}, {}
     for parts in GROUPS:
-        deck, stem, vectors, noises = small_signal_deck(corner, parts)
+        deck, stem, vectors, noises = small_signal_deck(corner, parts, code)
         log = run(deck, folder, stem)
         group_frequency, group_responses, group_noise = read_small_signal(folder, stem, vectors, noises, log)
         if frequency is None:
@@ -424,12 +433,13 @@ def simulate(corner):
     run(comparator_deck(corner), folder, "comparator")
     trip = read_trip_points(folder, corner.vdd)
 
-    run(reference_deck(corner), folder, "reference")
+    run(reference_deck(corner, code), folder, "reference")
     reference_frequency, reference = read_reference(folder)
     if not np.array_equal(reference_frequency, frequency):
         raise BlockError("the reference .ac does not share the block runs' frequencies")
 
     return {
+        "code": code,
         "frequency": frequency,
         "responses": responses,
         "noise": noise,

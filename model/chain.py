@@ -1,10 +1,16 @@
 """The channel's small-signal equations, from the IP input (the source's open-circuit voltage)."""
 
+import copy
 import math
 
 import numpy as np
 
+from galtone.trim import LAST_CODE
 from model.blocks import SECTIONS
+
+# Every bank of the filter is Cnom (0.64 + 0.024 code): a fixed part of 26.7 code steps.
+BANK_FIXED = 0.64
+BANK_STEP = 0.024
 
 # IP input -> preamp -> coupling -> BP1 -> BP2 -> LP -> N1 -> N2 -> limiter coupling -> limiter
 NODES = ["preamp", *SECTIONS, "out", "limiter"]
@@ -91,3 +97,44 @@ def rejection_db(parameters, low=300e3, high=3e6, points=2000):
     stopband = np.logspace(np.log10(low), np.log10(high), points)
     passband = np.abs(filter_response(parameters, 100e3))
     return float(20 * np.log10(passband / np.abs(filter_response(parameters, stopband)).max()))
+
+
+# THE FILTER AT ANOTHER CODE
+
+def bank(code):
+    """A bank's capacitance at a code, over its nominal."""
+    return BANK_FIXED + BANK_STEP * code
+
+
+def scaled(response, factor):
+    """H(factor s): every pole and zero of the response divided by factor, its DC gain kept."""
+    numerator = np.asarray(response["numerator"], dtype=float)
+    denominator = np.asarray(response["denominator"], dtype=float)
+    power = lambda values: factor ** np.arange(len(values) - 1, -1, -1)
+    numerator, denominator = numerator * power(numerator), denominator * power(denominator)
+    return {**response, "numerator": (numerator / denominator[0]).tolist(),
+            "denominator": (denominator / denominator[0]).tolist()}
+
+
+def at_code(parameters, code):
+    """The parameters with the filter at another code, from its equations: in a gm-C section every
+    pole and zero is a Gm over a C, so with every capacitor in the bank they move by the bank's ratio,
+    H_code(s) = H_fitted(s bank(code) / bank(fitted code)).
+
+    The capacitors outside the banks do not scale: the OTAs' and CMFB sense devices' own on every
+    node, the switches' (one size for every bit), the compensation squares' differential share (LP,
+    N1, N2) and the wiring between sections; nor do the drawn banks follow 0.64 + 0.024 code exactly.
+    The sections' input noise is kept as fitted. Against block runs at the code (tt, model.codes), the
+    scaled filter from code 16 is within 0.12 dB in the passband at codes 14 and 18, but 0.8 dB at
+    code 2 and 2.4 dB at 29, where N1's poles sit 9% and 6.5% off."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= LAST_CODE:
+        raise ValueError(f"code {code!r} is not an integer in 0..{LAST_CODE}")
+    fitted = parameters["code"]
+    moved = copy.deepcopy(parameters)
+    moved["code"] = code
+    if code != fitted:
+        factor = bank(code) / bank(fitted)
+        for section in moved["sections"].values():
+            section["response"] = scaled(section["response"], factor)
+        moved["scaled_from_code"] = parameters.get("scaled_from_code", fitted)
+    return moved

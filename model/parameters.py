@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from galtone.trim import LAST_CODE
 from model import blocks
 from model.fit import coefficients, fit
 
@@ -45,6 +46,7 @@ def build(raw, corner):
 
     return {
         "corner": {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp},
+        "code": raw["code"],
         "preamp": {
             "response": fitted("preamp", responses["pre"], "pole"),
             "dc_gain": preamp_gain,
@@ -119,6 +121,9 @@ def check(parameters):
     corner = _field(parameters, "corner", "parameters")
     _number(_field(corner, "vdd", "corner"), "corner.vdd", positive=True)
     _number(_field(corner, "temp", "corner"), "corner.temp")
+    code = _field(parameters, "code", "parameters")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= LAST_CODE:
+        raise ParameterError(f"code is {code!r}, not an integer in 0..{LAST_CODE}")
 
     preamp = _field(parameters, "preamp", "parameters")
     _transfer(_field(preamp, "response", "preamp"), "preamp.response")

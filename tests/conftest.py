@@ -33,6 +33,7 @@ def notch(zero_frequency, q, wp=W100K):
 # bp1 1.5, bp2 3, lp Q = 0.8, n1 (1/9)(9 - 1) = 8/9, n2 (1/4)(4 - 1) = 3/4.
 EXAMPLE = {
     "corner": {"name": "tt", "vdd": 1.8, "temp": 27.0},
+    "code": 16,
     "preamp": {"response": pole(20.0, 10e6), "dc_gain": 20.0, "linear_range": 0.04, "noise": 9e-9},
     "coupling": {"response": highpass(0.9, 7.2e3)},
     "sections": {

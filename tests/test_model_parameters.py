@@ -70,6 +70,7 @@ def raw_results(example):
     stage = evaluate(example["limiter"]["response"])
     vin = np.linspace(-0.3, 0.3, 301)
     return {
+        "code": 16,
         "frequency": FREQUENCY,
         "responses": {
             "pre": pre,
@@ -225,3 +226,33 @@ def test_unknown_section_cell_fails():
     cells["lp"] = ("galtone_allpass", "")
     with pytest.raises(blocks.BlockError, match="galtone_allpass"):
         blocks.section_kinds(cells)
+
+
+# THE CODE OF THE BLOCK RUNS
+
+@pytest.mark.parametrize("code, levels", [(16, "vdd 0 0 0 0"), (14, "0 vdd vdd vdd 0"), (31, "vdd vdd vdd vdd vdd"),
+                                          (0, "0 0 0 0 0")])
+def test_block_runs_hold_the_code(code, levels):
+    lines = blocks.bias_lines(code).splitlines()
+    drives = [line.split()[1] for bit in (4, 3, 2, 1, 0) for line in lines if line.startswith(f"Rc{bit} ")]
+    assert " ".join(drives) == levels
+
+
+def test_model_bench_takes_its_code_from_signoff():
+    from model.bench import run_code
+    assert run_code({}) == 16
+    assert run_code({"SIGNOFF_CODE": "14.0"}) == 14
+    for value in ("14.5", "32", "-1", "ten"):
+        with pytest.raises(ParameterError, match="SIGNOFF_CODE"):
+            run_code({"SIGNOFF_CODE": value})
+
+
+def test_parameters_name_their_code(example, tmp_path):
+    parameters = check(build(raw_results(example), CORNER))
+    assert parameters["code"] == 16
+    for code in (None, 32, 14.0, True):
+        damaged = {**example, "code": code}
+        if code is None:
+            del damaged["code"]
+        with pytest.raises(ParameterError, match="code"):
+            check(damaged)
