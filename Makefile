@@ -83,24 +83,37 @@ datasheet-plots: venv
 
 # LONG RECORDS
 # outside CI, each from the model bench's parameters at tt; results in doc/records.md
+# With REPLICA=FILE (galtone_tune's figures as JSON), both run at the model's tuning decision on those
+# figures (python3 -m model.tune FILE), with the model bench's block runs at that code; without it, at
+# code 10000, where the model bench fits the filter.
+ifneq ($(REPLICA),)
+RECORD_CODE := $(shell $(PYTHON) -m model.tune $(REPLICA) --code)
+ifeq ($(RECORD_CODE),)
+$(error python3 -m model.tune $(REPLICA) gave no code)
+endif
+RECORD_AT := --at code=$(RECORD_CODE)
+RECORD_PARAMETERS := build/records/model_tt/spec/model/tt_code_$(RECORD_CODE).0/model_parameters.json
+RECORD_TUNE := --replica $(REPLICA)
+else
 RECORD_PARAMETERS := build/records/model_tt/spec/model/tt/model_parameters.json
+endif
 
 # one core, as every run on the shared machine
 blocker-table ber: export OMP_NUM_THREADS := 1
 blocker-table ber: export OPENBLAS_NUM_THREADS := 1
 
 records-model: venv layout
-	signoff sim signoff/galtone.toml model --corner tt --out build/records/model_tt -j1
+	signoff sim signoff/galtone.toml model --corner tt $(RECORD_AT) --out build/records/model_tt -j1
 
 blocker-table: records-model
 	signoff sim signoff/galtone.toml blocker blocker_hf --corner tt --samples 0 --out build/records/blocker_tt -j2
-	$(PYTHON) -m model.blocker_table --parameters $(RECORD_PARAMETERS) --transistors build/records/blocker_tt/spec \
-		--csv doc/blocker_table.csv --png doc/blocker_table.png \
-		--command "make blocker-table (model and blocker benches at tt by signoff sim, then python3 -m model.blocker_table)"
+	$(PYTHON) -m model.blocker_table --parameters $(RECORD_PARAMETERS) $(RECORD_TUNE) \
+		--transistors build/records/blocker_tt/spec --csv doc/blocker_table.csv --png doc/blocker_table.png \
+		--command "make blocker-table$(if $(REPLICA), REPLICA=$(REPLICA)) (model and blocker benches at tt by signoff sim, then python3 -m model.blocker_table)"
 
 ber: records-model
-	$(PYTHON) -m model.ber --parameters $(RECORD_PARAMETERS) --csv doc/ber.csv --png doc/ber.png \
-		--command "make ber (model bench at tt by signoff sim, then python3 -m model.ber)"
+	$(PYTHON) -m model.ber --parameters $(RECORD_PARAMETERS) $(RECORD_TUNE) --csv doc/ber.csv --png doc/ber.png \
+		--command "make ber$(if $(REPLICA), REPLICA=$(REPLICA)) (model bench at tt by signoff sim, then python3 -m model.ber)"
 
 clean:
 	rm -rf build

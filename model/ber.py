@@ -8,7 +8,8 @@ import sys
 import numpy as np
 
 from model import chain, discriminator
-from model.parameters import load
+from model.parameters import ParameterError, load
+from model.tune import TuneError, record_code
 from model.receiver import Receiver
 
 BIT_RATE = 75e3
@@ -115,10 +116,19 @@ def main(argv=None):
     parser.add_argument("--csv", required=True)
     parser.add_argument("--png", required=True)
     parser.add_argument("--command", required=True, help="the command that made the record, for its CSV")
+    tuned = parser.add_mutually_exclusive_group()
+    tuned.add_argument("--replica", help="JSON of galtone_tune's figures: run at the model's tuning decision "
+                                         "(python3 -m model.tune)")
+    tuned.add_argument("--code", type=int, help="run at this cap code")
     parser.add_argument("--bits", type=int, default=BITS)
     arguments = parser.parse_args(argv)
 
-    parameters = load(arguments.parameters)
+    try:
+        parameters, code_words = record_code(load(arguments.parameters), arguments.replica, arguments.code)
+    except (ParameterError, TuneError) as error:
+        print(f"ber: {error}", file=sys.stderr)
+        return 1
+    print(code_words, flush=True)
     density = chain.noise_density(parameters)
     delay, training_errors, margin = delay_of(parameters, density)
     print(f"noise {1e9 * density:.2f} nV/rtHz, bit delay {delay} samples ({1e6 * delay / RATE:.2f} us), "
@@ -145,16 +155,17 @@ def main(argv=None):
     gaps = {name: gap_db(EBN0_DB, [row[f"{name}_ber"] for row in rows]) for name in ("receiver", "alone")}
     for name, gap in gaps.items():
         print(f"{name}: {'no crossing' if gap is None else f'{gap:.2f} dB'} from the theory at BER 1e-3")
-    write_csv(arguments.csv, arguments.command, parameters, density, delay, rows, gaps)
+    write_csv(arguments.csv, arguments.command, parameters, code_words, density, delay, rows, gaps)
     plot(arguments.png, rows)
     return 0
 
 
-def write_csv(path, command, parameters, density, delay, rows, gaps):
+def write_csv(path, command, parameters, code_words, density, delay, rows, gaps):
     corner = parameters["corner"]
     describe = lambda gap: "no crossing" if gap is None else f"{gap:.2f} dB"
     with open(path, "w", newline="") as handle:
         handle.write(f"# made by: {command}\n")
+        handle.write(f"# {code_words}\n")
         handle.write(f"# model parameters from the model bench at {corner['name']}; FSK {BIT_RATE / 1e3:g} kbps, "
                      f"tones {TONES[0] / 1e3:g} and {TONES[1] / 1e3:g} kHz, {RATE / 1e6:g} MHz sampling, "
                      f"white input noise {1e9 * density:.2f} nV/rtHz (source and IP, model), seed {SEED}, "

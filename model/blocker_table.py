@@ -10,9 +10,11 @@ import numpy as np
 
 from benches.receive import INTERFERER_PEAK, WANTED_FREQUENCY, WANTED_PEAK, compressing_stage, worst_phase
 from galtone.edges import count_edge_errors
+from galtone.trim import format_code
 from galtone.wave import read_figures
 from model import chain
-from model.parameters import load
+from model.parameters import ParameterError, load
+from model.tune import TuneError, record_code
 from model.receiver import Receiver, tones
 
 LEVELS_DB = list(range(0, 50, 5))
@@ -86,7 +88,7 @@ def transistor_figures(folder, bench, corner):
     if not log.is_file():
         raise FileNotFoundError(f"{log} does not exist: run the {bench} bench first")
     figures = read_figures(log.read_text())
-    for name in ("edge_errors", "ota_linear_ratio", "interferer_khz"):
+    for name in ("trim_code", "edge_errors", "ota_linear_ratio", "interferer_khz"):
         if name not in figures:
             raise ValueError(f"{log} prints no {name}")
     return figures
@@ -99,19 +101,32 @@ def main(argv=None):
     parser.add_argument("--csv", required=True)
     parser.add_argument("--png", required=True)
     parser.add_argument("--command", required=True, help="the command that made the record, for its CSV")
+    tuned = parser.add_mutually_exclusive_group()
+    tuned.add_argument("--replica", help="JSON of galtone_tune's figures: run at the model's tuning decision "
+                                         "(python3 -m model.tune)")
+    tuned.add_argument("--code", type=int, help="run at this cap code")
+    parser.add_argument("--levels", type=int, nargs="+", default=LEVELS_DB,
+                        help="interferer levels over the wanted tone, dB (a short case)")
+    parser.add_argument("--offsets", type=float, nargs="+", default=[offset / 1e3 for offset in OFFSETS],
+                        help="interferer offsets, kHz (a short case); blocker_hf's is always added")
     arguments = parser.parse_args(argv)
 
-    parameters = load(arguments.parameters)
+    try:
+        parameters, code_words = record_code(load(arguments.parameters), arguments.replica, arguments.code)
+    except (ParameterError, TuneError) as error:
+        print(f"blocker_table: {error}", file=sys.stderr)
+        return 1
+    print(code_words, flush=True)
     corner = parameters["corner"]["name"]
     blocker = transistor_figures(arguments.transistors, "blocker", corner)
     blocker_hf = transistor_figures(arguments.transistors, "blocker_hf", corner)
-    offsets = sorted(set(OFFSETS) | {1e3 * blocker_hf["interferer_khz"]})
+    offsets = sorted({1e3 * offset for offset in arguments.offsets} | {1e3 * blocker_hf["interferer_khz"]})
     rng = np.random.default_rng(PHASE_SEED)
 
     rows = []
     for offset in offsets:
         phase_list = phases(parameters, offset, rng)
-        for level in LEVELS_DB:
+        for level in arguments.levels:
             result = cell(parameters, offset, WANTED_PEAK * 10 ** (level / 20), phase_list)
             rows.append({"offset_khz": offset / 1e3, "level_db": level,
                          "interferer_mv": 1e3 * WANTED_PEAK * 10 ** (level / 20), **result})
@@ -130,25 +145,28 @@ def main(argv=None):
               f"model edge_errors {result['edge_errors']}, ota_ratio {result['ota_ratio']:.3f}: "
               f"{'agree' if agree else 'DISAGREE'}")
 
-    write_csv(arguments.csv, arguments.command, parameters, rows, checks)
-    plot(arguments.png, rows, offsets)
+    write_csv(arguments.csv, arguments.command, parameters, code_words, rows, checks)
+    plot(arguments.png, rows, offsets, arguments.levels)
     return 0 if all(check[-1] for check in checks) else 1
 
 
-def write_csv(path, command, parameters, rows, checks):
+def write_csv(path, command, parameters, code_words, rows, checks):
     corner = parameters["corner"]
     with open(path, "w", newline="") as handle:
         handle.write(f"# made by: {command}\n")
+        handle.write(f"# {code_words}\n")
         handle.write(f"# model parameters from the model bench at {corner['name']} ({corner['vdd']} V, "
                      f"{corner['temp']:g} C); wanted {1e6 * WANTED_PEAK:.0f} uV peak at 100 kHz, gain 11, "
-                     f"hysteresis 00, cap code 10000, no noise; window {1e6 * SETTLE:.0f}-{1e6 * STOP:.0f} us; "
+                     f"hysteresis 00, cap code {format_code(parameters['code'])}, no noise; "
+                     f"window {1e6 * SETTLE:.0f}-{1e6 * STOP:.0f} us; "
                      f"phases: the blocker benches' worst-phase rule on odd harmonics, then {RANDOM_PHASES} "
                      f"from seed {PHASE_SEED}; each cell the worst over its phases\n")
         for name, frequency, figures, result, agree in checks:
             handle.write(f"# {name} at {frequency / 1e3:.0f} kHz, {1e3 * INTERFERER_PEAK:.2f} mV: transistors "
-                         f"edge_errors {figures['edge_errors']:.0f} ota_linear_ratio "
-                         f"{figures['ota_linear_ratio']:.3f}; model edge_errors {result['edge_errors']} "
-                         f"ota_ratio {result['ota_ratio']:.3f}; {'agree' if agree else 'disagree'}\n")
+                         f"at their trim code {figures['trim_code']:.0f}, edge_errors {figures['edge_errors']:.0f} "
+                         f"ota_linear_ratio {figures['ota_linear_ratio']:.3f}; model edge_errors "
+                         f"{result['edge_errors']} ota_ratio {result['ota_ratio']:.3f}; "
+                         f"{'agree' if agree else 'disagree'}\n")
         writer = csv.DictWriter(handle, fieldnames=["offset_khz", "level_db", "interferer_mv", "edge_errors",
                                                     "periods", "ota_ratio", "ota_node"])
         writer.writeheader()
@@ -157,7 +175,7 @@ def write_csv(path, command, parameters, rows, checks):
                              "ota_ratio": f"{row['ota_ratio']:.3f}"})
 
 
-def plot(path, rows, offsets):
+def plot(path, rows, offsets, levels):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -177,7 +195,7 @@ def plot(path, rows, offsets):
             axis.text(column, row, text.format(value), ha="center", va="center", fontsize=5,
                       color="white" if (value - low) > 0.6 * (high - low) else "black")
         axis.set_xticks(range(len(offsets)), labels, rotation=60, fontsize=7)
-        axis.set_yticks(range(len(LEVELS_DB)), LEVELS_DB, fontsize=7)
+        axis.set_yticks(range(len(levels)), levels, fontsize=7)
         axis.set_xlabel("interferer offset (kHz)")
         axis.set_ylabel("interferer over wanted (dB)")
         axis.set_title(title, fontsize=9)

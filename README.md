@@ -208,14 +208,26 @@ no LVS yet. `make flow-png` draws the picture from the flow's GDS.
 
 `model/` is the channel's system model (numpy, scipy, control). The model bench runs each block alone
 at the run's corner, driven and loaded as in the IP: the preamp at gain 11 from the 2 kOhm source,
-each filter section at code 10000 with the sections after it as its load, the OTA kinds' and a
-limiter stage's DC sweeps, and the comparator's trip points. It fits each section's poles and zeros,
+each filter section at code 10000 (or the code that `--at code=N` gives) with the sections after it
+as its load, the OTA kinds' and a limiter stage's DC sweeps, and the comparator's trip points. It fits each section's poles and zeros,
 writes the parameters as JSON into its run folder, and compares the model's 100 kHz gain from the
 input to the filter output with a transistor .ac of the whole IP in the same run. A time-domain
 receiver built from the same parameters runs the long records, `make blocker-table` (edge errors and
 OTA headroom over interferer level and offset, checked against the transistor blocker benches) and
 `make ber` (noncoherent FSK at 75 kbps beside Pb = 0.5 exp(-Eb/2N0)). Both are outside CI, and their
 results are in `doc/records.md`.
+
+`model/tune.py` is the tuning loop's decision, from the replica's figures in a JSON file (`gm`, `go`,
+`unit`, `fixed`, `a`, `vt`; `window` k, `offset` and `trial` optional). The replica integrates the
+test voltage Vt for T = N Tclk, N = 96 + 2 k clocks of 50 ns, on a bank C = unit (fixed + t + trial)
+for a trial code t, chopped at N/2 so that, with A = gm / go and x = go T / 2C,
+v(T) = A Vt (1 - e^-2x) - A Vos (1 - e^-x)^2, and the search from cap[4] keeps each trial bit when
+v(T) > a Vt. The threshold C*, where v(T) = a Vt, is x* = C* / unit - fixed in the filter's code; the
+search returns the largest code under x* - trial, and an ideal loop the code nearest x*; one code
+is 100 / (fixed + code) percent of f0. `python3 -m model.tune FILE` prints the trials, the code, the
+threshold and the budget's terms in percent of f0. `make ber REPLICA=FILE` and `make blocker-table
+REPLICA=FILE` run at the tuned code, with the model bench's block runs at that code (`signoff sim
+signoff/galtone.toml model --corner tt --at code=N`); each record's CSV names the code it ran with.
 
 ## Use
 
@@ -244,6 +256,7 @@ first use. Other targets:
 | `make crossings` | each block's shortest bench at the crossing corners (`doc/crossings.md`) |
 | `make blocker-table` | the model's blocker table over interferer level and offset (`doc/records.md`) |
 | `make ber` | the model's BER sweep at 75 kbps (`doc/records.md`) |
+| `make ber REPLICA=FILE`, `make blocker-table REPLICA=FILE` | either record at the model's tuning decision on the replica's figures in FILE |
 | `make datasheet-plots` | the datasheet's filter, noise and hysteresis curves from a signoff run's folders |
 
 CI (`.ci/run`) runs `make demo` and then `make test` on a fresh clone.
@@ -340,7 +353,7 @@ Implementation) and "LIMITER".
 | rtl/ | galtone_ctrl, the control registers, in SystemVerilog |
 | benches/ | ngspice decks and the command benches (trim search, whole-IP runs, logic) with their measurement scripts; benches/rtl the Icarus testbenches of galtone_ctrl |
 | galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
-| model/ | the system model: block runs, section fits, chain equations, time-domain receiver, FSK discriminator, the model bench and the long records |
+| model/ | the system model: block runs, section fits, chain equations, time-domain receiver, FSK discriminator, the tuning loop's decision, the model bench and the long records |
 | tools/ | gm/ID extraction, filter placement and capacitor fit, the demo, the datasheet's plots and table |
 | layout/ | the gdstk script of the five drawn filter sections, the capm.10 check and the picture scripts |
 | flow/ | the OpenROAD flow script of galtone_ctrl, its configuration and SDC, and the timing session of the flow bench |

@@ -580,3 +580,19 @@ figures of CI's run of 11c614b to their printed digits (passband 2.62 dB at slow
 77.2 dB, ota_linear 0.69, noise 13.0 and 14.9 nV/rtHz, supply 258.6 uA, cmfb_pm 49.9 deg, model
 0.104 dB, passband_mismatch 2.57 dB, rejection_mismatch 78.3 dB, mim_total 196.1 pF). CI's
 whole-run time is in the README.
+
+## Tuning search one code under the nearest
+
+The model of the tuning loop (`model/tune.py`, on the plan's figures in
+`tests/cases/replica_plan.json`) returned code 14 for a threshold at code 15.31, where an ideal loop
+lands on 15. Cause: with half a unit switched in during each trial and a trial kept when the
+replica's voltage exceeds a Vt, a kept trial t means the threshold lies above t + 1/2, so the search
+returns the code nearest x* - 1, not x*. N's calibration at tt hides the code there, but leaves the
+replica's threshold one unit above the filter's, which grows with the distance from tt's code:
+100 (1 / (F + 14) - 1 / (F + c)) percent of f0, +0.56% at fast's 26 and -0.60% at slow's 6, outside
+the budget of R3-5. The same equations put one step of the window register (two clocks) at 1.54% of
+f0 at N = 128, so its calibration residue is up to 0.77%, not the budget's 0.4%. Fix, for
+galtone_tune: half a unit out of each trial (or a fixed part one unit under the filter's ratio with
+half a unit in), with which the model's search returns the code nearest x* (`trial` -0.5, unit
+test); the window's residue is the budget's to recount. The model keeps the plan's +0.5 until the
+circuit's figures say otherwise.

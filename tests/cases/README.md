@@ -9,3 +9,4 @@
 | flow_route_metrics.json | the route step's metrics (5_2_route.json) from a run of flow/run.sh, no violation left |
 | flow_route_drc.rpt | the detailed router's DRC report of galtone_ctrl after its first iteration, four violations |
 | flow_slack_fast.log | a session of flow/slack.tcl at the fast corner on a routed galtone_ctrl |
+| replica_plan.json | galtone_tune's figures as the plan gives them (a quarter of the filter's 13.3 uS as K = Gm / 2, DC gain 100, a 4 for a 1.6 us time constant in 128 clocks, Vt 20 mV), its unit set so that the search returns tt's trim code 14; for the short cases of the records and the tests, not the circuit's figures |
