@@ -31,6 +31,7 @@ Vreset reset_n 0 pwl(0 0 1u 0 1.001u {vdd})
 
 * gain 01 and hyst 01 on the edges at 1.525 and 1.575 us, gain 11 on the edge at 150.025 us
 Vwrite write 0 pwl(0 0 1.5u 0 1.501u {vdd} 1.6u {vdd} 1.601u 0 150u 0 150.001u {vdd} 150.05u {vdd} 150.051u 0)
+Vaddress2 address2 0 0
 Vaddress1 address1 0 0
 Vaddress0 address0 0 pwl(0 0 1.55u 0 1.551u {vdd} 1.6u {vdd} 1.601u 0)
 Vdata4 data4 0 0
@@ -38,13 +39,17 @@ Vdata3 data3 0 0
 Vdata2 data2 0 0
 Vdata1 data1 0 pwl(0 0 150u 0 150.001u {vdd})
 Vdata0 data0 0 pwl(0 0 1.5u 0 1.501u {vdd})
+* galtone_tune is not in the IP yet: its comparator input is held low, and no search is started
+Vtune tune_out 0 0
 
-Ainputs [clk reset_n write address1 address0 data4 data3 data2 data1 data0]
-+ [clk_d reset_n_d write_d address1_d address0_d data4_d data3_d data2_d data1_d data0_d] to_logic
+Ainputs [clk reset_n write address2 address1 address0 data4 data3 data2 data1 data0 tune_out]
++ [clk_d reset_n_d write_d address2_d address1_d address0_d data4_d data3_d data2_d data1_d data0_d tune_out_d]
++ to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 
-Actrl [clk_d reset_n_d write_d address1_d address0_d data4_d data3_d data2_d data1_d data0_d]
-+ [read4_d read3_d read2_d read1_d read0_d gain1_d gain0_d hyst1_d hyst0_d cap4_d cap3_d cap2_d cap1_d cap0_d]
+Actrl [clk_d reset_n_d write_d address2_d address1_d address0_d data4_d data3_d data2_d data1_d data0_d tune_out_d]
++ [read4_d read3_d read2_d read1_d read0_d gain1_d gain0_d hyst1_d hyst0_d cap4_d cap3_d cap2_d cap1_d cap0_d
++  tune_enable_d tune_reset_d tune_integrate_d tune_chop_d]
 + galtone_ctrl
 .model galtone_ctrl d_cosim simulation="ivlng" sim_args=["galtone_ctrl.vvp"]
 
@@ -61,6 +66,10 @@ Rc3 cap3_out cap3 1k
 Rc2 cap2_out cap2 1k
 Rc1 cap1_out cap1 1k
 Rc0 cap0_out cap0 1k
+
+* tuning outputs, which no cell of the IP takes yet
+Atune [tune_enable_d tune_reset_d tune_integrate_d tune_chop_d]
++ [tune_enable tune_reset tune_integrate tune_chop] to_pins
 
 Xdut inp inn out iref gain0 gain1 hyst0 hyst1 cap0 cap1 cap2 cap3 cap4 vdd 0 galtone_top
 Cload out 0 50f

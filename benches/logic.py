@@ -11,7 +11,8 @@ BENCHES = ROOT / "benches" / "rtl"
 # Figures that each bench must print once, as "name = count".
 FIGURES = {
     "galtone_ctrl_tb": ["failures", "writes", "reads", "resets", "resets_before_load", "back_to_back_writes",
-                        "same_register_writes"],
+                        "same_register_writes", "searches", "searches_completed", "searches_aborted_by_write",
+                        "searches_aborted_by_reset", "starts_while_busy", "windows_checked"],
     "galtone_ctrl_reset_tb": ["failures", "unknown_after_reset"],
 }
 
@@ -52,6 +53,22 @@ def run_bench(top, folder):
     return {name: figure(log, name) for name in FIGURES[top]}
 
 
+def summary(traffic, reset):
+    """The bench's printed figures, from the figures of the traffic and reset testbenches."""
+    lines = [f"{name} = {traffic[name]}" for name in
+             ("writes", "reads", "resets", "resets_before_load", "back_to_back_writes", "same_register_writes",
+              "searches", "searches_completed")]
+    aborted = traffic["searches_aborted_by_write"] + traffic["searches_aborted_by_reset"]
+    lines.append(f"searches_aborted = {aborted}")
+    lines += [f"{name} = {traffic[name]}" for name in
+              ("searches_aborted_by_write", "searches_aborted_by_reset", "starts_while_busy", "windows_checked")]
+    lines += [f"traffic_failures = {traffic['failures']}",
+              f"reset_value_failures = {reset['failures']}",
+              f"failures = {traffic['failures'] + reset['failures']}",
+              f"unknown_after_reset = {reset['unknown_after_reset']}"]
+    return lines
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -65,15 +82,8 @@ def main():
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"writes = {traffic['writes']}")
-    print(f"reads = {traffic['reads']}")
-    print(f"resets = {traffic['resets']}")
-    for name in ("resets_before_load", "back_to_back_writes", "same_register_writes"):
-        print(f"{name} = {traffic[name]}")
-    print(f"traffic_failures = {traffic['failures']}")
-    print(f"reset_value_failures = {reset['failures']}")
-    print(f"failures = {traffic['failures'] + reset['failures']}")
-    print(f"unknown_after_reset = {reset['unknown_after_reset']}")
+    for line in summary(traffic, reset):
+        print(line)
     return 0
 
 

@@ -19,7 +19,8 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.5
 
 # FLOORPLAN
-# Cells take about 40% of the core, which holds two of the grid's met5 straps (27.2 um pitch).
-export DIE_AREA  = 0 0 64 64
-export CORE_AREA = 5.52 5.44 58.88 58.48
+# Cells take 44% of the core after synthesis and 53% with the flow's buffers and taps; the core
+# holds three of the grid's met5 straps (27.2 um pitch).
+export DIE_AREA  = 0 0 92 92
+export CORE_AREA = 5.52 5.44 86.48 86.48
 export PLACE_DENSITY = 0.45

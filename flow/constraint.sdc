@@ -17,6 +17,8 @@ set_load 0.02 [all_outputs]                ;# code pins of the analog and their 
 # PORTS
 # The bus registers outside the block run on clk. rst_n is asserted at any time and released by
 # the chip's reset synchroniser on clk, so its release is timed as recovery and removal.
+# tune_out, galtone_tune's comparator, is asynchronous to clk and enters through two flops; it takes
+# the same budget, which keeps its wire to the first flop short.
 set inputs [all_inputs -no_clocks]
 set_input_delay -clock clk -max 20.0 $inputs
 set_input_delay -clock clk -min 0.5 $inputs

@@ -17,8 +17,8 @@ interferer (30 dB stronger) at 300 kHz.
          constant-gm cell started from iref sets every OTA's Gm against a res_high_po resistor
           ▲ gain, hyst, cap
  ┌────────┴─────────┐
- │ galtone_ctrl     │◄── clk (20 MHz), rst_n, write, address[1:0], write_data[4:0]
- │ (sky130hd cells) │──► read_data[4:0]
+ │ galtone_ctrl     │◄── clk (20 MHz), rst_n, write, address[2:0], write_data[4:0], tune_out
+ │ (sky130hd cells) │──► read_data[4:0], tune_enable, tune_reset, tune_integrate, tune_chop
  └──────────────────┘
 ```
 
@@ -66,6 +66,9 @@ conditions, the source of each figure and the run that made it.
 The trim codes at 27 C are 14 at tt, 6 at slow and 26 at fast, and the five tt mismatch samples trim
 to 13-15, as with N1 alone drawn. The model row gives 0.012 dB at tt and 0.104 dB at slow. The logic rows
 come from the RTL in Icarus, and the flow rows from the routed block with extracted parasitics.
+The tuning search in galtone_ctrl came after that run: its logic, flow and gain_step figures, all
+met, are under "Routed control registers" and "Control registers", from `signoff sim` runs of the
+benches alone.
 
 The project's own rows, all met:
 
@@ -166,41 +169,44 @@ row. The pictures are made by `make layout-png` (KLayout's Python module).
 
 ## Routed control registers
 
-`galtone_ctrl` (`rtl/galtone_ctrl.sv`) holds the gain, hysteresis and capacitor codes. `flow/run.sh
+`galtone_ctrl` (`rtl/galtone_ctrl.sv`) holds the gain, hysteresis and capacitor codes and runs the
+tuning search. `flow/run.sh
 WORK_FOLDER` takes it through the stock OpenROAD flow on sky130hd (`make flow` runs it into
 `build/flow`), with Yosys reading the SystemVerilog through its slang frontend. The flow repairs the
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one session, with a hold
 margin of 0.1 ns. The kit's fast Liberty stops at 1.95 V, 30 mV under the IP's highest supply. The
-19 registers and their logic, with the flow's buffers, take 1,121 um2 of a 64 x 64 um die, and the
-run takes about a minute. `FLOW_MAX_CORES` caps its threads where other runs share the machine.
+55 registers and their logic take 2,810 um2 after synthesis and 3,362 um2 with the flow's buffers
+and taps, 53% of the core of a 92 x 92 um die, and the run takes about two minutes at
+`FLOW_MAX_CORES=2`. `FLOW_MAX_CORES` caps its threads where other runs share the machine.
 
-![galtone_ctrl routed on sky130hd, 64 x 64 um](doc/ctrl_routed.png)
+![galtone_ctrl routed on sky130hd, 92 x 92 um](doc/ctrl_routed.png)
 
 `flow/constraint.sdc` sets the clock and the port budgets below, and the 5% derate, early and late,
 on cells and nets. rst_n is asserted at any time, and its release comes from the chip's reset
-synchroniser on clk, so it is timed as recovery and removal.
+synchroniser on clk, so it is timed as recovery and removal. tune_out is asynchronous to clk and
+enters through two flops; it takes the inputs' budget, which keeps its wire to the first flop short.
 
 | constraint | value |
 |---|---|
 | clk | 20 MHz, uncertainty 0.25 ns for setup and 0.10 ns for hold |
-| inputs, rst_n included | 20 ns after clk at the latest, 0.5 ns at the earliest, driven by a buf_2 |
+| inputs, rst_n and tune_out included | 20 ns after clk at the latest, 0.5 ns at the earliest, driven by a buf_2 |
 | outputs | 20 ns before clk for the receiver, 20 fF load |
 
 The flow bench (`benches/flow.py`) runs the script and reads the violations left after detailed
 routing from the route step's metrics, which must agree with the router's DRC report. It then times
 the routed database in one OpenROAD session for each corner (`flow/slack.tcl`), with parasitics
 extracted by the kit's OpenRCX rules, at maximum RC for the slow corner and minimum RC for the fast
-one. `signoff sim signoff/galtone.toml flow --corner tt` gives:
+one. `signoff sim signoff/galtone.toml flow` (`FLOW_MAX_CORES=2`, 1 min 59 s) gives:
 
 | figure | limit | value |
 |---|---|---|
 | route_violations (DRC and antenna) | 0 | 0 |
-| slack_slow_ns, worst of setup and hold | 0 ns | 0.402 at hold (setup 7.53) |
-| slack_fast_ns, worst of setup and hold | 0 ns | 0.195 at hold (setup 9.01) |
+| slack_slow_ns, worst of setup and hold | 0 ns | 0.325 at hold, write to apply (setup 7.05) |
+| slack_fast_ns, worst of setup and hold | 0 ns | 0.108 at hold, between the synchroniser's flops (setup 8.85) |
 
 Setup is set by the path from address to read_data, which the two port budgets leave 10 ns. The
 flow's own KLayout DRC (the flow Makefile's `drc` target with the platform's `sky130hd.lydrc`,
-run outside CI on the GDS of `make flow`, 2026-12-22) reports 0 items, but it is not part of the
+run outside CI on the GDS of `make flow`, 2026-12-23) reports 0 items, but it is not part of the
 bench. The flow's `make lvs` fails as installed, so the routed block has
 no LVS yet. `make flow-png` draws the picture from the flow's GDS.
 
@@ -267,48 +273,112 @@ logic to run.
 
 ## Control registers
 
-`galtone_ctrl` (`rtl/galtone_ctrl.sv`) holds the codes that drive the control pins. It runs on a
-20 MHz clock with an asynchronous active-low reset. A write takes `write_data` into the register at
-`address` on the rising edge where `write` is high, and on the next rising edge all three codes move
-to the pins together, so the capacitor bank never sees a mix of its old and new code. `read_data`
-returns the code on the pins at `address`, without a clock.
+`galtone_ctrl` (`rtl/galtone_ctrl.sv`) holds the codes that drive the control pins, and runs the
+search that tunes the capacitor code with `galtone_tune`, a replica of the filter's integrator. It
+runs on a 20 MHz clock with an asynchronous active-low reset. A write takes `write_data` into the
+register at `address` on the rising edge where `write` is high, and on the next rising edge all three
+codes move to the pins together, so the capacitor bank never sees a mix of its old and new code.
+`read_data` returns, without a clock, the code on the pins at addresses 0 to 2 and the register at 3
+and 4. Every other output comes from a flop.
 
-| address | register | bits taken | reset |
-|---|---|---|---|
-| 0 | gain | write_data[1:0] | 11 |
-| 1 | hyst | write_data[1:0] | 00 |
-| 2 | cap | write_data[4:0] | 10000 |
-| 3 | none: writes are ignored, reads give 0 | | |
+| address | register | write | read | reset |
+|---|---|---|---|---|
+| 0 | gain | write_data[1:0] | code on the pins | 11 |
+| 1 | hyst | write_data[1:0] | code on the pins | 00 |
+| 2 | cap | write_data[4:0]; ends a running search | code on the pins: a search's trial code while it runs, its result after | 10000 |
+| 3 | tune | write_data[0] = 1 is start (self-clearing; ignored while busy) | [1] busy, [2] done, [0] and [4:3] 0 | busy 0, done 0 |
+| 4 | window | write_data[4:0] = k, window N = 96 + 2k clocks (even, 96 to 158), taken by the next search | k | 16 (N = 128) |
+| 5-7 | none: writes are ignored, reads give 0 | | | |
 
 | port | direction | function |
 |---|---|---|
 | clk, rst_n | in | 20 MHz clock, reset (low) |
-| write, address[1:0], write_data[4:0] | in | one-clock write strobe, register, data |
-| read_data[4:0] | out | code on the pins at address |
+| write, address[2:0], write_data[4:0] | in | one-clock write strobe, register, data |
+| tune_out | in | galtone_tune's comparator, asynchronous: 1 while the replica is above a Vt at the end of the window |
+| read_data[4:0] | out | code on the pins at address, or the register |
 | gain[1:0], hyst[1:0], cap[4:0] | out | to the pins of galtone_top |
+| tune_enable, tune_reset, tune_integrate, tune_chop | out | to galtone_tune: bias on; replica shorted and comparator auto-zeroed; replica integrating; Vt and the replica bank swapped |
+
+The window's reset value is one localparam at the top of the module (`WINDOW_RESET`, k = 16), to be
+set so that the tuned code equals the bench's trim at tt.
+
+### Tuning search
+
+A search runs only on start. On the edge that takes it done clears and busy, tune_enable and
+tune_reset rise, and the search takes N from the window register, so that a window write during a
+search applies to the next one. Counted in clocks from that edge:
+
+| clocks | phase | tune_reset | tune_integrate | tune_chop | cap pins |
+|---|---|---|---|---|---|
+| 64 | wake: replica start-up and auto-zero | 1 | 0 | 0 | code before the search |
+| 8 | settle, for each bit from cap[4] down | 1 | 0 | 0 | bits decided so far, trial bit 1, lower bits 0 |
+| N/2 | first half of the window | 0 | 1 | 0 | trial code |
+| N/2 | second half of the window | 0 | 1 | 1 | trial code |
+| 4 | hold | 0 | 0 | 0 | trial code |
+
+tune_out is valid from the end of the window on. It passes two flops on clk, and the last edge of
+the hold reads the second, which holds what the first took on the second edge of the hold, 100 ns
+after the window. A 1 (the replica is still above a Vt, so the filter wants more capacitance) keeps the trial
+bit, a 0 clears it, and the next trial code reaches the pins on the same edge. After cap[0] the cap
+register and the cap pins hold the result, and tune_enable and busy fall and done rises on edge
+64 + 5 (N + 12) after the start: 764 clocks (38.2 us) at N = 128, from 604 (30.2 us, k = 0) to 914
+(45.7 us, k = 31). tune_enable is high for exactly those clocks.
+
+A reset ends a search at once, and a write to the cap register on the edge that takes it. Either
+leaves done low and tune_enable, tune_reset, tune_integrate and tune_chop low, and the written code
+reaches the cap pins on the next edge, as any cap write does. A write to gain or hyst during a search reaches
+its pins one clock later while the cap pins keep the trial code, and a start during a search is
+ignored.
+
+### Logic bench
 
 The logic bench (`benches/logic.py`, rows logic_bench and logic_reset) compiles two testbenches with
 Icarus (`iverilog -g2012`) and runs them. `benches/rtl/galtone_ctrl_tb.sv` holds its own reference
-model and runs 8,014 clocks of fixed-seed traffic: writes to all four addresses, back to back and to
-one register on consecutive clocks, reads at every address, and resets asserted and released
-between clock edges, 57 of them between a write and its load edge. It compares gain, hyst, cap and
-read_data with the model 10 ns before every rising edge. `benches/rtl/galtone_ctrl_reset_tb.sv`
-starts with every input unknown, asserts reset, releases it with the inputs defined and counts the
-unknown bits of every output at every address, once from power-up and once from written codes; it
-also checks the reset values. `failures` adds the mismatches of both benches.
-`signoff sim signoff/galtone.toml logic --corner tt` gives failures = 0 (4,396 writes, 3,618 reads,
-133 resets) and unknown_after_reset = 0. The planted fault `fault_logic`, which loads the codes on
-the write edge itself, gives failures = 2564.
+model, which counts each search's clocks from its start and decides each bit from the trial code
+against a trip code, and a comparator model in place of galtone_tune. The comparator model answers
+the trial code on the DUT's cap pins against the trip code from the end of each window, 2.5 to
+95.5 ns after the edge that ends it, and the wrong answer at every other time; it also checks that
+each window lasts N clocks with tune_chop low for the first N/2 and high for the second N/2. The
+bench runs 48,281 clocks from seed 7411: 8,000 clocks of full-rate traffic (writes on 55% of the
+clocks to all eight addresses, back to back and to one register on consecutive clocks, reads at every
+address, starts among them, and resets asserted and released between clock edges), then three
+directed searches (k = 0 with trip code 0, k = 31 with 31, k = 16 with 15) and 64 drawn ones under
+quiet traffic (a write on one clock in eight to every register but cap, starts and window writes
+included), each completed, ended by a cap write, or ended by a reset on a drawn clock of it. It
+compares gain, hyst, cap, the four tune outputs and read_data with the model 10 ns before every
+rising edge. `benches/rtl/galtone_ctrl_reset_tb.sv` starts with every input unknown, asserts reset,
+releases it with the inputs defined and counts the unknown bits of every output at all eight
+addresses, once from power-up and once from written codes with a search in its first window; it also
+checks the reset values. `failures` adds the mismatches of both benches.
+
+`signoff sim signoff/galtone.toml logic` gives failures = 0 and unknown_after_reset = 0 (497 bits
+checked), with:
+
+| figure | count |
+|---|---|
+| writes, reads | 9,572, 38,709 |
+| resets, of which between a write and its load edge | 150, 78 |
+| back-to-back writes, of which to the same register | 3,028, 1,164 |
+| searches started | 235 |
+| searches_completed (21 trip codes of 32) | 38 |
+| searches_aborted: by a cap write, by a reset | 197: 140, 57 |
+| starts while busy (ignored), window writes during a search | 449, 825 |
+| windows_checked by the comparator model | 239 |
+
+The two planted faults, run through `benches/logic.py` on a copy with the patch applied, are caught:
+`fault_logic`, which loads the codes on the write edge itself, gives failures = 9,548, and
+`fault_search`, which raises tune_chop one clock early (N/2 - 1 and N/2 + 1), gives failures = 489.
 
 The gain_step bench runs the controller inside the whole-IP transient. ngspice builds
 `rtl/galtone_ctrl.sv` with iverilog in the run's folder and runs it in Icarus through d_cosim. Bench
-sources drive clk, rst_n, write, address and write_data through adc_bridge, and the codes reach the
-pins through dac_bridge (1 ns edges) and 1 kOhm. The bench resets the controller, writes gain 01
-and hyst 01 during the supply ramp and gain 11 at 150 us. The clock runs in two bursts around the
-writes, since every clock cycle costs the solver about 25 time points. At tt
-(`signoff sim signoff/galtone.toml gainstep --corner tt`, N1 extracted) gain1 reaches vdd/2
-54.7 ns after the write's clock edge, one clock and the bridges' delays later, and the row gives
-edge_errors = 0 of 19 periods.
+sources drive clk, rst_n, write, address and write_data through adc_bridge, with address[2] and
+tune_out held low, and the codes reach the pins through dac_bridge (1 ns edges) and 1 kOhm. The four
+tuning outputs go to dac bridges of their own, which no cell of the IP takes yet, and no search is
+started. The bench resets the controller, writes gain 01 and hyst 01 during the supply ramp and
+gain 11 at 150 us. The clock runs in two bursts around the writes, since every clock cycle costs the
+solver about 25 time points. At tt (`signoff sim signoff/galtone.toml gainstep --corner tt`, the
+five filter sections extracted, 2 min 29 s) gain1 reaches vdd/2 54.7 ns after the write's clock
+edge, one clock and the bridges' delays later, and the row gives edge_errors = 0 of 19 periods.
 
 ## Blocks
 
@@ -337,7 +407,7 @@ Implementation) and "LIMITER".
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file; levels above the leaf cells (sections, filter, limiter, top) are included by the benches |
-| rtl/ | galtone_ctrl, the control registers, in SystemVerilog |
+| rtl/ | galtone_ctrl, the control registers and the tuning search, in SystemVerilog |
 | benches/ | ngspice decks and the command benches (trim search, whole-IP runs, logic) with their measurement scripts; benches/rtl the Icarus testbenches of galtone_ctrl |
 | galtone/ | measurement code: edge counter, trim choice, OTA linear range, phase margin, waveform reader |
 | model/ | the system model: block runs, section fits, chain equations, time-domain receiver, FSK discriminator, the model bench and the long records |

@@ -17,8 +17,8 @@ register block that is synthesised and routed by the kit's stock OpenROAD flow.
  iref ── bias: mirrors to every block; a constant-gm cell sets the filter's Gm against res_high_po
           ▲ gain, hyst, cap
  ┌────────┴─────────┐
- │ galtone_ctrl     │◄── clk (20 MHz), rst_n, write, address[1:0], write_data[4:0]
- │ (sky130hd cells) │──► read_data[4:0]
+ │ galtone_ctrl     │◄── clk (20 MHz), rst_n, write, address[2:0], write_data[4:0], tune_out
+ │ (sky130hd cells) │──► read_data[4:0], tune_enable, tune_reset, tune_integrate, tune_chop
  └──────────────────┘
 ```
 
@@ -42,21 +42,32 @@ needs no logic to run.
 `galtone_ctrl` runs on a 20 MHz clock with an asynchronous active-low reset. A write takes
 `write_data` into the register at `address` on the rising clock edge where `write` is high. On the
 next rising edge all three codes move to the pins together, so the capacitor bank never holds a mix
-of its old and new code. `read_data` returns the code on the pins at `address`, without a clock.
+of its old and new code. `read_data` returns, without a clock, the code on the pins at addresses 0
+to 2 and the register at 3 and 4.
 
-| address | register | bits taken | reset |
-|---|---|---|---|
-| 0 | gain | write_data[1:0] | 11 (26 dB) |
-| 1 | hyst | write_data[1:0] | 00 (45 mV) |
-| 2 | cap | write_data[4:0] | 10000 (mid code) |
-| 3 | none: writes are ignored, reads return 0 | | |
+| address | register | write | read | reset |
+|---|---|---|---|---|
+| 0 | gain | write_data[1:0] | code on the pins | 11 (26 dB) |
+| 1 | hyst | write_data[1:0] | code on the pins | 00 (45 mV) |
+| 2 | cap | write_data[4:0]; ends a running search with done low | code on the pins; the tuned code after a search | 10000 (mid code) |
+| 3 | tune | write_data[0] = 1 starts a search (self-clearing; ignored while busy) | [1] busy, [2] done, other bits 0 | not busy, not done |
+| 4 | window | write_data[4:0] = k: window N = 96 + 2k clocks, taken by the next search | k | 16 (N = 128) |
+| 5-7 | none: writes are ignored, reads return 0 | | | |
 
 | port | direction | function |
 |---|---|---|
 | clk, rst_n | in | 20 MHz clock, reset (active low) |
-| write, address[1:0], write_data[4:0] | in | one-clock write strobe, register address, data |
-| read_data[4:0] | out | the code on the pins at address |
+| write, address[2:0], write_data[4:0] | in | one-clock write strobe, register address, data |
+| tune_out | in | tuning comparator, asynchronous (two flops on clk) |
+| read_data[4:0] | out | the code on the pins at address, or the register |
 | gain[1:0], hyst[1:0], cap[4:0] | out | to the control pins of the channel |
+| tune_enable, tune_reset, tune_integrate, tune_chop | out | to the tuning replica (not yet in the channel) |
+
+A search (start at address 3) holds tune_reset high for 64 clocks, then for each bit from cap[4]
+down puts the trial code on the cap pins, holds tune_reset for 8 clocks, integrates for N clocks
+with tune_chop high in the second half, holds 4 clocks and keeps the bit when tune_out is 1. It ends
+64 + 5 (N + 12) clocks after the start, 764 clocks (38.2 us) at N = 128, with the result in the cap
+register and done set. A reset or a write to the cap register ends it with done low.
 
 ## Operating conditions
 
@@ -189,8 +200,11 @@ are not drawn.
 
 ![galtone_ctrl routed on sky130hd](ctrl_routed.png)
 
-`galtone_ctrl` is routed by the kit's stock OpenROAD flow (sky130hd) on a 64 x 64 um die, with 19
+`galtone_ctrl` is routed by the kit's stock OpenROAD flow (sky130hd) on a 92 x 92 um die, with 55
 registers. The flow bench times it on the routed database with extracted parasitics at the slow and
-fast Liberty corners, one corner a session, with a 5% derate. The kit's fast Liberty stops at
+fast Liberty corners, one corner a session, with a 5% derate. The table above holds the flow rows of
+CI's run, before the tuning search; with it, `signoff sim signoff/galtone.toml flow` gives 0 route
+violations and a worst slack of 0.325 ns at the slow corner and 0.108 ns at the fast one, and the
+logic rows stay at 0 (`signoff sim signoff/galtone.toml logic`). The kit's fast Liberty stops at
 1.95 V, 30 mV under the channel's highest supply. The flow's LVS does not run as installed, so the
 routed block has no LVS.

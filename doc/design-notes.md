@@ -580,3 +580,13 @@ figures of CI's run of 11c614b to their printed digits (passband 2.62 dB at slow
 77.2 dB, ota_linear 0.69, noise 13.0 and 14.9 nV/rtHz, supply 258.6 uA, cmfb_pm 49.9 deg, model
 0.104 dB, passband_mismatch 2.57 dB, rejection_mismatch 78.3 dB, mim_total 196.1 pF). CI's
 whole-run time is in the README.
+
+## Comparator input left untimed
+
+galtone_ctrl's first flow run with the tuning search set a false path from tune_out, which is
+asynchronous to clk. OpenSTA then reported the synchroniser's first flop as an unconstrained
+endpoint, so `check_setup` was not clean and the flow bench stopped before reading a slack
+(`signoff sim signoff/galtone.toml flow`). tune_out now takes the same input budget as the other
+inputs, which times its wire to the first flop and keeps it short; the crossing itself is the two
+flops. The flow bench then gave a worst slack of 0.325 ns (slow) and 0.108 ns (fast), the latter on
+the hold between the two flops.
