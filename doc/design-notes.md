@@ -596,3 +596,13 @@ galtone_tune: half a unit out of each trial (or a fixed part one unit under the 
 half a unit in), with which the model's search returns the code nearest x* (`trial` -0.5, unit
 test); the window's residue is the budget's to recount. The model keeps the plan's +0.5 until the
 circuit's figures say otherwise.
+
+## Comparator input left untimed
+
+galtone_ctrl's first flow run with the tuning search set a false path from tune_out, which is
+asynchronous to clk. OpenSTA then reported the synchroniser's first flop as an unconstrained
+endpoint, so `check_setup` was not clean and the flow bench stopped before reading a slack
+(`signoff sim signoff/galtone.toml flow`). tune_out now takes the same input budget as the other
+inputs, which times its wire to the first flop and keeps it short; the crossing itself is the two
+flops. The flow bench then gave a worst slack of 0.325 ns (slow) and 0.108 ns (fast), the latter on
+the hold between the two flops.
