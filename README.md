@@ -365,9 +365,11 @@ checked), with:
 | starts while busy (ignored), window writes during a search | 449, 825 |
 | windows_checked by the comparator model | 239 |
 
-The two planted faults, run through `benches/logic.py` on a copy with the patch applied, are caught:
-`fault_logic`, which loads the codes on the write edge itself, gives failures = 9,548, and
-`fault_search`, which raises tune_chop one clock early (N/2 - 1 and N/2 + 1), gives failures = 489.
+Both planted faults of the logic are caught. `fault_logic`, which loads the codes on the write edge
+itself, gives failures = 9,548, and `fault_search`, which raises tune_chop one clock early
+(N/2 - 1 and N/2 + 1), gives failures = 489, in `signoff run signoff/galtone.toml --only faults`
+(`-j 2`, 58 min, with all four faults caught and the 30 rows of its clean run met) and in
+`benches/logic.py` on a copy with each patch applied.
 
 The gain_step bench runs the controller inside the whole-IP transient. ngspice builds
 `rtl/galtone_ctrl.sv` with iverilog in the run's folder and runs it in Icarus through d_cosim. Bench
