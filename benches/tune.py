@@ -5,16 +5,18 @@ The reference is the sens bench's trim search at the run's own temperature (R3-2
 the binding rows hold the code trimmed at 27 C, but a code tuned at 70 C is to match a 70 C trim.
 The transient starts from a supply ramp with the controller in reset, writes start to the tuning
 register at START, and leaves the controller's clock on until a few clocks after the search's
-known length. The clock is a digital oscillator gated by a digital window, so it adds no analog
-time points of its own; the pins that the controller drives reach the IP through dac_bridge and
+known length. The pins that the controller drives reach the IP through dac_bridge and
 1 kOhm, as in the gain-step bench. The 119 uV tone runs throughout, at gain 11 and hysteresis 00
 (the reset codes), and the edges are counted from 250 to 450 us, long after the search ends.
+
+The transient drives galtone_top's tuning pins (tune_enable, tune_reset, tune_integrate, tune_chop,
+tune_out), which galtone_top gains with galtone_tune; until then the bench is in no configuration.
 """
 import sys
 
 from benches.receive import circuit
 from galtone.edges import count_edge_errors
-from galtone.ngspice import Corner, run
+from galtone.ngspice import ROOT, Corner, run
 from galtone.search import search
 from galtone.trim import LAST_CODE
 from galtone.wave import read_figures, read_wrdata
@@ -57,11 +59,15 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 
 * CONTROLLER
-* Reset released at 1 us. The clock, 20 MHz, runs only inside its window: a digital oscillator
-* gated by a digital pulse, from half a period before the start write's edge to a few clocks
-* after the search's last sample. write carries start (address 3, data 00001) across one edge.
-Vreset reset_n 0 pwl(0 0 1u 0 1.001u {{vdd}})
-Vwindow window 0 pwl(0 0 {clock_on} 0 {clock_on_edge} {{vdd}} {clock_off} {{vdd}} {clock_off_edge} 0)
+* Reset falls at 0.1 us and is released at 1 us: with no clock edge while it is low, Icarus takes
+* it on its falling edge only. The clock, 20 MHz, runs only while the search does: a pulse of
+* CYCLES cycles whose first rise crosses vdd/2 one clock before the start write's edge. It is an
+* analog source read by adc_bridge, so that every clock event falls on an accepted time point: a
+* digital oscillator's events run ahead of the analog steps, and a rejected step then sends time
+* back in Icarus. Its 10 ns edges need fewer time points than the gain-step bench's 1 ns ones.
+* write carries start (address 3, data 00001) across the edge at START.
+Vreset reset_n 0 pwl(0 {{vdd}} 0.1u {{vdd}} 0.101u 0 1u 0 1.001u {{vdd}})
+Vclk clk 0 pulse(0 {{vdd}} {clock_delay} 10n 10n 15n 50n {cycles})
 Vwrite write 0 pwl(0 0 {write_on} 0 {write_on_edge} {{vdd}} {write_off} {{vdd}} {write_off_edge} 0)
 Vaddress2 address2 0 0
 Vaddress1 address1 0 {{vdd}}
@@ -71,15 +77,9 @@ Vdata3 data3 0 0
 Vdata2 data2 0 0
 Vdata1 data1 0 0
 Vdata0 data0 0 {{vdd}}
-Vosc_control osc_control 0 1
-Aosc osc_control clk_free oscillator
-.model oscillator d_osc(cntl_array=[0 2] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=180
-+ rise_delay=1e-12 fall_delay=1e-12)
-Agate [clk_free window_d] clk_d gate
-.model gate d_and(rise_delay=1e-12 fall_delay=1e-12)
 
-Ainputs [reset_n window write address2 address1 address0 data4 data3 data2 data1 data0 tune_out]
-+ [rst_n_d window_d write_d address2_d address1_d address0_d data4_d data3_d data2_d data1_d data0_d
+Ainputs [clk reset_n write address2 address1 address0 data4 data3 data2 data1 data0 tune_out]
++ [clk_d rst_n_d write_d address2_d address1_d address0_d data4_d data3_d data2_d data1_d data0_d
 + tune_out_d] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}})
 
@@ -98,7 +98,7 @@ Xdut inp inn out iref gain0 gain1 hyst0 hyst1 cap0 cap1 cap2 cap3 cap4
 + tune_enable tune_reset tune_integrate tune_chop tune_out vdd 0 galtone_top
 Cload out 0 50f
 
-.save v(out) v(done) v(busy) v(tune_out) {saved_pins}
+.save v(out) v(vdd) v(done) v(busy) v(tune_out) {saved_pins}
 .option klu
 .control
 set num_threads=1
@@ -107,7 +107,7 @@ set wr_vecnames
 * ngspice lowers trtol to 1 for XSPICE devices; the bridges need no truncation control
 set xtrtol=7
 * d_cosim waits for ever on a missing vvp, so a failed build stops the run here
-set built = `iverilog -g2012 -s galtone_ctrl -o galtone_ctrl.vvp $ROOT/rtl/galtone_ctrl.sv > iverilog.log 2>&1 && echo 1 || echo 0`
+set built = `iverilog -g2012 -s galtone_ctrl -o galtone_ctrl.vvp {rtl} > iverilog.log 2>&1 && echo 1 || echo 0`
 if $built = 0
   echo "Error: galtone_ctrl did not build, see iverilog.log"
   quit 1
@@ -122,8 +122,8 @@ echo "tune_time_us = $&tune_time_us"
 {code_measures}
 meas tran done_level find v(done) at={stop}
 meas tran busy_level find v(busy) at={stop}
-let tune_done = done_level > half
-let tune_busy = busy_level > half
+let tune_done = done_level gt half
+let tune_busy = busy_level gt half
 echo "tune_done = $&tune_done"
 echo "tune_busy = $&tune_busy"
 .endc
@@ -133,29 +133,27 @@ echo "tune_busy = $&tune_busy"
 
 def transient(corner):
     half = CLOCK_PERIOD / 2
-    clocks = search_clocks()
-    # start's write edge is the clock edge at START; the clock runs from half a period before the
-    # edge ahead of it to four clocks after done
-    clock_on = START - CLOCK_PERIOD - half
-    clock_off = START + (clocks + 4) * CLOCK_PERIOD
+    # the pulse crosses vdd/2 5 ns into its 10 ns rise; four clocks run after done
+    clock_delay = START - CLOCK_PERIOD - 5e-9
+    cycles = search_clocks() + 6
     pins_d = " ".join(f"{pin}_d" for pin in PINS)
     pins_out = " ".join(f"{pin}_out" for pin in PINS)
     resistors = "\n".join(f"R{pin} {pin}_out {pin} 1k" for pin in PINS)
     codes = "\n".join(f"meas tran cap{bit}_level find v(cap{bit}) at={STOP}\n"
-                      f"let cap{bit}_bit = cap{bit}_level > half" for bit in range(5))
+                      f"let cap{bit}_bit = cap{bit}_level gt half" for bit in range(5))
     code_sum = " + ".join(f"{2 ** bit}*cap{bit}_bit" for bit in range(5))
     codes += f"\nlet tune_code = {code_sum}\necho \"tune_code = $&tune_code\""
     return TRANSIENT.format(
         preamble=corner.preamble("top"), half_peak=WANTED_PEAK / 2, frequency=WANTED_FREQUENCY,
-        clock_on=f"{clock_on:.4g}", clock_on_edge=f"{clock_on + 1e-9:.6g}",
-        clock_off=f"{clock_off:.6g}", clock_off_edge=f"{clock_off + 1e-9:.6g}",
-        write_on=f"{START - half:.6g}", write_on_edge=f"{START - half + 1e-9:.6g}",
-        write_off=f"{START + half:.6g}", write_off_edge=f"{START + half + 1e-9:.6g}",
+        rtl=ROOT / "rtl" / "galtone_ctrl.sv",
+        clock_delay=f"{clock_delay:.7g}", cycles=cycles,
+        write_on=f"{START - half:.7g}", write_on_edge=f"{START - half + 1e-9:.7g}",
+        write_off=f"{START + half:.7g}", write_off_edge=f"{START + half + 1e-9:.7g}",
         ctrl_inputs=" ".join(f"{name}_d" for name in CTRL_INPUTS),
         ctrl_outputs=" ".join(f"{name}_d" for name in CTRL_OUTPUTS),
         pins_d=pins_d, pins_out=pins_out, pin_resistors=resistors,
-        saved_pins=" ".join(f"v({pin})" for pin in PINS), stop=f"{STOP:.6g}", settle=f"{SETTLE:.6g}",
-        start=f"{START:.6g}", code_measures=codes)
+        saved_pins=" ".join(f"v({pin})" for pin in PINS), stop=f"{STOP:.7g}", settle=f"{SETTLE:.7g}",
+        start=f"{START:.7g}", code_measures=codes)
 
 
 def main():

@@ -343,6 +343,18 @@ reaches the cap pins on the next edge, as any cap write does. A write to gain or
 its pins one clock later while the cap pins keep the trial code, and a start during a search is
 ignored.
 
+### State of the tuning loop
+
+Built: the search in galtone_ctrl with its logic bench and flow (above), the model's tuning decision
+(`model/tune.py`, "System model and records"), and the trim search at a given temperature, the
+reference that a tuned code is held to (`galtone/search.py`). Not built yet, and listed in
+`signoff/pending`: galtone_tune inside galtone_top, the tune bench's rows (`benches/tune.py` runs the
+whole IP with galtone_ctrl in d_cosim once the replica is joined), the offset deck's record, the
+planted slip in the replica and the crossing runs. `circuits/galtone_tune.spice` is a cut of the
+replica that no configuration simulates; joined to galtone_top in a working tree, an earlier cut
+tuned within one code of the trim at every corner and this one does not (design notes, "Tune
+bench: the controller's clock and reset in d_cosim").
+
 ### Logic bench
 
 The logic bench (`benches/logic.py`, rows logic_bench and logic_reset) compiles two testbenches with

@@ -606,3 +606,32 @@ endpoint, so `check_setup` was not clean and the flow bench stopped before readi
 inputs, which times its wire to the first flop and keeps it short; the crossing itself is the two
 flops. The flow bench then gave a worst slack of 0.325 ns (slow) and 0.108 ns (fast), the latter on
 the hold between the two flops.
+
+## Tune bench: the controller's clock and reset in d_cosim
+
+The tune bench (`benches/tune.py`) runs galtone_ctrl in Icarus through d_cosim inside the whole-IP
+transient. Three first cuts failed at tt (`signoff sim signoff/galtone.toml tune --corner tt`).
+- The controller never left reset: its registers stayed unknown and no search started. Cause:
+  reset held low from time zero with no clock edge while it was low, so Icarus saw no negative
+  edge and the asynchronous reset never acted (the gain-step bench resets on its first clock edge,
+  which comes while reset is low). Fix: the bench's reset falls at 0.1 us and rises at 1 us.
+- A 20 MHz digital oscillator (d_osc, gated by a digital window) added almost no analog time
+  points (211 against 9,875 for a pulse through adc_bridge, on a small test deck), but ngspice
+  printed "time reversal in Icarus Shim VPI" at each trial's control edges: the digital events ran
+  ahead of the analog step, the step was rejected, and Icarus, which cannot go back, had already
+  moved. Fix: the clock is an analog pulse read by adc_bridge, so every clock event falls on an
+  accepted time point, as in the gain-step bench, and runs only for the search's 764 clocks and
+  six more.
+- A triangle clock (25 ns edges, no flat top) to save time points lost clock cycles: on a deck of
+  the controller alone, 3 rising clock events in 100 us, since its corners did not all become time
+  points. Fix: 10 ns edges with 15 ns flats, which keep every cycle. The search then costs about
+  25 time points a clock, as in the gain-step bench, and the tt run takes about 7 minutes (10 at
+  slow and fast).
+
+Those runs joined a first cut of galtone_tune to galtone_top in the working tree (window k = 16,
+N = 128): the tuned code against the trim at the run's own temperature was 14 against 14 at tt,
+6 against 7 at slow (0 C) and 24 against 25 at fast (70 C), and 14 against 15 on three tt mismatch
+samples, each with 0 edge errors of 19 periods at sensitivity after the search, which took 38.2 us.
+A later cut of the replica, with its comparator's tails on their own bias line and a wider power
+switch, gave 12, 4 and 24 against 14, 7 and 25 in the same bench (2026-12-23). The replica is not in
+galtone_top yet, and the tune bench is in no configuration (signoff/pending).
