@@ -5,8 +5,8 @@ The plan was reviewed before design work against the requirements and the plan a
 cases were worked through it by reading and arithmetic, with no simulation. A second round took the
 revised plan after the first whole channel, and a fourth round the bank widening and N1's redraw,
 by reading and by rerunning the filter bench. The third round's findings concern the tuning loop
-and the sections not drawn before; R3-3 is listed now that every section is drawn, and the others
-once the tuning loop is built. Each finding that held is
+and the sections not drawn before; R3-3 is listed now that every section is drawn; R3-1, R3-2, R3-4 and R3-5 are listed with the
+parts of the tuning loop built so far. Each finding that held is
 listed with its fix and the test or run that covers it. Figures are from the benches of
 ``signoff/galtone.toml`` and ``signoff/notch.toml`` in CI's run of commit 8312d36 at the three
 corners (tt; slow: ss, 1.62 V, 0 C, res and cap high; fast: ff, 1.98 V, 70 C, res and cap low),
@@ -149,6 +149,45 @@ another run (commit 11c614b: all five sections extracted).
        up.
      - Row mim_total with all five sections extracted, every strip counted: 196.1 pF against
        200 pF, met (CI, commit 11c614b).
+   * - R3-1
+     - The replica OTA's offset, about 2 mV against a 20 mV test voltage, would move the tuning
+       decision by about four codes at mid code.
+     - high
+     - The replica is chopped: at mid-window the test voltage's polarity and the replica bank's
+       connection swap together (tune_chop, driven by galtone_ctrl at N/2), and the comparator is
+       auto-zeroed during reset.
+     - Open: the logic bench checks that tune_chop rises after N/2 of the window's clocks (planted
+       fault_search, the chop one clock early, gives failures = 489 in ``benches/logic.py`` on a
+       patched copy); the replica's offset deck (``benches/tune_offset.sp``) has not been recorded
+       and the replica is not in galtone_top (``signoff/pending``).
+   * - R3-2
+     - A code tuned at the corner's temperature, compared with a 27 C trim, misses by 1.2 codes at
+       fast with no loop error at all.
+     - medium
+     - The tune bench runs its reference trim search at the run's own temperature; the binding rows
+       keep the 27 C code.
+     - Built: ``galtone.search.search(..., temperature=...)``, whose unit test gives the gains of a
+       reset search at 70 C and never shares a 70 C search with a 27 C one; ``benches/tune.py``
+       uses it. Open: the tune bench's rows wait for the replica (``signoff/pending``).
+   * - R3-4
+     - One register bit both enabled the channel and started a search, so clearing enable would
+       start a search with every bias off.
+     - high
+     - Register 3 holds start (self-clearing, ignored while busy) and busy and done (read only);
+       a search runs only on start, and a reset or a cap write ends it with done low.
+     - Row logic_bench: 0 failures over 48,281 clocks with 235 searches started, 38 completed and
+       197 ended by a cap write or a reset, 449 starts while busy ignored; row logic_reset 0
+       unknown bits (``signoff sim signoff/galtone.toml logic``, 2026-12-23).
+   * - R3-5
+     - The loop's allowances exceeded one code at the high-C end.
+     - high
+     - The replica takes a window near 128 clocks and each trial weighs the filter's capacitance
+       at the trial code less half a unit, so the search rounds to the nearest code.
+     - ``model/tune.py``: with half a unit added to each trial, as the plan first read, the search
+       returns the code nearest x* - 1 (threshold at code 15.31 gave 14); with half a unit taken
+       off it returns 15 (``tests/test_model_tune.py``). The window register's step of two clocks
+       leaves up to 0.77% of f0 of calibration residue, against 0.4% in the budget; open until the
+       tune bench runs (``signoff/pending``).
    * - R4-1
      - The trim codes were centred on the schematic, where N1 sits 11% under its drawn value, so
        the extracted filter trimmed slow to code 2 and missed passband at 70 C.

@@ -20,5 +20,9 @@ done
 mkdir -p "$work"
 cd "$work"
 
+# Called from a parallel make (make test runs the configurations side by side), the flow's make
+# would inherit its job flags and jobserver and run its steps out of order; it runs as from a shell.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" \
   NUM_CORES="$cores" FLOW_VARIANT=base

@@ -635,3 +635,13 @@ samples, each with 0 edge errors of 19 periods at sensitivity after the search, 
 A later cut of the replica, with its comparator's tails on their own bias line and a wider power
 switch, gave 12, 4 and 24 against 14, 7 and 25 in the same bench (2026-12-23). The replica is not in
 galtone_top yet, and the tune bench is in no configuration (signoff/pending).
+
+## The flow under a parallel make
+
+With the six configurations run side by side (`make -j6 signoff` inside `make test`), the clean-clone
+CI run of commit db1f769 failed rows flow_routed, flow_slack_slow and flow_slack_fast: the flow bench's
+make stopped at once ("No rule to make target ... 2_1_floorplan.sdc"). Cause: flow/run.sh's make of
+the OpenROAD flow scripts inherited the parent make's MAKEFLAGS and jobserver through signoff, and ran
+its steps out of order. The same run.sh under `make -j6` from a two-line makefile failed the same way.
+Fix: flow/run.sh clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before its make; `make -j6
+flow` then routed with 0 violations in 80 s.
