@@ -29,14 +29,10 @@ transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-`signoff run signoff/galtone.toml` ends SIGNOFF PASS, with every row met and the three planted
+`signoff run signoff/galtone.toml` ends SIGNOFF PASS, with every row met and the four planted
 faults of its configuration caught. Every figure below is from that run, made by `.ci/run` on a clean
-clone of commit 11c614b (2026-12-23). The commits after it change documents and plots, name the
-extracted sections in the datasheet's sources and the demo's title, and share two pieces of
-layout/filter.py between its floorplans, with every drawn shape the same (polygon by polygon in all
-five cells). `.ci/run` on a clean clone of commit f525d83, the last of those that touches code,
-was green again with the same figures (the same values file of `signoff run`); after it only
-documents, plots and comments changed. The corners are tt (tt, 1.8 V, 27 C),
+clone of commit 7c9eddc (2026-12-23), which also holds the tuning search in galtone_ctrl; its analog
+figures are those of CI's run of commit 11c614b to the printed digit. The corners are tt (tt, 1.8 V, 27 C),
 slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V, 70 C, low res and cap). All five
 filter sections (BP1, BP2, the LP, N1 and N2) are simulated from their extracted layouts in every
 bench that holds the filter; the wires between sections are estimated loads in `galtone_filter`, and
@@ -58,17 +54,15 @@ conditions, the source of each figure and the run that made it.
 | supply current with iref | 440 uA | 258.6 uA | tt | met |
 | cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind, a notch's node 1 and the LP's output | 45 deg | 49.9 deg | fast | met |
 | model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.104 dB | slow | met |
-| logic_bench: RTL bench, mismatches against its reference model | 0 | 0 of 8,014 cycles | Icarus, no corner | met |
-| logic_reset: output bits unknown after reset | 0 | 0 of 204 bits | Icarus, no corner | met |
+| logic_bench: RTL bench, mismatches against its reference model | 0 | 0 of 48,281 clocks | Icarus, no corner | met |
+| logic_reset: output bits unknown after reset | 0 | 0 of 497 bits | Icarus, no corner | met |
 | flow_routed: violations left after detailed routing (stock OpenROAD flow) | 0 | 0 | one flow run | met |
-| flow_slack_slow, flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | 0.402 / 0.195 ns | slow / fast Liberty | met |
+| flow_slack_slow, flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | 0.325 / 0.108 ns | slow / fast Liberty | met |
 
 The trim codes at 27 C are 14 at tt, 6 at slow and 26 at fast, and the five tt mismatch samples trim
 to 13-15, as with N1 alone drawn. The model row gives 0.012 dB at tt and 0.104 dB at slow. The logic rows
 come from the RTL in Icarus, and the flow rows from the routed block with extracted parasitics.
-The tuning search in galtone_ctrl came after that run: its logic, flow and gain_step figures, all
-met, are under "Routed control registers" and "Control registers", from `signoff sim` runs of the
-benches alone.
+The logic rows count the tuning search's traffic (under "Control registers").
 
 The project's own rows, all met:
 
@@ -94,27 +88,23 @@ samples, inside the bank's 2 to 29, with every row that its benches feed met.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 11c614b, with an empty HOME, took 34 min 55 s on this machine's
-8 cores and 187.9 CPU-minutes (11,013 s user and 259 s system, `/usr/bin/time`), with all five
-sections extracted. That is over both budgets: 20 minutes on 8 cores, and the 150 CPU-minutes that
-let a 2-core machine finish inside CI's 120 minutes (with N1 alone extracted it took 22 min 47 s and
-127.8 CPU-minutes). It stays open (design notes, "CI time with every section extracted"). The
-benches that take the most run time, summed over their corners and samples and read from their run
-folders:
+`.ci/run` on a clean clone of commit 7c9eddc, with an empty HOME, took 12 min 11 s on this machine's
+8 cores and 53.5 CPU-minutes (3,086 s user and 124 s system, `/usr/bin/time`), with all five
+sections extracted: within the 20 minutes on 8 cores and the 150 CPU-minutes that let a 2-core
+machine finish inside CI's 120 minutes. Three other ngspice runs shared the machine for part of it.
+CI's run of commit 11c614b had taken 34 min 55 s and 187.9 CPU-minutes. What changed (design notes,
+"CI time with every section extracted"): the whole-IP transients take a 100 ns maximum step with
+each peak read from a parabola through its points, a trim search is shared by the runs that repeat
+it (31 searches of a run are 14), and `make test` runs the six configurations side by side and
+`.ci/run` the demo beside them. The longest bench of that run, read from its run folders, is
+blocker: 6 runs, 20.2 minutes of run time, its longest run 3.7 minutes, and 10.2 minutes from its
+first run's start to its last run's end (the mismatch samples run last); then filter (19 runs,
+14.2 minutes, longest 1.3) and sens (3 runs, 10.7 minutes, longest 3.7). `signoff run
+signoff/galtone.toml` alone, in the working tree, took 10 min 16 s and 54.5 CPU-minutes.
 
-| bench | runs | run time | longest run |
-|---|---|---|---|
-| blocker | 6 | 42.4 min | 8.9 min (tt) |
-| filter | 19 | 38.9 min | 2.4 min (slow, 27 C) |
-| sens | 3 | 26.3 min | 9.7 min (fast) |
-| blocker_hf | 3 | 23.5 min | 8.1 min (fast) |
-| chain | 3 | 19.2 min | 6.7 min (fast) |
-| gainstep | 1 | 7.7 min | 7.7 min (tt) |
-
-The trim search now sets each code by `alter` of the code sources with no reset, and skips the
-Newton attempt that every code's operating point failed before gmin stepping (`option noopiter`):
-on the 31 searches of the previous CI run every gain printed was the same, and a search took about
-35 s against 61 s at tt on the filter bench. The transient decks run with `.option klu`.
+The trim search sets each code by `alter` of the code sources with no reset, and skips the
+Newton attempt that every code's operating point failed before gmin stepping (`option noopiter`).
+The transient decks run with `.option klu`.
 
 ![Filter response at tt](doc/filter_tt.png)
 

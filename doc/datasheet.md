@@ -116,8 +116,8 @@ analog blocks are schematics with junction areas and estimated wire loads.
 | logic_bench | self-checking RTL bench in Icarus: mismatches against the reference model | at most 0 | 0 | one run, no corner | RTL in Icarus |
 | logic_reset | reset test in Icarus: output bits that are X or Z after reset | at most 0 | 0 | one run, no corner | RTL in Icarus |
 | flow_routed | stock OpenROAD flow on sky130hd: violations left after detailed routing | at most 0 | 0 | one run, slow and fast Liberty | routed layout (OpenROAD) |
-| flow_slack_slow | worst setup or hold slack at the slow Liberty corner with a 5% derate | at least 0 ns | 0.402 | one run, slow and fast Liberty | routed layout (OpenROAD) |
-| flow_slack_fast | worst setup or hold slack at the fast Liberty corner with a 5% derate | at least 0 ns | 0.195 | one run, slow and fast Liberty | routed layout (OpenROAD) |
+| flow_slack_slow | worst setup or hold slack at the slow Liberty corner with a 5% derate | at least 0 ns | 0.325 | one run, slow and fast Liberty | routed layout (OpenROAD) |
+| flow_slack_fast | worst setup or hold slack at the fast Liberty corner with a 5% derate | at least 0 ns | 0.108 | one run, slow and fast Liberty | routed layout (OpenROAD) |
 | gain_step | gain code 01 to 11 at 150 us, written through galtone_ctrl in d_cosim, 1 mV tone: missed or extra edges from 250 to 450 us (output common mode step of the preamp) | at most 0 cycles | 0 | tt | transistors, filter sections extracted, galtone_ctrl in Icarus |
 | blocker_hf | the blocker run with the interferer at the odd harmonic from 1 to 3 MHz that the filter passes most, at the worst phase | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
 | preamp_cm | preamp output common mode, largest minus smallest over the four gain codes, so that a code change does not step the filter's input | at most 50 mV | 0 | every run | schematic |
@@ -125,17 +125,17 @@ analog blocks are schematics with junction areas and estimated wire loads.
 | fbias_startup | filter bias output current after supply and reference ramps of 10 us and 1 ms, read 90 us and 100 us after each ramp ends, against its value on a steady supply (the larger deviation) | at most 5 % | 0.02022 | slow | schematic |
 | ota_headroom | largest peak of any filter OTA's input in the blocker run over that OTA kind's linear range at the corner: the margin that the resistor-set Gm and mismatch need | at most 0.77 | 0.686 | slow | transistors, filter sections extracted |
 | ota_headroom_hf | the same margin in the blocker_hf run | at most 0.77 | 0.682 | slow | transistors, filter sections extracted |
-| rejection_mismatch | rejection after trim with device mismatch: the notch zeros follow the Cx, C1 and C2 unit ratios and the OTAs' Gm | at least 40 dB | 78.33 | tt temp=27 sample 5 | transistors, filter sections extracted |
-| passband_mismatch | passband spread after trim with device mismatch | at most 3 dB | 2.57 | tt temp=70 sample 2 | transistors, filter sections extracted |
 | blocker_mismatch | the blocker run with device mismatch: comparator offset against its window, OTA offsets through the filter's DC path | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
 | ota_linear_mismatch | largest OTA input peak over its linear range in the blocker run with device mismatch, DC offsets of the filter's nodes included | at most 0.77 | 0.541 | tt sample 2 | transistors, filter sections extracted |
+| rejection_mismatch | rejection after trim with device mismatch: the notch zeros follow the Cx, C1 and C2 unit ratios and the OTAs' Gm | at least 40 dB | 78.33 | tt temp=27 sample 5 | transistors, filter sections extracted |
+| passband_mismatch | passband spread after trim with device mismatch | at most 3 dB | 2.57 | tt temp=70 sample 2 | transistors, filter sections extracted |
 | notch_cmfb_pm | lowest phase margin of the drawn notch section's two CMFB loops, extracted, each opened at its pins for double injection, the section loaded as in the filter | at least 45 deg | 61.69 | fast | extracted layout |
 | bp1_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 61.9 | fast | extracted layout |
 | bp2_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 65.61 | fast | extracted layout |
 | lp_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 59.23 | fast | extracted layout |
 | notch2_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 77.5 | fast | extracted layout |
 
-Generated by `tools/datasheet_table.py` from the signoff runs of CI on commit 11c614b (`signoff run` of signoff/galtone.toml, notch.toml, bp1.toml, bp2.toml, lp.toml and notch2.toml, each SIGNOFF PASS), 2026-12-23.
+Generated by `tools/datasheet_table.py` from the signoff runs of CI on commit 7c9eddc (`signoff run` of signoff/galtone.toml, notch.toml, bp1.toml, bp2.toml, lp.toml and notch2.toml, each SIGNOFF PASS), 2026-12-23.
 <!-- characteristics: end -->
 
 ## Typical curves
