@@ -578,8 +578,8 @@ signoff/galtone.toml` then took 10 min 16 s and 54.5 CPU-minutes on 8 cores (3,1
 system, in the working tree, 2026-12-23), with SIGNOFF PASS and the README's results-table
 figures of CI's run of 11c614b to their printed digits (passband 2.62 dB at slow 70 C, rejection
 77.2 dB, ota_linear 0.69, noise 13.0 and 14.9 nV/rtHz, supply 258.6 uA, cmfb_pm 49.9 deg, model
-0.104 dB, passband_mismatch 2.57 dB, rejection_mismatch 78.3 dB, mim_total 196.1 pF). CI's
-whole-run time is in the README.
+0.104 dB, passband_mismatch 2.57 dB, rejection_mismatch 78.3 dB, mim_total 196.1 pF). `.ci/run`
+on a clean clone of commit 7c9eddc then took 12 min 11 s and 53.5 CPU-minutes (README, "CI time").
 
 ## Tuning search one code under the nearest
 
