@@ -59,10 +59,11 @@ conditions, the source of each figure and the run that made it.
 | flow_routed: violations left after detailed routing (stock OpenROAD flow) | 0 | 0 | one flow run | met |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | 0.325 / 0.108 ns | slow / fast Liberty | met |
 
-The trim codes at 27 C are 14 at tt, 6 at slow and 26 at fast, and the five tt mismatch samples trim
-to 13-15, as with N1 alone drawn. The model row gives 0.012 dB at tt and 0.104 dB at slow. The logic rows
-come from the RTL in Icarus, and the flow rows from the routed block with extracted parasitics.
-The logic rows count the tuning search's traffic (under "Control registers").
+The trim codes at 27 C, each the code whose filter gains at 60 and 140 kHz are closest, are 14 at
+tt, 6 at slow and 26 at fast, and the five tt mismatch samples trim to 13-15, as with N1 alone
+drawn. The model row gives 0.012 dB at tt and 0.104 dB at slow. The logic rows come from the RTL in
+Icarus, and the flow rows from the routed block with extracted parasitics. The logic rows count the
+tuning search's traffic (under "Control registers").
 
 The project's own rows, all met:
 

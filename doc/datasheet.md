@@ -5,8 +5,9 @@ implant, amplifies it, selects the 60-140 kHz data band with a composite notched
 limits it to a rail-to-rail IF for the chip's digital FSK discriminator. It is built on SKY130 at
 1.8 V. A 119 uV peak wanted tone at 100 kHz decodes without a missed or extra edge while a 3.77 mV
 peak interferer (30 dB stronger) sits at 300 kHz, at every corner. The filter's capacitor code is
-trimmed once at 27 C and held over temperature. The codes are held by `galtone_ctrl`, a small
-register block that is synthesised and routed by the kit's stock OpenROAD flow.
+trimmed once at 27 C, to the code whose filter gains at 60 kHz and 140 kHz are closest, and held
+over temperature. The codes are held by `galtone_ctrl`, a small register block that is synthesised
+and routed by the kit's stock OpenROAD flow.
 
 ```
           gain[1:0]                cap[4:0]                                   hyst[1:0]
