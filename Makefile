@@ -68,7 +68,7 @@ test: unit capm10
 
 # each block's shortest bench at the pairings of process, supply, temperature and passives that the
 # three sign-off corners leave out; run once before the corners close, results in doc/crossings.md
-CROSSING_CORNERS := ff_low_supply,ss_passives_low,ff_passives_high
+CROSSING_CORNERS := ff_low_supply,ss_passives_low,ff_passives_high,ff_low_supply_passives_high
 CROSSING_BENCHES := preamp ota cmfb limiter hyst filter chain
 
 crossings: venv

@@ -8,8 +8,8 @@ XM1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.
 * XM2 is the OTA input pair's device, nfet W 2 / L 8 fingers at its current density (0.24 uA per
 * um at tt), so the pair's Gm follows 1 / R3 over temperature. K = 4. R3, 34.5 um of high-po (about
 * 35 kOhm), sets 13.3 uS at tt (ota bench). It centres the bank's codes at 27 C on the filter as
-* signoff simulates it, all five sections extracted: 14, 6 and 26 at tt, slow and fast (filter
-* bench), 5 to 27 over the crossings.
+* signoff simulates it, all five sections extracted: 16, 8 and 28 at tt, slow and fast (filter
+* bench), 8 to 27 over the crossings.
 XM2 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3 pg ng rs vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR3 rs vss vss sky130_fd_pr__res_high_po_0p35 l=34.5

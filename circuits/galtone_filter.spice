@@ -6,6 +6,8 @@
 * by 8%, so a code trimmed at 27 C holds at 0 and 70 C.
 * Capacitors: tools/filter_fit.py fits them to that placement with each notch's Cx loading the
 * section before it, at K = 6.84 uS (galtone_ota), 20.1 uS (galtone_ota_in), 0.07 uS and 0.4 pF a node.
+* The notches' fixed parts are then placed on the transistor filter, every section extracted
+* (galtone_notch1).
 .subckt galtone_filter inp inn outp outn c0 c1 c2 c3 c4 ib vdd vss
 
 * BIAS AND INPUT COUPLING

@@ -19,17 +19,19 @@ XA inp inn n2n n2p g2 vbn vdd vss galtone_ota
 XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 
 * CAPACITOR BANKS
-* The bank of the other sections: a fixed part of 27 units a half and 1, 2, 4, 8, 16 switched
-* units from each side, each half antiparallel, C = cnom (0.64 + 0.024 code) once drawn. Each
-* group is one kit MIM with m for its units and mf for their mismatch, as the drawn cell holds
-* one instance a unit.
-* The drawn wiring and bottom plates add 11-14% to each bank at code 16 (extracted netlist), so
-* this schematic sits about 11% under its drawn capacitance and the trim codes are centred on the
-* extracted cell, never on this file.
+* The bank of the other sections: a fixed part and 1, 2, 4, 8, 16 switched units from each side,
+* each half antiparallel. Each group is one kit MIM with m for its units and mf for their
+* mismatch, as the drawn cell holds one instance a unit.
+* The fixed parts, 21 units a half, are placed on the whole filter with every section extracted:
+* with 27, as the bank's nominal 0.64 + 0.024 code asks, N1 and N2 sat low against the biquads
+* (6% at code 5, 3% at 14) and the passband peaked, 2.67 dB of spread at code 5 and 27 C (ff, 1.62 V,
+* res and cap high). 21 here and 4 fewer in N2 give 1.44 dB there (filter bench). The drawn wiring
+* and bottom plates add 11-14% to each bank at code 16 (extracted netlist), so this schematic sits
+* under its drawn capacitance and the trim codes are centred on the extracted cell.
 
 * Cx on the p side, inp to outp, unit 52.8 fF
-XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=27 mf=27
-XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=27 mf=27
+XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=21 mf=21
+XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=21 mf=21
 XXPA0 inp xpa0 sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=1
 XXPB0 outp xpb0 sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=1
 XXPA1 inp xpa1 sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=2 mf=2
@@ -47,8 +49,8 @@ XSXP3 inp outp xpa3 xpb3 c3 c3b vdd vss galtone_n1switch
 XSXP4 inp outp xpa4 xpb4 c4 c4b vdd vss galtone_n1switch
 
 * Cx on the n side, inn to outn
-XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=27 mf=27
-XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=27 mf=27
+XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=21 mf=21
+XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=21 mf=21
 XXNA0 inn xna0 sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=1
 XXNB0 outn xnb0 sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=1
 XXNA1 inn xna1 sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=2 mf=2
@@ -66,8 +68,8 @@ XSXN3 inn outn xna3 xnb3 c3 c3b vdd vss galtone_n1switch
 XSXN4 inn outn xna4 xnb4 c4 c4b vdd vss galtone_n1switch
 
 * C1 across node 1, unit 67.5 fF
-XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91 m=27 mf=27
-XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91 m=27 mf=27
+XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91 m=21 mf=21
+XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91 m=21 mf=21
 XC1A0 outp c1a0 sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91 m=1
 XC1B0 outn c1b0 sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91 m=1
 XC1A1 outp c1a1 sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91 m=2 mf=2
@@ -85,8 +87,8 @@ XS13 outp outn c1a3 c1b3 c3 c3b vdd vss galtone_n1switch
 XS14 outp outn c1a4 c1b4 c4 c4b vdd vss galtone_n1switch
 
 * C2 across node 2, unit 45.8 fF
-XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.88 l=4.88 m=27 mf=27
-XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.88 l=4.88 m=27 mf=27
+XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=4.88 l=4.88 m=21 mf=21
+XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=4.88 l=4.88 m=21 mf=21
 XC2A0 n2p c2a0 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=4.88 m=1
 XC2B0 n2n c2b0 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=4.88 m=1
 XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=4.88 m=2 mf=2

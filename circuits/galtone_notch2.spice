@@ -29,20 +29,16 @@ XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 * parasitic. The step lets every corner, crossing and mismatch sample trim to a code from 2 to 29
 * (filter bench, trim_margin). Each group is one kit MIM with m for its units and mf for their
 * mismatch, as the drawn cell holds one instance a unit.
-* Drawn, the wiring, bottom plates and switch nodes take the place of the wire loads that stood
-* for them on 22, 24 and 17 fixed units a half (Cx 0.76 pF across and 0.36 pF a side to vss, C1
-* 0.54 and 0.26, C2 0.41 and 0.20), so each fixed part is counted on the extracted cell: 23, 27 and
-* 19 units a half bring Cx, C1 and C2, each with half its nodes' load to vss, within 0.6 unit a
-* half of the wire-loaded values on the mean of codes 2, 16 and 29, and fill a 4-row grid with an
-* odd column count; the next such counts, 4 units away, miss by 3.4 units or more. The section
-* alone then puts its notch and its peak within 2.0% of the wire-loaded schematic's at those codes
-* and its peak height within 0.05 dB (ac run, tt): the drawn banks hold 0.9-1.4 units a half more
-* than their switched units between codes 8 and 21, from the coupling between bit tracks, as N1's
-* do, where the wire loads were flat.
+* The fixed parts, 19, 23 and 15 units a half for Cx, C1 and C2, are placed on the whole filter
+* with every section extracted, four units under the counts that matched the wire-loaded
+* schematic (23, 27 and 19), as N1's are six under: the two notches then sit where the passband is
+* flattest against the biquads at every corner (see galtone_notch1). The drawn banks hold 0.9-1.4
+* units a half more than their switched units between codes 8 and 21, from the coupling between
+* bit tracks, so N2's notch moves by up to 3% against the biquads over the code.
 
 * Cx on the p side, inp to outp, unit 89.8 fF
-XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=23 mf=23
-XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=23 mf=23
+XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=19 mf=19
+XXPF2 outp inp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=19 mf=19
 XXPA0 inp xpa0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXPB0 outp xpb0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXPA1 inp xpa1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2 mf=2
@@ -60,8 +56,8 @@ XSXP3 inp outp xpa3 xpb3 c3 c3b vdd vss galtone_capswitch
 XSXP4 inp outp xpa4 xpb4 c4 c4b vdd vss galtone_capswitch
 
 * Cx on the n side, inn to outn
-XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=23 mf=23
-XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=23 mf=23
+XXNF1 inn outn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=19 mf=19
+XXNF2 outn inn sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=19 mf=19
 XXNA0 inn xna0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXNB0 outn xnb0 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=1
 XXNA1 inn xna1 sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=2 mf=2
@@ -81,8 +77,8 @@ XSXN4 inn outn xna4 xnb4 c4 c4b vdd vss galtone_capswitch
 * C1 across node 1, unit 33.1 fF
 * Its fixed part also holds the 0.46 pF of C1 that 34 um compensation squares give up against the
 * 40 um ones that the filter was fitted with, seven units a half.
-XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=27 mf=27
-XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=27 mf=27
+XC1F1 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=23 mf=23
+XC1F2 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=23 mf=23
 XC1A0 outp c1a0 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=1
 XC1B0 outn c1b0 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=1
 XC1A1 outp c1a1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mf=2
@@ -100,8 +96,8 @@ XSC13 outp outn c1a3 c1b3 c3 c3b vdd vss galtone_capswitch
 XSC14 outp outn c1a4 c1b4 c4 c4b vdd vss galtone_capswitch
 
 * C2 across node 2, unit 26.3 fF
-XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=19 mf=19
-XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=19 mf=19
+XC2F1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=15 mf=15
+XC2F2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=15 mf=15
 XC2A0 n2p c2a0 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=1
 XC2B0 n2n c2b0 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=1
 XC2A1 n2p c2a1 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57 m=2 mf=2

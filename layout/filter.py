@@ -796,21 +796,19 @@ def clear(x, avoid):
 # banks of galtone_notch1.spice: unit sides, nets, fixed units a half. The n-side Cx bank names
 # its outn half A, so that only outp and outn, not an input, cross channel A.
 N1 = {
-    "cxp": Bank(5.23, "inp", "outp", "xpa", "xpb", 27, "left"),
-    "cxn": Bank(5.23, "outn", "inn", "xnb", "xna", 27, "right"),
-    "c1": Bank(5.91, "outp", "outn", "c1a", "c1b", 27, "left"),
-    "c2": Bank(4.88, "n2p", "n2n", "c2a", "c2b", 27, "right"),
+    "cxp": Bank(5.23, "inp", "outp", "xpa", "xpb", 21, "left"),
+    "cxn": Bank(5.23, "outn", "inn", "xnb", "xna", 21, "right"),
+    "c1": Bank(5.91, "outp", "outn", "c1a", "c1b", 21, "left"),
+    "c2": Bank(4.88, "n2p", "n2n", "c2a", "c2b", 21, "right"),
 }
 
-# banks of galtone_notch2.spice, on N1's nets. The fixed parts are counted on the extracted cell:
-# 23, 27 and 19 units a half bring each bank with its wiring within 0.6 unit a half of the
-# schematic's wire-loaded value (22, 24 and 17 units and their wire loads) on the mean of codes 2,
-# 16 and 29; the next counts that cc_bank's grid takes, 4 units away, miss by 3.4 or more.
+# banks of galtone_notch2.spice, on N1's nets; both notches' fixed parts are placed on the whole
+# filter with every section extracted (galtone_notch1.spice)
 N2 = {
-    "cxp": Bank(6.60, "inp", "outp", "xpa", "xpb", 23, "left"),
-    "cxn": Bank(6.60, "outn", "inn", "xnb", "xna", 23, "right"),
-    "c1": Bank(4.01, "outp", "outn", "c1a", "c1b", 27, "left"),
-    "c2": Bank(3.57, "n2p", "n2n", "c2a", "c2b", 19, "right"),
+    "cxp": Bank(6.60, "inp", "outp", "xpa", "xpb", 19, "left"),
+    "cxn": Bank(6.60, "outn", "inn", "xnb", "xna", 19, "right"),
+    "c1": Bank(4.01, "outp", "outn", "c1a", "c1b", 23, "left"),
+    "c2": Bank(3.57, "n2p", "n2n", "c2a", "c2b", 15, "right"),
 }
 
 
