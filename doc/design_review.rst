@@ -116,8 +116,8 @@ another run (commit 11c614b: all five sections extracted).
      - high
      - A bank of 0.64 + 0.024 code of nominal (C from 0.64 to 1.38), and the filter's Gm set
        by R3 so that the codes centre on the extracted filter (R4-1).
-     - filter, sens and blocker benches: codes 6 to 26, trim_end_code 0 at every corner; the
-       crossings give 5 to 27, and their mismatch samples 6 to 28, inside the 2 to 29 that the
+     - filter, sens and blocker benches: codes 8 to 28, trim_end_code 0 at every corner; the
+       crossings give 8 to 27, and their mismatch samples 8 to 29, inside the 2 to 29 that the
        bank keeps clear of its ends (``doc/crossings.md``, all five sections extracted). Met.
    * - RV3
      - The blocker's worst phase is taken where the crossings are not decided.
@@ -256,7 +256,7 @@ another run (commit 11c614b: all five sections extracted).
      - Shrinking the units to place a bank for extraction narrows its range.
      - medium
      - Fixed units removed, never the unit shrunk: 24 to 17 fixed units a half.
-     - The crossing run trims from 5 to 27 with every pairing of res and cap, 6-28 with mismatch,
+     - The crossing run trims from 8 to 27 with every pairing of res and cap, 8-29 with mismatch,
        all five sections extracted (``doc/crossings.md``, 2026-12-23).
    * - R4-10
      - The MIM budget left out the spare places inside each grid.
@@ -272,3 +272,9 @@ another run (commit 11c614b: all five sections extracted).
        loads, mirrors, switches).
      - LVS of N1 matches with mult; the mismatch rows of the filter and blocker benches run after
        the change (77.9 dB, 2.58 dB; blocker samples 0 edge errors).
+   * - X1
+     - ff, 1.62 V, 70 C, res and cap high: passband 3.12 dB at code 5.
+     - low
+     - Notches placed on the extracted filter: fixed parts six (N1) and four (N2) units a half
+       fewer.
+     - Corner kept in ``make crossings``: 1.88 dB, met.

@@ -147,8 +147,8 @@ datasheet-plots`) from the run folders of the sign-off run named under the chara
 ![Filter response at the three corners](filter_corners.png)
 
 The filter response is taken from the filter's input to its output, driven by the preamp's output
-impedance and loaded by the limiter, at each corner's code trimmed at 27 C (14 at tt, 6 at slow and
-26 at fast). The three curves of each corner are 0, 27 and 70 C with that code held.
+impedance and loaded by the limiter, at each corner's code trimmed at 27 C (16 at tt, 8 at slow and
+28 at fast). The three curves of each corner are 0, 27 and 70 C with that code held.
 
 ![Input-referred noise against frequency](noise_spectrum.png)
 

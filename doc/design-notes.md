@@ -533,6 +533,51 @@ units took it to 2.93 dB; R3 at 34.5 um (every filter Gm about 1.5% higher, slow
 nearer 7) to 2.62 dB at 70 C and 2.44 at 0 C (filter bench, slow and fast, nominal models), with
 fast at code 26 and 1.80 dB.
 
+## Passband at ff, 1.62 V, 70 C with passives high
+
+The crossing rule's pairing of fast process, low supply and heat with high passives was not in the
+crossing run, which had ff with high passives only at 1.98 V and ff at 1.62 V only with low
+passives. Added as ff_low_supply_passives_high, its filter bench trimmed to code 5 and gave 2.52,
+2.68 and 3.12 dB of passband spread at 0, 27 and 70 C (3.17 dB on a mismatch sample), against
+3 dB. At code 5 a step is 3.2% of C and the trimmed code left 0.31 dB of tilt towards 60 kHz,
+but the larger share was the shape: the best the filter reached at 27 C was 2.67 dB there, 1.81
+dB at tt (code 14) and 1.25 dB at code 27 (tt, res and cap low). The shape followed the code, not
+the process or the Gm: tt with res high and cap low (code 15) and with res low and cap high (code
+14) both gave 1.82 dB.
+
+The model bench's section fits showed why. Against BP1's pole, N1's notch sat at 4.84, 4.99 and
+5.16 times it at codes 5, 14 and 26 (tt), and N2's pole at 3.69, 3.86 and 4.03; at the failing
+corner (code 5, 70 C) N1's notch was at 4.68. So both notches sat low against the biquads, by
+about 3% at tt's code and 6% at code 5, and the passband peaked between its edges. The notches'
+small banks carry more capacitance that does not follow the code (compensation squares, OTA
+Miller and gate capacitance, wiring) than BP1's large units, and the fit had placed them with an
+estimate of 0.4 pF a node; which share of the difference each part makes was not separated.
+
+A filter deck with a code bus for each section held N1 and N2 some codes under the biquads:
+notches three under at the failing corner gave 1.72 dB at 27 C. Over the three sign-off corners
+and the four crossings at 0, 27 and 70 C (trim at 27 C, nominal models), N1 and N2 four under gave
+1.99 dB at worst, N1 six and N2 four 1.76 dB with rejection of 60 dB or more, and N1 eight under
+1.35 dB but 56 dB and codes at the bank's top. A fixed part must stay odd for cc_bank's grid, so
+the offsets are even. N1 six and N2 four were taken, as fixed parts: N1's 27 units a half in every
+bank became 21, and N2's 23, 27 and 19 became 19, 23 and 15. Both cells were redrawn; the arrays
+narrowed (N2 from 290.4 to 273.5 um) and DRC, LVS and both loop rows pass (63.5 and 77.6 deg at
+worst).
+
+With the drawn cells the filter bench gives 1.23, 1.44 and 1.88 dB at the new corner on code 8, and
+1.88 dB at worst over every corner and crossing, with 57.8 dB of rejection at worst
+(ss_passives_low, 0 C). The codes at 27 C moved up by one to three: 16, 8 and 28 at tt, slow and
+fast, 8 to 27 over the crossings, and the crossing mismatch samples reach 29, the top of the range
+that the bank keeps clear. The signoff run of signoff/galtone.toml on the same commit is SIGNOFF
+PASS: passband 1.62 dB at worst (slow, 70 C; 2.62 before), rejection 66.2 dB (fast, 0 C; 77.2
+before), cmfb_pm 51.9 deg (49.9 before), ota_linear 0.68, and mim_total 190.8 pF (196.1 before),
+which leaves 9.2 pF of the 200. It was mended at the first attempt.
+
+The note "N2's notch and peak 2% off at code 2" measured N2 against the wire-loaded schematic its
+fixed parts were counted on. Both notches are now placed four and six units under those counts on
+purpose, so that comparison no longer sets N2's place. What it found in the drawn banks, a notch
+that moves against the switched units over the code, is unchanged by the fixed parts; the ac run of
+N2 alone over the code was not repeated with the new counts.
+
 ## MIM with every section drawn
 
 Counted on the extracted netlists, every dummy strip included, the IP holds 196.1 pF of MIM at tt

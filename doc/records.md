@@ -35,7 +35,7 @@ transistor .ac at tt, 0.093 dB at slow and 0.044 dB at fast (row `model`, limit 
 `make blocker-table` runs the model bench and the transistor `blocker` and `blocker_hf` benches at
 tt (`--samples 0`), then `python3 -m model.blocker_table`. The wanted tone is 119 uV peak at 100
 kHz, with gain 11, hysteresis 00 and no noise, as in the transistor benches, and code 10000 (the
-transistor benches hold their trim code, 14 at tt). The
+transistor benches hold their trim code, 16 at tt). The
 interferer runs from 0 to 45 dB above the wanted tone in 5 dB steps, at 300, 450, 700, 1000, 1100,
 1300, 1450, 1700, 2100, 2350, 2500 and 3000 kHz. Each cell is the worst of four random phases from
 seed 7 and, where the offset is an odd harmonic of the wanted tone, the phase that the blocker
