@@ -31,8 +31,7 @@ transistors in every sign-off run. The datasheet is `doc/datasheet.md`.
 
 `signoff run signoff/galtone.toml` ends SIGNOFF PASS, with every row met and the four planted
 faults of its configuration caught. Every figure below is from that run, made by `.ci/run` on a clean
-clone of commit 7c9eddc (2026-12-23), which also holds the tuning search in galtone_ctrl; its analog
-figures are those of CI's run of commit 11c614b to the printed digit. The corners are tt (tt, 1.8 V, 27 C),
+clone of commit b43ad40 (2026-12-23). The corners are tt (tt, 1.8 V, 27 C),
 slow (ss, 1.62 V, 0 C, high res and cap) and fast (ff, 1.98 V, 70 C, low res and cap). All five
 filter sections (BP1, BP2, the LP, N1 and N2) are simulated from their extracted layouts in every
 bench that holds the filter; the wires between sections are estimated loads in `galtone_filter`, and
@@ -46,24 +45,24 @@ conditions, the source of each figure and the run that made it.
 | function: the same at every corner | 0 | 0 | all | met |
 | sensitivity: 119 uV, gain 11, hyst 00, after trim | 0 | 0 | all | met |
 | blocker: plus 3.77 mV at 300 kHz, worst phase | 0 | 0 | all | met |
-| ota_linear: OTA peak input over linear range | 1.0 | 0.69 | slow | met |
-| rejection, 300 kHz-3 MHz after trim (0, 27, 70 C) | 40 dB | 77.2 dB | fast, 0 C | met (stretch 46 dB met) |
-| passband spread, 60-140 kHz, code trimmed at 27 C and held (0, 27, 70 C) | 3 dB | 2.62 dB | slow, 70 C | met |
-| noise, input-referred at 100 kHz | 20 nV/rtHz | 13.0 (27 C), 14.9 (70 C) | tt | met |
+| ota_linear: OTA peak input over linear range | 1.0 | 0.68 | slow | met |
+| rejection, 300 kHz-3 MHz after trim (0, 27, 70 C) | 40 dB | 66.2 dB | fast, 0 C | met (stretch 46 dB met) |
+| passband spread, 60-140 kHz, code trimmed at 27 C and held (0, 27, 70 C) | 3 dB | 1.62 dB | slow, 70 C | met |
+| noise, input-referred at 100 kHz | 20 nV/rtHz | 12.9 (27 C), 14.8 (70 C) | tt | met |
 | hysteresis width, 45 / 75 / 100 mV settings, 20 mismatch samples | 72-108 / 120-180 / 160-240 mV | 82.0-100.1 / 136.0-167.0 / 181.2-224.1 | all | met |
 | supply current with iref | 440 uA | 258.6 uA | tt | met |
-| cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind, a notch's node 1 and the LP's output | 45 deg | 49.9 deg | fast | met |
-| model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.104 dB | slow | met |
+| cmfb_pm: every CMFB loop, lightest and heaviest node of each OTA kind, a notch's node 1 and the LP's output | 45 deg | 51.9 deg | fast | met |
+| model against transistors: 100 kHz gain, input to filter output | 1 dB | 0.109 dB | slow | met |
 | logic_bench: RTL bench, mismatches against its reference model | 0 | 0 of 48,281 clocks | Icarus, no corner | met |
 | logic_reset: output bits unknown after reset | 0 | 0 of 497 bits | Icarus, no corner | met |
 | flow_routed: violations left after detailed routing (stock OpenROAD flow) | 0 | 0 | one flow run | met |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | 0.325 / 0.108 ns | slow / fast Liberty | met |
 
-The trim codes at 27 C, each the code whose filter gains at 60 and 140 kHz are closest, are 14 at
-tt, 6 at slow and 26 at fast, and the five tt mismatch samples trim to 13-15, as with N1 alone
-drawn. The model row gives 0.012 dB at tt and 0.104 dB at slow. The logic rows come from the RTL in
-Icarus, and the flow rows from the routed block with extracted parasitics. The logic rows count the
-tuning search's traffic (under "Control registers").
+The trim codes at 27 C, each the code whose filter gains at 60 and 140 kHz are closest, are 16 at
+tt, 8 at slow and 28 at fast, and the five tt mismatch samples trim to 15-17. The model row gives
+0.007 dB at tt and 0.109 dB at slow. The logic rows come from the RTL in Icarus, and the flow rows
+from the routed block with extracted parasitics. The logic rows count the tuning search's traffic
+(under "Control registers").
 
 The project's own rows, all met:
 
@@ -72,36 +71,41 @@ The project's own rows, all met:
 | gain_step: gain code 01 to 11 mid-run, written through galtone_ctrl, edge errors after 100 us | 0 | 0 | tt |
 | blocker_hf: interferer at the loudest odd harmonic from 1 to 3 MHz (1.1 MHz) | 0 | 0 | all |
 | preamp_cm: preamp output common mode over the gain codes | 50 mV | under 0.01 mV | all |
-| mim_total: the IP's MIM, every section's dummy strips included | 200 pF | 196.1 pF | tt |
+| mim_total: the IP's MIM, every section's dummy strips included | 200 pF | 190.8 pF | tt |
 | fbias_startup: filter bias current after 10 us and 1 ms supply ramps | 5% | 0.020% | slow |
-| ota_headroom, ota_headroom_hf: OTA peak input over its linear range | 0.77 | 0.69 | slow |
-| rejection_mismatch, passband_mismatch: 5 mismatch samples, 27 and 70 C | 40 dB, 3 dB | 78.3 dB, 2.57 dB | tt |
+| ota_headroom, ota_headroom_hf: OTA peak input over its linear range | 0.77 | 0.68 | slow |
+| rejection_mismatch, passband_mismatch: 5 mismatch samples, 27 and 70 C | 40 dB, 3 dB | 68.2 dB, 1.46 dB | tt |
 | blocker_mismatch, ota_linear_mismatch: 3 mismatch samples | 0, 0.77 | 0, 0.54 | tt |
 
 Each drawn section is signed off alone in its own configuration (`signoff/notch.toml` for N1,
 `bp1.toml`, `bp2.toml`, `lp.toml`, `notch2.toml`): zero DRC errors in Magic and KLayout, an LVS
 match, and its row NAME_cmfb_pm (45 deg, the lower margin of its two CMFB loops on the extracted
 cell) met at every corner; each ends SIGNOFF PASS in the same CI run (figures under "Drawn filter").
-`signoff/pending` holds one row, the 'tool:' row of the kit's rule capm.10, which the project's
-own KLayout check stands in for. The crossing run (`make crossings`,
-`doc/crossings.md`) trims from 5 to 27 with the nominal models and from 6 to 28 on its mismatch
-samples, inside the bank's 2 to 29, with every row that its benches feed met.
+`signoff/pending` holds the 'tool:' row of the kit's rule capm.10, which the project's own KLayout
+check stands in for, and the five parts of the tuning loop not built yet. The crossing run (`make
+crossings`, `doc/crossings.md`) adds four pairings of process, supply, temperature and passives,
+among them ff at 1.62 V and 70 C with res and cap high. It trims from 8 to 27 with the nominal
+models and from 8 to 29 on its mismatch samples, inside the bank's 2 to 29, and every row that its
+benches feed is met at all four, the passband row with 1.88 dB at worst.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 7c9eddc, with an empty HOME, took 12 min 11 s on this machine's
-8 cores and 53.5 CPU-minutes (3,086 s user and 124 s system, `/usr/bin/time`), with all five
+`.ci/run` on a clean clone of commit b43ad40, with an empty HOME, took 14 min 52 s on this machine's
+8 cores and 91.4 CPU-minutes (5,302 s user and 180 s system, `/usr/bin/time`), with all five
 sections extracted: within the 20 minutes on 8 cores and the 150 CPU-minutes that let a 2-core
-machine finish inside CI's 120 minutes. Three other ngspice runs shared the machine for part of it.
-CI's run of commit 11c614b had taken 34 min 55 s and 187.9 CPU-minutes. What changed (design notes,
-"CI time with every section extracted"): the whole-IP transients take a 100 ns maximum step with
-each peak read from a parabola through its points, a trim search is shared by the runs that repeat
-it (31 searches of a run are 14), and `make test` runs the six configurations side by side and
-`.ci/run` the demo beside them. The longest bench of that run, read from its run folders, is
-blocker: 6 runs, 20.2 minutes of run time, its longest run 3.7 minutes, and 10.2 minutes from its
-first run's start to its last run's end (the mismatch samples run last); then filter (19 runs,
-14.2 minutes, longest 1.3) and sens (3 runs, 10.7 minutes, longest 3.7). `signoff run
-signoff/galtone.toml` alone, in the working tree, took 10 min 16 s and 54.5 CPU-minutes.
+machine finish inside CI's 120 minutes. No other run shared the machine. It runs the same benches
+as CI's run of commit 7c9eddc, which took 12 min 11 s and 53.5 CPU-minutes by the same count while
+three other ngspice runs shared the machine; `signoff run signoff/galtone.toml` alone, in the
+working tree, took 7 min 39 s and 49.5 CPU-minutes on commit b318655 against 10 min 16 s and 54.5
+CPU-minutes before, and the cause of the difference in the whole run was not found. CI's run of
+commit 11c614b had taken 34 min 55 s and 187.9 CPU-minutes. What brought it down (design notes, "CI
+time with every section extracted"): the whole-IP transients take a 100 ns maximum step with each
+peak read from a parabola through its points, a trim search is shared by the runs that repeat it
+(31 searches of a run are 14), and `make test` runs the six configurations side by side and
+`.ci/run` the demo beside them. The longest bench of the b43ad40 run, read from the first and last
+file times of its run folders, is blocker: 6 runs, 26.3 minutes of run time, its longest run 5.4
+minutes, and 12.4 minutes from its first run's start to its last run's end; then filter (19 runs,
+20.9 minutes, longest 1.9) and sens (3 runs, 10.4 minutes, longest 3.8).
 
 The trim search sets each code by `alter` of the code sources with no reset, and skips the
 Newton attempt that every code's operating point failed before gmin stepping (`option noopiter`).
@@ -109,10 +113,10 @@ The transient decks run with `.option klu`.
 
 ![Filter response at tt](doc/filter_tt.png)
 
-The plots come from CI's runs: the filter bench at tt with the code held from 27 C (commit 11c614b,
-made by `tools/plot_filter.py` from the bench's run folders at 0, 27 and 70 C) and the chain bench
-at tt (commit f525d83, made by `make demo`, `tools/demo.py`), with all five filter sections
-extracted and the other blocks as schematics.
+The plots come from CI's run of commit b43ad40: the filter bench at tt with the code held from 27 C
+(made by `tools/plot_filter.py` from the bench's run folders at 0, 27 and 70 C) and the chain bench
+at tt (made by `make demo`, `tools/demo.py`), with all five filter sections extracted and the other
+blocks as schematics.
 
 ## Drawn filter
 
@@ -123,17 +127,17 @@ floorplan (C1's bank above the rows, C2's below) for BP1, BP2 and the LP. Each t
 bank table and its list of OTAs and CMFB cells with their pin maps; one OTA function draws
 `galtone_ota`, `galtone_ota_wide` and `galtone_ota_in` from their finger plans, and their schematics
 are written as those fingers. Sizes, and the row of each section's own configuration in CI's run of
-commit 11c614b (the lower margin of its two CMFB loops, extracted, at tt, slow and fast):
+commit b43ad40 (the lower margin of its two CMFB loops, extracted, at tt, slow and fast):
 
 | cell | section | size | area | NAME_cmfb_pm (45 deg) |
 |---|---|---|---|---|
 | galtone_bp1 | BP1 | 404.5 x 176.0 um | 71,213 um2 | 66.3, 70.2, 61.9 deg |
 | galtone_bp2 | BP2 | 344.0 x 141.0 um | 48,514 um2 | 69.4, 72.7, 65.6 deg |
-| galtone_lp | LP | 299.2 x 147.2 um | 44,050 um2 | 61.7, 65.0, 59.2 deg |
-| galtone_notch1 | N1 | 251.8 x 193.6 um | 48,734 um2 | 64.3, 67.8, 61.7 deg |
-| galtone_notch2 | N2 | 290.4 x 191.7 um | 55,716 um2 | 79.3, 81.0, 77.5 deg |
+| galtone_lp | LP | 299.2 x 147.2 um | 44,050 um2 | 63.3, 66.5, 60.7 deg |
+| galtone_notch1 | N1 | 250.2 x 193.6 um | 48,436 um2 | 66.1, 69.4, 63.5 deg |
+| galtone_notch2 | N2 | 273.5 x 191.7 um | 52,474 um2 | 79.4, 81.0, 77.6 deg |
 
-The five take 0.27 mm2. Each configuration passes Magic's and KLayout's DRC, netgen LVS and Magic's
+The five take 0.26 mm2. Each configuration passes Magic's and KLayout's DRC, netgen LVS and Magic's
 capacitance extraction, and `layout/capm10.py` finds no capm.10 item in any of them (`make test`).
 
 ![The five sections in signal order, BP1 to N2](doc/filter_layout.png)
@@ -145,9 +149,11 @@ antiparallel halves alternate by row, and every bit and the fixed part are place
 symmetry about the bank's centre; an odd column count puts A0 and the fixed part's odd unit in the
 middle column, an even one in the two middle places of the second A row. The banks on one side of a
 section's rows share one array and one ring of 1 um dummy strips at the unit gap, shorted and tied
-to vss. The fixed parts are counted against the extracted cell (23 to 27 units a half; design
-notes): the extracted BP1, BP2, LP and N2 put their peaks (and N2 its notch) within 2.3% of the
-wire-loaded schematics the filter was fitted with, at codes 2, 16 and 29. The order of the met2
+to vss. The biquads' fixed parts are counted against the extracted cell (23 to 25 units a half;
+design notes): the extracted BP1, BP2 and LP put their peaks within 2.3% of the wire-loaded
+schematics the filter was fitted with, at codes 2, 16 and 29. The notches' fixed parts (21 units a
+half in N1; 19, 23 and 15 in N2) are placed on the whole filter with every section extracted, where
+the passband is flattest at every corner and crossing. The order of the met2
 tracks under each row (bits 2, 1, the fixed part, 0, 4, 3) keeps the coupling between a bank's nodes
 low. Each OTA's input pair and load pair are ABBA (ABBA ABBA in `galtone_ota_in`), and every CMFB
 cell is drawn alike, in the same orientation. Each OTA's common-mode Miller capacitors clear the

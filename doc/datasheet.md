@@ -103,17 +103,17 @@ analog blocks are schematics with junction areas and estimated wire loads.
 | function | the function_typical run at every corner | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
 | sensitivity | 119 uV peak tone, maximum gain, +-45 mV hysteresis, after cap-code trim: missed or extra edges | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
 | blocker | the sensitivity tone plus a 3.77 mV peak interferer at 300 kHz, same settings and trim: missed or extra edges | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
-| ota_linear | invariant: largest peak differential input of any filter OTA during the blocker run, over that OTA's linear range | at most 1 | 0.686 | slow | transistors, filter sections extracted |
-| rejection | filter gain at 100 kHz over the largest gain from 300 kHz to 3 MHz, after trim | at least 40 dB | 77.21 | fast temp=0 | transistors, filter sections extracted |
-| rejection_stretch | stretch: 46 dB rejection | at least 46 dB (stretch) | 77.21 | fast temp=0 | transistors, filter sections extracted |
-| passband | largest minus smallest filter gain from 60 to 140 kHz, after trim | at most 3 dB | 2.62 | slow temp=70 | transistors, filter sections extracted |
-| noise | input-referred noise at 100 kHz with the 2 kOhm source, maximum gain, from .noise | at most 20 nV/rtHz | 14.91 | tt temp=70 | transistors, filter sections extracted |
+| ota_linear | invariant: largest peak differential input of any filter OTA during the blocker run, over that OTA's linear range | at most 1 | 0.679 | slow | transistors, filter sections extracted |
+| rejection | filter gain at 100 kHz over the largest gain from 300 kHz to 3 MHz, after trim | at least 40 dB | 66.2 | fast temp=0 | transistors, filter sections extracted |
+| rejection_stretch | stretch: 46 dB rejection | at least 46 dB (stretch) | 66.2 | fast temp=0 | transistors, filter sections extracted |
+| passband | largest minus smallest filter gain from 60 to 140 kHz, after trim | at most 3 dB | 1.62 | slow temp=70 | transistors, filter sections extracted |
+| noise | input-referred noise at 100 kHz with the 2 kOhm source, maximum gain, from .noise | at most 20 nV/rtHz | 14.75 | tt temp=70 | transistors, filter sections extracted |
 | hyst45 | hysteresis window width, +-45 mV setting (90 mV nominal), untrimmed, mismatch included | 72 to 108 mV | 81.95 to 100.1 | all | schematic |
 | hyst75 | hysteresis window width, +-75 mV setting (150 mV nominal), untrimmed, mismatch included | 120 to 180 mV | 136 to 167 | all | schematic |
 | hyst100 | hysteresis window width, +-100 mV setting (200 mV nominal), untrimmed, mismatch included | 160 to 240 mV | 181.2 to 224.1 | all | schematic |
 | supply | average supply current of the whole IP, reference current included, over the last 50 us of the chain run | at most 440 uA | 258.6 | tt | transistors, filter sections extracted |
-| model | system model against transistors: 100 kHz small-signal gain from input to filter output, absolute difference | at most 1 dB | 0.1036 | slow | model against transistors, filter sections extracted |
-| cmfb_pm | lowest phase margin of every common-mode feedback loop, each with its lightest and heaviest load in the IP | at least 45 deg | 49.94 | fast | transistors; N2, the LP and N1 extracted |
+| model | system model against transistors: 100 kHz small-signal gain from input to filter output, absolute difference | at most 1 dB | 0.109 | slow | model against transistors, filter sections extracted |
+| cmfb_pm | lowest phase margin of every common-mode feedback loop, each with its lightest and heaviest load in the IP | at least 45 deg | 51.86 | fast | transistors; N2, the LP and N1 extracted |
 | logic_bench | self-checking RTL bench in Icarus: mismatches against the reference model | at most 0 | 0 | one run, no corner | RTL in Icarus |
 | logic_reset | reset test in Icarus: output bits that are X or Z after reset | at most 0 | 0 | one run, no corner | RTL in Icarus |
 | flow_routed | stock OpenROAD flow on sky130hd: violations left after detailed routing | at most 0 | 0 | one run, slow and fast Liberty | routed layout (OpenROAD) |
@@ -122,21 +122,21 @@ analog blocks are schematics with junction areas and estimated wire loads.
 | gain_step | gain code 01 to 11 at 150 us, written through galtone_ctrl in d_cosim, 1 mV tone: missed or extra edges from 250 to 450 us (output common mode step of the preamp) | at most 0 cycles | 0 | tt | transistors, filter sections extracted, galtone_ctrl in Icarus |
 | blocker_hf | the blocker run with the interferer at the odd harmonic from 1 to 3 MHz that the filter passes most, at the worst phase | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
 | preamp_cm | preamp output common mode, largest minus smallest over the four gain codes, so that a code change does not step the filter's input | at most 50 mV | 0 | every run | schematic |
-| mim_total | MIM of the whole IP from the expanded netlist (filter with its banks, couplings, CMFB compensation) | at most 200 pF | 196.1 | tt | netlist, filter sections extracted |
+| mim_total | MIM of the whole IP from the expanded netlist (filter with its banks, couplings, CMFB compensation) | at most 200 pF | 190.8 | tt | netlist, filter sections extracted |
 | fbias_startup | filter bias output current after supply and reference ramps of 10 us and 1 ms, read 90 us and 100 us after each ramp ends, against its value on a steady supply (the larger deviation) | at most 5 % | 0.02022 | slow | schematic |
-| ota_headroom | largest peak of any filter OTA's input in the blocker run over that OTA kind's linear range at the corner: the margin that the resistor-set Gm and mismatch need | at most 0.77 | 0.686 | slow | transistors, filter sections extracted |
+| ota_headroom | largest peak of any filter OTA's input in the blocker run over that OTA kind's linear range at the corner: the margin that the resistor-set Gm and mismatch need | at most 0.77 | 0.679 | slow | transistors, filter sections extracted |
 | ota_headroom_hf | the same margin in the blocker_hf run | at most 0.77 | 0.682 | slow | transistors, filter sections extracted |
 | blocker_mismatch | the blocker run with device mismatch: comparator offset against its window, OTA offsets through the filter's DC path | at most 0 cycles | 0 | every run | transistors, filter sections extracted |
-| ota_linear_mismatch | largest OTA input peak over its linear range in the blocker run with device mismatch, DC offsets of the filter's nodes included | at most 0.77 | 0.541 | tt sample 2 | transistors, filter sections extracted |
-| rejection_mismatch | rejection after trim with device mismatch: the notch zeros follow the Cx, C1 and C2 unit ratios and the OTAs' Gm | at least 40 dB | 78.33 | tt temp=27 sample 5 | transistors, filter sections extracted |
-| passband_mismatch | passband spread after trim with device mismatch | at most 3 dB | 2.57 | tt temp=70 sample 2 | transistors, filter sections extracted |
-| notch_cmfb_pm | lowest phase margin of the drawn notch section's two CMFB loops, extracted, each opened at its pins for double injection, the section loaded as in the filter | at least 45 deg | 61.69 | fast | extracted layout |
+| ota_linear_mismatch | largest OTA input peak over its linear range in the blocker run with device mismatch, DC offsets of the filter's nodes included | at most 0.77 | 0.538 | tt sample 2 | transistors, filter sections extracted |
+| rejection_mismatch | rejection after trim with device mismatch: the notch zeros follow the Cx, C1 and C2 unit ratios and the OTAs' Gm | at least 40 dB | 68.21 | tt temp=27 sample 3 | transistors, filter sections extracted |
+| passband_mismatch | passband spread after trim with device mismatch | at most 3 dB | 1.46 | tt temp=70 sample 5 | transistors, filter sections extracted |
+| notch_cmfb_pm | lowest phase margin of the drawn notch section's two CMFB loops, extracted, each opened at its pins for double injection, the section loaded as in the filter | at least 45 deg | 63.51 | fast | extracted layout |
 | bp1_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 61.9 | fast | extracted layout |
 | bp2_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 65.61 | fast | extracted layout |
-| lp_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 59.23 | fast | extracted layout |
-| notch2_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 77.5 | fast | extracted layout |
+| lp_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 60.67 | fast | extracted layout |
+| notch2_cmfb_pm | lowest phase margin of the drawn section's two CMFB loops, extracted, each opened at its pins for double injection, the section driven and loaded as in the filter | at least 45 deg | 77.55 | fast | extracted layout |
 
-Generated by `tools/datasheet_table.py` from the signoff runs of CI on commit 7c9eddc (`signoff run` of signoff/galtone.toml, notch.toml, bp1.toml, bp2.toml, lp.toml and notch2.toml, each SIGNOFF PASS), 2026-12-23.
+Generated by `tools/datasheet_table.py` from the signoff runs of CI on commit b43ad40 (`signoff run` of signoff/galtone.toml, notch.toml, bp1.toml, bp2.toml, lp.toml and notch2.toml, each SIGNOFF PASS), 2026-12-23.
 <!-- characteristics: end -->
 
 ## Typical curves
@@ -191,8 +191,8 @@ level (119 uV peak) Eb/N0 is about 27 dB.
 ![The five filter sections, BP1 to N2](filter_layout.png)
 
 The filter's five sections are drawn by `layout/filter.py`: `galtone_bp1` 404.5 x 176.0 um,
-`galtone_bp2` 344.0 x 141.0 um, `galtone_lp` 299.2 x 147.2 um, `galtone_notch1` 251.8 x 193.6 um and
-`galtone_notch2` 290.4 x 191.7 um, 0.27 mm2 in all. Each holds its OTAs, two CMFB cells and its
+`galtone_bp2` 344.0 x 141.0 um, `galtone_lp` 299.2 x 147.2 um, `galtone_notch1` 250.2 x 193.6 um and
+`galtone_notch2` 273.5 x 191.7 um, 0.26 mm2 in all. Each holds its OTAs, two CMFB cells and its
 unit-MIM banks, the banks on each side of its device rows in one common-centroid array with a ring
 of 1 um dummy strips. Each section's own configuration (`signoff run signoff/bp1.toml` ...
 `notch2.toml`, `notch.toml` for N1) passes Magic's and KLayout's DRC, netgen LVS, and the section's
