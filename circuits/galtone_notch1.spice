@@ -23,11 +23,12 @@ XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 * each half antiparallel. Each group is one kit MIM with m for its units and mf for their
 * mismatch, as the drawn cell holds one instance a unit.
 * The fixed parts, 21 units a half, are placed on the whole filter with every section extracted:
-* with 27, as the bank's nominal 0.64 + 0.024 code asks, N1 and N2 sat low against the biquads
-* (6% at code 5, 3% at 14) and the passband peaked, 2.67 dB of spread at code 5 and 27 C (ff, 1.62 V,
-* res and cap high). 21 here and 4 fewer in N2 give 1.44 dB there (filter bench). The drawn wiring
-* and bottom plates add 11-14% to each bank at code 16 (extracted netlist), so this schematic sits
-* under its drawn capacitance and the trim codes are centred on the extracted cell.
+* with 27 here, the bank's nominal 0.64 + 0.024 code, and 23, 27 and 19 in N2, both notches sat low
+* against the biquads (6% at code 5, 3% at 14) and the passband peaked, 2.67 dB of spread at code 5
+* and 27 C (ff, 1.62 V, res and cap high). 21 here and 19, 23 and 15 in N2 give 1.44 dB there
+* (filter bench). The drawn wiring and bottom plates add 11-14% to each bank at code 16 (extracted
+* netlist), so this schematic sits under its drawn capacitance and the trim codes are centred on
+* the extracted cell.
 
 * Cx on the p side, inp to outp, unit 52.8 fF
 XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23 m=21 mf=21

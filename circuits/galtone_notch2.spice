@@ -34,7 +34,7 @@ XCM2 n2p n2n vcm fb2 vbn vdd vss galtone_cmfb
 * schematic (23, 27 and 19), as N1's are six under: the two notches then sit where the passband is
 * flattest against the biquads at every corner (see galtone_notch1). The drawn banks hold 0.9-1.4
 * units a half more than their switched units between codes 8 and 21, from the coupling between
-* bit tracks, so N2's notch moves by up to 3% against the biquads over the code.
+* bit tracks (design notes, "N2's notch and peak 2% off at code 2").
 
 * Cx on the p side, inp to outp, unit 89.8 fF
 XXPF1 inp outp sky130_fd_pr__cap_mim_m3_1 w=6.60 l=6.60 m=19 mf=19
