@@ -93,7 +93,9 @@ benches feed is met at all four, the passband row with 1.88 dB at worst.
 `.ci/run` on a clean clone of commit b43ad40, with an empty HOME, took 14 min 52 s on this machine's
 8 cores and 91.4 CPU-minutes (5,302 s user and 180 s system, `/usr/bin/time`), with all five
 sections extracted: within the 20 minutes on 8 cores and the 150 CPU-minutes that let a 2-core
-machine finish inside CI's 120 minutes. No other run shared the machine. It runs the same benches
+machine finish inside CI's 120 minutes. No other run shared the machine. A second run, on commit
+cb1f034 (comments changed only), gave the same figures in 12 min
+31 s and 77.6 CPU-minutes (4,493 s user and 166 s system). Both run the same benches
 as CI's run of commit 7c9eddc, which took 12 min 11 s and 53.5 CPU-minutes by the same count while
 three other ngspice runs shared the machine; `signoff run signoff/galtone.toml` alone, in the
 working tree, took 7 min 39 s and 49.5 CPU-minutes on commit b318655 against 10 min 16 s and 54.5
